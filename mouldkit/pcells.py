@@ -1,0 +1,98 @@
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+SCRIPT = Path(__file__).with_name("klayout_pcells.py")
+
+
+class PcellError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pcell:
+    """One parameter set of one SG13_dev PCell; values are strings as the kit's library takes them."""
+    name: str
+    params: tuple
+
+    @classmethod
+    def of(cls, name, **params):
+        return cls(name, tuple(sorted((key, str(value)) for key, value in params.items())))
+
+    @property
+    def digest(self):
+        text = json.dumps([self.name, list(self.params)])
+        return hashlib.sha256(text.encode()).hexdigest()[:12]
+
+    @property
+    def cell_name(self):
+        return f"{self.name}_{self.digest}"
+
+
+def klayout_path():
+    if os.environ.get("KLAYOUT_PATH"):
+        return os.environ["KLAYOUT_PATH"]
+    return str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
+
+
+class PcellCache:
+    """Device cells made by one klayout run for all missing parameter sets, kept under build/ by digest."""
+
+    def __init__(self, folder="build/pcells", klayout="klayout"):
+        self.folder = Path(folder)
+        self.klayout = klayout
+        self.runs = 0
+
+    def path(self, pcell):
+        return self.folder / f"{pcell.cell_name}.gds"
+
+    def make(self, pcells):
+        missing = sorted({pcell for pcell in pcells if not self.path(pcell).exists()}, key=lambda p: p.cell_name)
+        if not missing:
+            return []
+        program = shutil.which(self.klayout)
+        if program is None:
+            raise PcellError(f"klayout ({self.klayout}) is not on PATH; the SG13_dev PCells can't be made")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+        with tempfile.TemporaryDirectory(dir=self.folder) as scratch:
+            scratch = Path(scratch)
+            status = scratch / "status.json"
+            job = {"status": str(status), "devices": [
+                {"pcell": p.name, "params": dict(p.params), "cell": p.cell_name, "out": str(scratch / f"{p.cell_name}.gds")}
+                for p in missing]}
+            (scratch / "job.json").write_text(json.dumps(job, indent=1))
+            env = dict(os.environ, KLAYOUT_PATH=klayout_path())
+            done = subprocess.run([program, "-zz", "-r", str(SCRIPT), "-rd", f"job={scratch / 'job.json'}"],
+                                  capture_output=True, text=True, env=env, timeout=600)
+            self.runs += 1
+            if not status.exists():
+                tail = (done.stdout + done.stderr).strip()[-800:]
+                raise PcellError(f"klayout wrote no status (exit {done.returncode}); is KLAYOUT_PATH "
+                                 f"({env['KLAYOUT_PATH']}) the kit's klayout folder? {tail}")
+            report = json.loads(status.read_text())
+            if report.get("error"):
+                raise PcellError(report["error"])
+            for pcell in missing:
+                made = scratch / f"{pcell.cell_name}.gds"
+                if not made.exists() or not gdstk.read_rawcells(str(made)):
+                    raise PcellError(f"klayout left no cell for {pcell.name} {dict(pcell.params)}")
+                os.replace(made, self.path(pcell))
+        return missing
+
+    def cell(self, pcell):
+        path = self.path(pcell)
+        if not path.exists():
+            raise PcellError(f"{pcell.name} {dict(pcell.params)} was not made; call make() with every device first")
+        library = gdstk.read_gds(str(path))
+        cell = next((c for c in library.cells if c.name == pcell.cell_name), None)
+        if cell is None or cell.bounding_box() is None:
+            raise PcellError(f"{path} holds no drawn cell {pcell.cell_name}")
+        return cell
