@@ -42,16 +42,26 @@ def klayout_path():
     return str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
 
 
+def source_digest(pcell_name):
+    """Hash of our klayout script and of the kit's code for one PCell, so that a change to either remakes it."""
+    text = SCRIPT.read_bytes()
+    code = Path(klayout_path(), "python/sg13g2_pycell_lib/ihp", f"{pcell_name}_code.py")
+    if code.exists():
+        text += code.read_bytes()
+    return hashlib.sha256(text).hexdigest()[:8]
+
+
 class PcellCache:
     """Device cells made by one klayout run for all missing parameter sets, kept under build/ by digest."""
 
-    def __init__(self, folder="build/pcells", klayout="klayout"):
+    def __init__(self, folder="build/pcells", klayout="klayout", timeout=600):
         self.folder = Path(folder)
         self.klayout = klayout
+        self.timeout = timeout
         self.runs = 0
 
     def path(self, pcell):
-        return self.folder / f"{pcell.cell_name}.gds"
+        return self.folder / f"{pcell.cell_name}_{source_digest(pcell.name)}.gds"
 
     def make(self, pcells):
         missing = sorted({pcell for pcell in pcells if not self.path(pcell).exists()}, key=lambda p: p.cell_name)
@@ -70,14 +80,23 @@ class PcellCache:
                 for p in missing]}
             (scratch / "job.json").write_text(json.dumps(job, indent=1))
             env = dict(os.environ, KLAYOUT_PATH=klayout_path())
-            done = subprocess.run([program, "-zz", "-r", str(SCRIPT), "-rd", f"job={scratch / 'job.json'}"],
-                                  capture_output=True, text=True, env=env, timeout=600)
-            self.runs += 1
+            try:
+                done = subprocess.run([program, "-zz", "-r", str(SCRIPT), "-rd", f"job={scratch / 'job.json'}"],
+                                      capture_output=True, text=True, env=env, timeout=self.timeout)
+            except subprocess.TimeoutExpired:
+                raise PcellError(f"klayout did not finish {len(missing)} PCells within {self.timeout} s") from None
+            finally:
+                self.runs += 1
             if not status.exists():
                 tail = (done.stdout + done.stderr).strip()[-800:]
                 raise PcellError(f"klayout wrote no status (exit {done.returncode}); is KLAYOUT_PATH "
                                  f"({env['KLAYOUT_PATH']}) the kit's klayout folder? {tail}")
-            report = json.loads(status.read_text())
+            try:
+                report = json.loads(status.read_text())
+                if not isinstance(report, dict):
+                    raise ValueError("not an object")
+            except ValueError as error:
+                raise PcellError(f"klayout's status file can't be read ({error})") from None
             if report.get("error"):
                 raise PcellError(report["error"])
             for pcell in missing:

@@ -1,0 +1,137 @@
+Differential pairs
+==================
+
+mouldkit draws two differential pairs from the kit's one-finger MOS PCells:
+an interdigitated pair in one row and a common-centroid pair in a 2 x N array.
+Both take the device (lv_nmos, lv_pmos, hv_nmos, hv_pmos), the unit W and L,
+and their pattern. Each returns its gdstk cell, its labelled pins, a SPICE
+subcircuit written from the parameters, and its matched groups.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - d1, g1
+     - Metal2
+     - drain and gate of half A
+   * - d2, g2
+     - Metal2
+     - drain and gate of half B
+   * - s
+     - Metal2
+     - common source of both halves
+   * - b
+     - Metal1
+     - body tap (ptap row for NMOS, ntap row in the NWell for PMOS); every dummy terminal
+
+The subcircuit is ``.subckt NAME d1 d2 g1 g2 s b`` with one kit instance per
+unit (``ng=1``) and no ``m=``. Dummies have drain, gate and source on b.
+
+Structure
+---------
+
+Every unit is its own PCell instance. Instances are spaced by their outline
+(NWell or thick oxide included) and by the Activ space of 0.21 um, so no two
+instances overlap and no diffusion is shared. Units in the right half of a
+row are mirrored, so each half has as many units with the source on the left
+as on the right.
+
+- Interdigitated: the pattern must be mirror-symmetric, with equal A and B
+  counts (ABBA, ABBAABBA). At least one dummy sits at each end.
+- Common centroid: two rows of equal length. Both halves must have the same
+  centroid, each row must hold as many A as B units, and the array must have
+  a mirror or point symmetry that maps A onto A (ABBA over BAAB, AB over BA).
+  AABB over AABB and ABBA over ABAB are refused. A ring of dummies surrounds
+  the array: one dummy at each row end and a full dummy row above and below.
+
+Each gate gets a poly head with one contact beyond the Activ. Gate, source and
+drain rise on Metal1 verticals into a channel of Metal2 buses, in the order
+g1, d1, s, d2, g2, so each half's buses have mirrored neighbours. Every
+vertical crosses the whole bus stack, whichever bus it lands on, so both
+halves see the same crossings. The common-centroid pair has two such sets
+in one channel between its rows, mirrored about the channel's middle, and
+joins the copies of each net on Metal3 beyond the right end. The dummies are
+tied at their gate heads to Metal1 rails at both row ends, which run into
+the tap rows.
+
+The router needs L of at least 0.40 um, because three Metal1 verticals pass
+over each unit, and W of at least 0.5 um.
+
+Test cells
+----------
+
+The test cells are built by ``python -m mouldkit.build`` and signed off by
+``signoff run signoff/primitives.toml`` with drc, lvs and pex on each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - W / L (um)
+     - Pattern
+     - Gate per side (um2)
+     - Area (um2)
+   * - pair_id_pmos_lv
+     - lv_pmos
+     - 1.25 / 0.5
+     - ABBAABBA, one dummy at each end
+     - 2.5
+     - 127.7
+   * - pair_id_nmos_lv
+     - lv_nmos
+     - 1.0 / 0.5
+     - ABBA, one dummy at each end
+     - 1.0
+     - 51.8
+   * - pair_cc_nmos_lv
+     - lv_nmos
+     - 1.0 / 0.5
+     - ABBA over BAAB
+     - 2.0
+     - 188.5
+   * - pair_cc_pmos_lv
+     - lv_pmos
+     - 1.25 / 0.5
+     - ABBA over BAAB
+     - 2.5
+     - 272.5
+   * - pair_id_nmos_hv
+     - hv_nmos
+     - 1.0 / 0.5
+     - ABBA, two dummies at each end
+     - 1.0
+     - 94.2
+   * - pair_cc_pmos_hv
+     - hv_pmos
+     - 1.0 / 0.5
+     - AB over BA
+     - 1.0
+     - 268.3
+
+pair_id_pmos_lv is sized like the comparator input pair of the plan. Areas
+are the ``CELL.area_um2`` figures of that run.
+
+Wiring balance
+--------------
+
+``tests/test_pair_wiring.py`` reads the netlists that signoff extracts and
+holds the total wiring capacitance of d1 against d2, and of g1 against g2,
+within 10 %. The gates are within 7 % on every test cell. The drains of
+pair_id_nmos_lv are about 20 % apart and are a listed miss of that test,
+because ABBA with one dummy places both B drains face to face and each A
+drain beside a B source. The difference is below 1 fF.
+
+Planning the PCells
+-------------------
+
+The pitch and the tap lengths follow from W, L and the device table in
+``mouldkit/tech.py``, so ``mouldkit.build`` collects every PCell of the
+build and makes them in one ``klayout -zz -r`` run. The generator then
+checks that the kit drew the Activ and outline widths it assumed, and stops
+with an error otherwise.

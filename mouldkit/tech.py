@@ -1,0 +1,59 @@
+from dataclasses import dataclass
+
+# LAYERS (GDS layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+TEXT = 25  # datatype of a pin label on its metal
+
+GRID = 0.005
+SOURCE_DRAIN = 0.34  # Activ beyond the gate of a one-finger PCell
+
+# RULES USED BY THE ROUTER (um)
+CONT_SIZE = 0.16
+CONT_POLY_ENCLOSURE = 0.07
+CONT_POLY_TO_ACTIV = 0.14
+METAL1_WIDTH = 0.16
+METAL1_SPACE = 0.18
+METAL1_ENDCAP = 0.05
+VIA_SIZE = 0.19
+VIA_SIDE_ENCLOSURE = 0.01
+VIA_ENDCAP = 0.05
+METAL_SPACE = 0.21
+ACTIV_SPACE = 0.21
+
+
+@dataclass(frozen=True)
+class Device:
+    pcell: str
+    model: str
+    tap: str          # PCell of the body tap
+    well: bool        # device sits in NWell
+    thick: bool       # thick gate oxide
+    min_length: float
+    outline: float    # PCell outline beyond Activ at the left and right ends (NWell or thick oxide)
+
+
+DEVICES = {
+    "lv_nmos": Device("nmos", "sg13_lv_nmos", "ptap1", False, False, 0.13, 0.0),
+    "lv_pmos": Device("pmos", "sg13_lv_pmos", "ntap1", True, False, 0.13, 0.31),
+    "hv_nmos": Device("nmosHV", "sg13_hv_nmos", "ptap1", False, True, 0.45, 0.27),
+    "hv_pmos": Device("pmosHV", "sg13_hv_pmos", "ntap1", True, True, 0.40, 0.62),
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def microns(value):
+    """Parameter string as the kit's PCells and netlists take it (1.25 -> '1.25u')."""
+    return f"{snap(value):g}u"
