@@ -1,0 +1,45 @@
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PDK_ROOT KLAYOUT_PATH
+
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+REQUIREMENTS := gdstk==1.0.3 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+
+# Each stage prints its time on a line of its own, which .ci/run collects.
+timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
+	echo "stage $@ took $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
+
+# Every stage judges what the one before it wrote, so stages never run side by side.
+.NOTPARALLEL:
+.PHONY: all test venv build signoff-primitives signoff-sar_adc unit clean
+
+all: build signoff-primitives signoff-sar_adc
+
+test: all unit
+
+# VIRTUAL ENVIRONMENT
+$(VENV)/.installed: Makefile
+	$(call timed,$(BASE_PYTHON) -m venv $(VENV) && $(PYTHON) -m pip install --quiet $(REQUIREMENTS))
+	touch $@
+
+venv: $(VENV)/.installed
+
+# LAYOUTS AND NETLISTS
+build: venv
+	$(call timed,$(PYTHON) -m mouldkit.build)
+
+# SIGN-OFF
+signoff-primitives:
+	$(call timed,signoff run signoff/primitives.toml)
+
+signoff-sar_adc:
+	$(call timed,signoff run signoff/sar_adc.toml)
+
+# UNIT TESTS
+unit: venv
+	$(call timed,$(PYTHON) -m pytest -q tests)
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+# mouldkit
+
+mouldkit is a Python library of matched layout primitives for IHP SG13G2, written with gdstk. Its MOS devices and cap_cmim units come from the kit's SG13_dev PCells, and the library places, mirrors and wires them. The primitives are differential pairs (interdigitated and common centroid), current mirrors, unit-capacitor arrays and guard rings. Each primitive returns its layout, its pins, a SPICE subcircuit written from the same parameters and a list of its matched groups.
+
+The library is proved by a fully differential 10-bit, 1 kS/s asynchronous SAR ADC built only from its cells and from circuits we draw ourselves. The architecture note fixes the topology, the device choices, the budgets and the verification plan, and gives the order in which the primitives and the ADC blocks are built. Whatever is not built or not met yet is listed in signoff/pending.
+
+## Sign-off
+
+The sign-off is the command `signoff`, run on two configurations.
+
+| Configuration | Judges |
+|---|---|
+| signoff/primitives.toml | one test cell for each primitive and option set |
+| signoff/sar_adc.toml | the ADC blocks and the whole ADC against the specification |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and it is not a sign-off. `signoff` exits with 0 on PASS and OPEN, 1 on FAIL and 2 on ERROR, so make stops at a failed run. Reports are written to build/signoff/NAME/.
+
+## Requirements
+
+These must be on PATH:
+
+| Tool | Used for |
+|---|---|
+| signoff | the sign-off |
+| klayout | the kit's SG13_dev PCells and DRC deck |
+| ngspice | benches |
+| magic, netgen | extraction and LVS inside signoff |
+| python3 (3.11 or newer, with venv) | build/venv with gdstk, numpy, scipy and pytest |
+| make, git, patch | the Makefile, and the planted faults that signoff applies with patch |
+
+PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH to the kit's klayout folder unless it is already set.
+
+## Building and testing
+
+    make        # build every layout and netlist, then signoff run on both configurations
+    make test   # the same, then the unit tests
+
+The first run creates the virtual environment build/venv with pinned versions. `make` writes build/gds/*.gds and build/spice/*.spice, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment.
+
+The test command is `make test`. CI (.ci/run) installs missing tools, checks the locked files with `signoff lock`, runs the stages of `make test` one at a time, prints the time of each and prints signoff/pending at the end.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| mouldkit/ | the library: technology data, PCell runner, primitives, routing, netlists |
+| blocks/ | one folder per ADC block with its schematic, layout script and sizing code |
+| benches/ | ngspice decks and post scripts |
+| signoff/ | configurations, locked limits and the pending list |
+| tests/ | pytest, with tests/cases for inputs we write, tests/fixtures for files from elsewhere and tests/faults for planted-fault patches |
+| doc/ | design notes, studies, the design review and the datasheet |
+| build/ | every generated file, never committed |
