@@ -1,0 +1,264 @@
+Design review
+=============
+
+The plan of the converter has been reviewed twice before any block was drawn.
+The design review of the architecture found twelve faults (R1 to R12), and
+issue 4 added four cases. Each row below gives the failing case, its severity,
+the fix that the plan or a block description now carries, and the check that
+covers it. Where that check does not exist yet, the row names the key in
+``signoff/pending`` under which the finding stays listed until its bench is
+written.
+
+So far only the differential pair cells, the CI time table and the lock check
+exist. Nothing of the ADC has been simulated, so most findings are still open.
+The figures in the failing cases are those of the reviews and were not
+repeated here, except where a check below says so.
+
+Design review of the architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 33 8 33 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The comparator is released 5 to 10 ns after its decision, while the
+       256-unit bottom plate needs 40 to 50 ns to settle to 0.25 LSB. Bit 2
+       then reads an unsettled top plate and the code is off by 256.
+     - high
+     - clock_gen has its own thyristor delay element, started on every bit and
+       sized at ss -40 C for the 256-unit step, driver and bit-cell store
+       included.
+     - ``mouldkit:cell:sar_logic`` (settling bench of clock_gen and sar_logic)
+   * - R2
+     - Nothing stops the loop after the tenth decision. It keeps deciding for
+       the rest of the 500 us at about 0.17 pJ per cycle, 34 nW at tt and up
+       to 110 nW at ff 85 C.
+     - high
+     - done feeds the clock feedback control, which holds the comparator and
+       the delay element until clk resets the logic. The power bench prints
+       the decisions per period, which must be ten.
+     - ``sar_adc:spec:power*``, ``mouldkit:cell:sar_logic``
+   * - R3
+     - A primitives row that is not met cannot be listed, because the locked
+       pending list takes only 'tool:' rows. The missing limits file was a
+       misreading.
+     - high, partly a misreading
+     - None to the lock. A primitive's rows are added together with the cell
+       that meets them.
+     - ``signoff lock`` in CI
+   * - R4
+     - With one of N input units halved, the offset is about 5 mV and the mean
+       plus three sigma stays inside 15 mV, so the fault is missed.
+     - medium
+     - The patch halves W of every unit on one side, in schematic and layout.
+       The expected n Ut ln 2 (20 to 27 mV) is compared with a hand
+       calculation.
+     - ``mouldkit:fault:comparator_input_w_halved``
+   * - R5
+     - A full scale trimmed to 1.00 Vpp at tt shrinks below 1.0 Vpp at ff 85 C
+       with cap bcs. A full-scale tone clips (ENOB 7.9 to 8.8 bit), and a
+       5 mV offset makes every corner fail.
+     - high
+     - The full scale is at least 1.03 Vpp at the smallest corner. The
+       linearity bench prints it per corner and sample, and our own check
+       holds half the full scale minus 0.5 V above 15 mV.
+     - ``sar_adc:spec:dnl*``, ``sar_adc:spec:enob*``,
+       ``mouldkit:cell:cap_dac``
+   * - R6
+     - A disabled hv C2MOS stage holds a 0 for about 90 us at ff 85 C, so d
+       is wrong before clk rises, and the half-on inverters draw 33 to 50 nW.
+     - high
+     - Every node that holds after done is static. A 500 us hold bench of
+       sar_logic runs at ff 85 C, and the dynamic bench reads the code just
+       before clk rises.
+     - ``mouldkit:cell:sar_logic``, ``sar_adc:spec:enob*``
+   * - R7
+     - At ss -40 C and 0.6 V the conversion does not finish in the 500 us
+       low half, and the power bench would average a stalled circuit.
+     - medium
+     - Common mode and full scale scale with vdd. The power bench counts
+       only finished conversions, prints how many there were, and gives no
+       figure for a stalled converter. The corner-crossing study lists what
+       does not convert.
+     - ``sar_adc:spec:power*``, ``mouldkit:study:crossings``
+   * - R8
+     - The behavioural loop has an ideal comparator and the transistor-level
+       conversions have offset and a voltage-dependent input capacitance, so
+       absolute transition voltages cannot agree within 0.25 LSB.
+     - medium
+     - Code widths at 127/128, 255/256, 511/512 and 767/768 are compared
+       after offset and gain are removed with the end transitions, trnoise
+       off.
+     - ``mouldkit:study:major_carry_transitions``
+   * - R9
+     - The DNL at the major transitions is about 128 LSB times the imbalance
+       of the two sides' top-plate totals. At 0.4 % the worst DNL of 30
+       samples rises from 0.34 to 0.66 LSB, unseen by a loop fed only the
+       bit-group capacitances.
+     - medium
+     - The loop takes each side's total from the extracted netlist, Ca is
+       trimmed per side to within 0.05 %, and the linearity code has a
+       hand-checked imbalance case.
+     - ``sar_adc:spec:dnl*``, ``mouldkit:cell:cap_dac``
+   * - R10
+     - At the time per timepoint of a stand-in of the ADC's size, a
+       65-conversion record with trnoise at 1 us takes about 44 CPU-minutes
+       per corner, about 93 minutes on two cores for three corners.
+     - high
+     - A CI time table measured per stage, a 32-conversion record in CI and
+       the long one in ``make mc``, the trnoise bandwidth from the
+       integration window, and MIM-heavy cells extracted with "c" and the
+       array once.
+     - doc/ci_time.rst
+   * - R11
+     - Comparator noise sized at 0.2 LSB at tt is about 0.28 LSB at ff 85 C,
+       because gm/Id and the latch Vt both fall.
+     - medium
+     - The sizing code works at all three corners and sizes for 0.2 LSB at
+       the worst one (about 43 fF per integrating node).
+     - ``sar_adc:spec:comparator_noise*``,
+       ``mouldkit:study:comparator_sizing``
+   * - R12
+     - With a 2 us SAMPLE, a 10 um switch and a 0.8 V boost at ss -40 C,
+       about 2.8 LSB of a 0.25 V step is left at vin = 0.7 V.
+     - medium
+     - The SAMPLE width meets W * T >= 6.9 * (Ron * W) * 5.8 pF at the boost
+       the bootstrap capacitor really gives. The switch's junction
+       capacitance counts into Ca's share and its leakage into the hold
+       droop.
+     - ``mouldkit:cell:bootstrap_switch`` (tracking bench at vin = 0.7 V,
+       ss -40 C)
+
+Issue 4
+-------
+
+Issue 4 is a second review of the plan. Its four cases were worked from the
+plan alone, and nothing was simulated for them. Each one holds for the plan as
+written. The rule each adds is in the description of the block it belongs to
+(blocks/comparator, blocks/clock_gen, blocks/sample_logic, blocks/sar_logic),
+and the reason of the pending row that covers it now names the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 33 8 33 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The plan holds the comparator only while BUSY or done is high, and
+       BUSY starts at the falling edge of clk. When clk rises the shift
+       register resets and done falls, so the loop free-runs through the
+       500 us high half. When clk falls the register leaves reset before
+       BUSY arrives, and a decision in that gap stores bit 9 from the old
+       residue.
+     - high
+     - BUSY is high while clk is high and until SAMPLE ends. The clock
+       feedback control holds the comparator and the release delay while
+       clk, BUSY or done is high. Exactly ten decisions per period are
+       checked at every corner.
+     - ``mouldkit:cell:sar_logic``, ``mouldkit:cell:bootstrap_switch``
+       (sample_logic), ``sar_adc:spec:power*``
+   * - 2
+     - The comparator offset moves with its input common mode. Decision 2 is
+       made at 0.325 V and the last decisions near 0.45 V, so a 1 mV offset
+       difference between them removes one code and doubles its neighbour
+       at 255/256 and at 767/768.
+     - high
+     - The offset bench finds each sample's trip point at every decision's
+       common mode, and the linearity loop uses these ten offsets. DNL and
+       INL are held to the specification's limits with them.
+     - ``mouldkit:cell:comparator``, ``sar_adc:spec:dnl*``,
+       ``sar_adc:spec:inl*``
+   * - 3
+     - A last bit that is lost, or stored after done, passes every row. The
+       dynamic bench reads d just before clk rises, the linearity loop has no
+       logic, and a stuck LSB still gives about 8.92 bit.
+     - high
+     - done rises only after bit cell 0 has stored. At every corner the
+       logic bench compares d with the comparator's ten decisions at the
+       rising edge of done and just before clk rises.
+     - ``mouldkit:cell:sar_logic``
+   * - 4
+     - The noise cross-checks are circular. The trnoise source is sized from
+       .noise, and the S-curve with that source returns the source, so the
+       .noise figure itself has no second source.
+     - medium
+     - An S-curve with a trnoise current source across each noisy device,
+       sized by hand from its gm and Id during integration
+       (4kT * gamma * gm), is compared with .noise within 15 %.
+     - ``mouldkit:study:comparator_trnoise``
+
+Case 2, sign of the DNL
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Let os\ :sub:`k` be the differential input at which decision k trips. Code 256
+begins at (256 - 512) LSB + os\ :sub:`2`, while codes 255 and 257 begin at
+(255 - 512) LSB + os\ :sub:`10` and (257 - 512) LSB + os\ :sub:`10`. The widths
+are therefore
+
+- code 255: 1 + (os\ :sub:`2` - os\ :sub:`10`) / LSB
+- code 256: 1 - (os\ :sub:`2` - os\ :sub:`10`) / LSB
+
+and the same holds at 767/768. The issue's sample has 9 mV at 0.325 V and
+10 mV at 0.45 V, so os\ :sub:`2` - os\ :sub:`10` = -1 mV = -1.02 LSB. Code 255
+is missing (DNL -1) and code 256 is 2.02 LSB wide (DNL +1.02). A constant
+offset cancels in both widths. The INL at codes 256 and 768 equals the same
+-1.02 LSB, beyond the 1.0 LSB limit as well.
+
+The behavioural estimate ``python blocks/comparator/offset_common_mode.py``
+(10 bit, ideal binary capacitors, switchback order, common mode per decision
+from the switching, 10 mV offset at every decision except decision 2) agrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Full scale
+     - Decision 2 minus the rest
+     - Width 255 (DNL)
+     - Width 256 (DNL)
+     - Width 767 (DNL)
+     - Width 768 (DNL)
+   * - 1.00 Vpp
+     - -1 mV
+     - 0.000 (-1.000)
+     - 2.024 (+1.024)
+     - 0.000 (-1.000)
+     - 2.024 (+1.024)
+   * - 1.00 Vpp
+     - +1 mV
+     - 2.024 (+1.024)
+     - 0.000 (-1.000)
+     - 2.024 (+1.024)
+     - 0.000 (-1.000)
+   * - 1.05 Vpp
+     - -1 mV
+     - 0.025 (-0.975)
+     - 1.975 (+0.975)
+     - 0.025 (-0.975)
+     - 1.975 (+0.975)
+
+The DNL row's 0.5 LSB therefore leaves about 0.5 mV for this difference
+before any capacitor mismatch is counted. tests/test_offset_common_mode.py
+covers the estimate with zero and constant offsets, both signs of the step,
+steps just inside and just past 0.5 LSB, and garbled offset tables.
+
+Case 3, ENOB with the last bit lost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We repeated the issue's arithmetic by hand. A last bit that stays at one value
+leaves a 9-bit quantiser with an error variance of 2\ :sup:`2` / 12 = 0.333
+LSB\ :sup:`2`. With 0.2 LSB rms of comparator noise (0.04 LSB\ :sup:`2`) the
+total is 0.373 LSB\ :sup:`2`, 4.48 times the ideal 1/12, so
+ENOB = 10 - 0.5 log\ :sub:`2` 4.48 = 10 - 1.08 = 8.92 bit. This is above the
+8.7 bit limit. kT/C and the DNL budget lower it by less than 0.05 bit, and
+noise at the 0.3 LSB limit gives 8.83 bit, so the ENOB row passes in every
+case and only a comparison of d with the decisions can find the fault.
