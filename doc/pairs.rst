@@ -115,7 +115,8 @@ The test cells are built by ``python -m mouldkit.build`` and signed off by
      - 268.3
 
 pair_id_pmos_lv is sized like the comparator input pair of the plan. Areas
-are the ``CELL.area_um2`` figures of that run.
+are the ``CELL.area_um2`` figures of that run. The datasheet row of every
+pair is its offset sigma, derived and tabled in the pair offset note.
 
 Wiring balance
 --------------

@@ -1,0 +1,211 @@
+import math
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from mouldkit import build, mismatch
+from mouldkit.mismatch import MismatchError
+
+CASES = Path(__file__).parent / "cases" / "mismatch"
+ROOT = mismatch.ROOT
+CONFIG = ROOT / "signoff/primitives.toml"
+DECK = ROOT / "benches/pair_offset.sp"
+SIGNOFF_VALUES = ROOT / "build/signoff/primitives/spec/values.csv"
+MONTE_CARLO_SAMPLES = 200
+BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
+
+
+# KIT PARAMETERS
+def test_kit_parameters_are_read_from_the_kit():
+    assert mismatch.kit_mismatch("lv_nmos").delvto_mm == 0.0039
+    assert mismatch.kit_mismatch("lv_pmos").delvto_mm == 0.0022
+    assert mismatch.kit_mismatch("lv_pmos").factuo_mm == 0.0033
+
+
+def test_case_folder_is_read():
+    found = mismatch.kit_mismatch("lv_nmos", CASES)
+    assert (found.delvto_mm, found.factuo_mm, found.dw_mm, found.dl_mm) == (0.004, 0.005, 4e-9, 2e-9)
+
+
+def edited_case(tmp_path, filename, old, new):
+    for path in CASES.glob("*.lib"):
+        shutil.copy(path, tmp_path)
+    target = tmp_path / filename
+    text = target.read_text()
+    assert old in text
+    target.write_text(text.replace(old, new))
+    return tmp_path
+
+
+@pytest.mark.parametrize("filename, old, new, message", [
+    ("sg13g2_moslv_mismatch.lib", ".param sg13g2_lv_nmos_dl_mm      = 2e-9\n", "", "dl_mm 0 times"),
+    ("sg13g2_moslv_mismatch.lib", "= 0.0040", "= 0.0040x", "not a number"),
+    ("sg13g2_moslv_mismatch.lib", "= 0.0050", "= -0.0050", "not positive"),
+    ("sg13g2_moslv_mismatch.lib", "= 4e-9", "= 4e-9\n.param sg13g2_lv_nmos_dw_mm = 5e-9", "dw_mm 2 times"),
+    ("sg13g2_moslv_mod_mismatch.lib", "/sqrt(m*l*w*1e12)", "/(m*l*w*1e12)", "draws delvto"),
+    ("sg13g2_moslv_mod_mismatch.lib", "sg13_lv_nmos d g s b\n", "sg13_lv_other d g s b\n", "no subcircuit"),
+])
+def test_changed_kit_files_are_refused(tmp_path, filename, old, new, message):
+    with pytest.raises(MismatchError, match=message):
+        mismatch.kit_mismatch("lv_nmos", edited_case(tmp_path, filename, old, new))
+
+
+def test_unknown_device_and_missing_files_are_refused(tmp_path):
+    with pytest.raises(MismatchError, match="unknown device"):
+        mismatch.kit_mismatch("nokit_nmos")
+    with pytest.raises(MismatchError, match="can't read"):
+        mismatch.kit_mismatch("lv_nmos", tmp_path)
+
+
+# HAND SIGMA
+def test_unit_sigmas_follow_area():
+    kit = mismatch.kit_mismatch("lv_nmos", CASES)
+    assert kit.sigma_vt(1, 1) == pytest.approx(4e-3)
+    assert kit.sigma_vt(2, 2) == pytest.approx(2e-3)
+    assert kit.sigma_beta(1, 1) == pytest.approx(math.sqrt(25e-6 + 16e-6 + 4e-6))
+
+
+def test_pair_sigma_by_hand():
+    kit = mismatch.kit_mismatch("lv_nmos", CASES)
+    # one unit a side: sqrt(2) * hypot(4 mV, 30 mV * 6.708e-3) = 5.664 mV
+    assert mismatch.pair_offset_sigma(kit, 1, 1, 1, 0.03) == pytest.approx(5.664e-3, rel=1e-3)
+    assert mismatch.pair_offset_sigma(kit, 1, 1, 4, 0.03) == pytest.approx(5.664e-3 / 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("w, l, units, id_over_gm", [(0, 1, 1, 0.03), (1, 0, 1, 0.03), (1, 1, 0, 0.03), (1, 1, 1, 0)])
+def test_empty_pairs_are_refused(w, l, units, id_over_gm):
+    with pytest.raises(MismatchError):
+        mismatch.pair_offset_sigma(mismatch.kit_mismatch("lv_nmos", CASES), w, l, units, id_over_gm)
+
+
+def test_limit_takes_the_worst_corner_in_either_order():
+    assert mismatch.limit_mv([1.9e-3, 2.0e-3]) == 2.6
+    assert mismatch.limit_mv([2.0e-3, 1.9e-3]) == 2.6
+    assert mismatch.limit_mv([2.0001e-3, 1.0e-3]) == 2.7
+    with pytest.raises(MismatchError):
+        mismatch.limit_mv([])
+
+
+# OPERATING POINT
+@pytest.mark.parametrize("corner", mismatch.corners(), ids=lambda corner: corner[0])
+def test_id_over_gm_is_near_n_thermal_voltages(corner):
+    _, process, temp, vdd = corner
+    thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
+    found = mismatch.id_over_gm("lv_nmos", 1.0, 0.5, 50e-9, process, temp, vdd)
+    assert 1.1 < found / thermal < 1.6
+
+
+def test_missing_simulator_or_models_fail(tmp_path):
+    with pytest.raises(MismatchError, match="not on PATH"):
+        mismatch.id_over_gm("lv_nmos", 1.0, 0.5, 50e-9, "tt", 27, ngspice="nokit-ngspice")
+    with pytest.raises(MismatchError, match="there is no"):
+        mismatch.id_over_gm("lv_nmos", 1.0, 0.5, 50e-9, "tt", 27, folder=tmp_path)
+    with pytest.raises(MismatchError, match="no operating point"):
+        mismatch.id_over_gm("lv_nmos", 1.0, 0.5, 50e-9, "nokit", 27)
+
+
+def test_corners_come_from_the_limits(tmp_path):
+    assert [corner[0] for corner in mismatch.corners()] == ["tt", "ss_cold", "ff_hot"]
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(MismatchError, match="no complete"):
+        mismatch.corners(tmp_path / "limits.toml")
+    (tmp_path / "garbled.toml").write_text("[[corner]\n")
+    with pytest.raises(MismatchError):
+        mismatch.corners(tmp_path / "garbled.toml")
+
+
+# VALUES FROM SIGNOFF
+def test_sigmas_are_read_by_row_and_corner():
+    assert mismatch.read_sigmas(CASES / "values.csv", 30) == {
+        ("offset_pair_a", "tt"): 1.5, ("offset_pair_a", "ss_cold"): 2.5, ("offset_pair_b", "tt"): 4.0}
+    assert mismatch.read_sigmas(CASES / "values.csv", 200) == {("offset_pair_a", "tt"): 2.0}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled_values.csv", "not a number"), ("short_values.csv", "4 fields"), ("twice_values.csv", "twice"),
+    ("headless_values.csv", "header"), ("none.csv", "can't read")])
+def test_bad_value_files_fail(name, message):
+    with pytest.raises(MismatchError, match=message):
+        mismatch.read_sigmas(CASES / name)
+
+
+def test_comparison_just_past_the_tolerance_fails():
+    assert mismatch.compare(1.249, 1.0) == pytest.approx(0.249)
+    assert mismatch.compare(0.751, 1.0) == pytest.approx(-0.249)
+    for monte_carlo in (1.251, 0.749):
+        with pytest.raises(MismatchError, match="outside"):
+            mismatch.compare(monte_carlo, 1.0)
+    for monte_carlo, hand in ((1.0, 0.0), (float("nan"), 1.0), (-1.0, 1.0)):
+        with pytest.raises(MismatchError, match="can't compare"):
+            mismatch.compare(monte_carlo, hand)
+
+
+def test_missing_signoff_fails():
+    with pytest.raises(MismatchError, match="not on PATH"):
+        mismatch.monte_carlo(CONFIG, "pair_offset", 30, "tt", signoff="nokit-signoff")
+
+
+# PAIR OFFSET ROWS
+def bias_current():
+    found = re.findall(r"(?m)^\.param\s+ibias\s*=\s*(\d+(?:\.\d+)?)n\s*$", DECK.read_text())
+    assert len(found) == 1, f"{DECK} must set ibias once, in nA"
+    return float(found[0]) * 1e-9
+
+
+def pairs():
+    for name, _, parameters in build.CELLS:
+        pattern = parameters.get("pattern") or "".join(parameters["rows"])
+        yield name, parameters["device"], parameters["width"], parameters["length"], pattern.count("A")
+
+
+@pytest.fixture(scope="module")
+def hand_sigmas():
+    """{(cell, corner): sigma in mV} by hand at every corner."""
+    current = bias_current()
+    found = {}
+    for name, device, width, length, units in pairs():
+        kit = mismatch.kit_mismatch(device)
+        for corner, process, temp, vdd in mismatch.corners():
+            id_over_gm = mismatch.id_over_gm(device, width, length, current / units, process, temp, vdd)
+            found[name, corner] = 1e3 * mismatch.pair_offset_sigma(kit, width, length, units, id_over_gm)
+    return found
+
+
+def test_every_pair_has_its_row_and_the_limit_its_derivation_gives(hand_sigmas):
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+    for name, *_ in pairs():
+        row = rows[f"offset_{name}"]
+        assert (row["figure"], row["samples"], row["statistic"]) == (f"pair_offset.offset_{name}_mv", 30, "sigma")
+        sigmas = [hand_sigmas[name, corner[0]] * 1e-3 for corner in mismatch.corners()]
+        assert row["max"] == mismatch.limit_mv(sigmas)
+
+
+@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+def test_monte_carlo_sigma_matches_hand(hand_sigmas, corner):
+    found = mismatch.monte_carlo(CONFIG, "pair_offset", MONTE_CARLO_SAMPLES, corner)
+    for name, *_ in pairs():
+        mismatch.compare(found[f"offset_{name}"], hand_sigmas[name, corner])
+
+
+# Thirty fixed-seed samples estimate a sigma with about 13 % standard error, and these two draws fall further.
+SAMPLING_MISSES = {
+    "pair_id_pmos_lv": "listed miss: the 30 sign-off samples give a sigma 27 % under the hand figure",
+    "pair_id_nmos_lv": "listed miss: the 30 sign-off samples give a sigma 42 % under the hand figure",
+}
+
+
+def signoff_cases():
+    for name, *_ in pairs():
+        reason = SAMPLING_MISSES.get(name)
+        marks = [pytest.mark.xfail(strict=True, raises=MismatchError, reason=reason)] if reason else []
+        for corner in mismatch.corners():
+            yield pytest.param(name, corner[0], marks=marks, id=f"{name}-{corner[0]}")
+
+
+@pytest.mark.parametrize("name, corner", list(signoff_cases()))
+def test_signoff_sigma_of_30_samples_near_hand(hand_sigmas, name, corner):
+    found = mismatch.read_sigmas(SIGNOFF_VALUES, 30)
+    mismatch.compare(found[f"offset_{name}", corner], hand_sigmas[name, corner])
