@@ -3,14 +3,14 @@ Design review
 
 The plan of the converter has been reviewed twice before any block was drawn.
 The design review of the architecture found twelve faults (R1 to R12), and
-issue 4 added four cases. Each row below gives the failing case, its severity,
+a second review of the plan added four cases. Each row below gives the failing case, its severity,
 the fix that the plan or a block description now carries, and the check that
 covers it. Where that check does not exist yet, the row names the key in
 ``signoff/pending`` under which the finding stays listed until its bench is
 written.
 
-So far only the differential pair cells, the CI time table and the lock check
-exist. Nothing of the ADC has been simulated, so most findings are still open.
+So far only the differential pair cells with their offset rows, the CI time
+table and the lock check exist. Nothing of the ADC has been simulated, so most findings are still open.
 The figures in the failing cases are those of the reviews and were not
 repeated here, except where a check below says so.
 
@@ -135,12 +135,13 @@ Design review of the architecture
      - ``mouldkit:cell:bootstrap_switch`` (tracking bench at vin = 0.7 V,
        ss -40 C)
 
-Issue 4
--------
+Second review of the plan
+-------------------------
 
-Issue 4 is a second review of the plan. Its four cases were worked from the
-plan alone, and nothing was simulated for them. Each one holds for the plan as
-written. The rule each adds is in the description of the block it belongs to
+The second review worked its four cases from the plan alone, and simulated
+nothing for them. Each one holds for the plan as written. We checked case 2
+with a behavioural estimate and case 3 by hand (below). Cases 1 and 4 rest
+on reading the plan, because their blocks are not built. The rule each adds is in the description of the block it belongs to
 (blocks/comparator, blocks/clock_gen, blocks/sample_logic, blocks/sar_logic),
 and the reason of the pending row that covers it now names the check.
 
@@ -208,7 +209,7 @@ are therefore
 - code 255: 1 + (os\ :sub:`2` - os\ :sub:`10`) / LSB
 - code 256: 1 - (os\ :sub:`2` - os\ :sub:`10`) / LSB
 
-and the same holds at 767/768. The issue's sample has 9 mV at 0.325 V and
+and the same holds at 767/768. The review's sample has 9 mV at 0.325 V and
 10 mV at 0.45 V, so os\ :sub:`2` - os\ :sub:`10` = -1 mV = -1.02 LSB. Code 255
 is missing (DNL -1) and code 256 is 2.02 LSB wide (DNL +1.02). A constant
 offset cancels in both widths. The INL at codes 256 and 768 equals the same
@@ -254,7 +255,7 @@ steps just inside and just past 0.5 LSB, and garbled offset tables.
 Case 3, ENOB with the last bit lost
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We repeated the issue's arithmetic by hand. A last bit that stays at one value
+We repeated the review's arithmetic by hand. A last bit that stays at one value
 leaves a 9-bit quantiser with an error variance of 2\ :sup:`2` / 12 = 0.333
 LSB\ :sup:`2`. With 0.2 LSB rms of comparator noise (0.04 LSB\ :sup:`2`) the
 total is 0.373 LSB\ :sup:`2`, 4.48 times the ideal 1/12, so

@@ -24,5 +24,5 @@ The clock feedback control holds the comparator and the delay element in reset w
 
 - The release delay is sized at ss -40 C for the 256-unit step to settle to 0.25 LSB, with the bottom-plate driver and the bit-cell store included, and keeps margin at tt and ff 85 C (design review R1). The settling bench of clock_gen and sar_logic checks it at every corner.
 - Ten bit cycles take less than 50 us at ss -40 C.
-- The comparator and the delay element are held in reset while clk, BUSY or done is high, and BUSY must rise before the clk hold ends (design review R2, issue 4 case 1). Without the clk and BUSY terms the loop free-runs while clk is high, and a decision between the falling edge of clk and the arrival of BUSY stores bit 9 from the previous residue.
+- The comparator and the delay element are held in reset while clk, BUSY or done is high, and BUSY must rise before the clk hold ends (design review R2, second review of the plan, case 1). Without the clk and BUSY terms the loop free-runs while clk is high, and a decision between the falling edge of clk and the arrival of BUSY stores bit 9 from the previous residue.
 - The logic bench and the power bench count the decisions in every period at every corner. The count must be exactly ten.

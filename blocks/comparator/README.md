@@ -23,7 +23,7 @@ Noise and offset are sized as code at all three corners. The noise is sized at f
 
 ## Offset against common mode
 
-In switchback the comparator sees a different common mode at each decision. Decision 2 is made near 0.325 V and the last decisions near 0.45 V. Only the difference between the offsets at these common modes shapes the transfer curve, because a constant offset shifts it as a whole. The widths of codes 255, 256, 767 and 768 are set by decision 2 against decision 10. Each 0.98 mV of difference (one LSB at 1.00 Vpp full scale) widens one code of each pair by one LSB and narrows the other by as much. The DNL row therefore leaves less than half an LSB (about 0.5 mV) for this difference, before any capacitor mismatch is counted (issue 4 case 2).
+In switchback the comparator sees a different common mode at each decision. Decision 2 is made near 0.325 V and the last decisions near 0.45 V. Only the difference between the offsets at these common modes shapes the transfer curve, because a constant offset shifts it as a whole. The widths of codes 255, 256, 767 and 768 are set by decision 2 against decision 10. Each 0.98 mV of difference (one LSB at 1.00 Vpp full scale) widens one code of each pair by one LSB and narrows the other by as much. The DNL row therefore leaves less than half an LSB (about 0.5 mV) for this difference, before any capacitor mismatch is counted (second review of the plan, case 2).
 
 The decision common modes below were printed by `python blocks/comparator/offset_common_mode.py` (ideal binary capacitors, vdd 0.9 V).
 
@@ -34,6 +34,6 @@ The decision common modes below were printed by `python blocks/comparator/offset
 
 ## Rules
 
-- The offset bench finds the trip point at the common mode of every decision, for each mismatch sample and corner. The linearity loop takes these ten offsets (`per_decision` in the estimate) with the extracted capacitor weights, and the DNL and INL rows must hold with them (issue 4 case 2).
+- The offset bench finds the trip point at the common mode of every decision, for each mismatch sample and corner. The linearity loop takes these ten offsets (`per_decision` in the estimate) with the extracted capacitor weights, and the DNL and INL rows must hold with them (second review of the plan, case 2).
 - The input device of each side is drawn as N unit instances. The planted fault halves W of every unit on one side, in schematic and layout, and the expected offset n Ut ln 2 (about 20 to 27 mV) is compared with a hand calculation (design review R4).
-- The .noise figure gets a second source that does not rest on it. A transient S-curve is run with a trnoise current source across drain and source of each noisy device, sized by hand from that device's gm and Id during integration (4kT * gamma * gm, with gamma for its inversion level). The probit sigma must agree with the .noise figure within 15 % (issue 4 case 4). The existing checks test only the trnoise source and the probit fit, because the source is sized from .noise and the S-curve with that source returns it.
+- The .noise figure gets a second source that does not rest on it. A transient S-curve is run with a trnoise current source across drain and source of each noisy device, sized by hand from that device's gm and Id during integration (4kT * gamma * gm, with gamma for its inversion level). The probit sigma must agree with the .noise figure within 15 % (second review of the plan, case 4). The existing checks test only the trnoise source and the probit fit, because the source is sized from .noise and the S-curve with that source returns it.

@@ -20,4 +20,4 @@ BUSY is high during reset as well, as in the thesis (section 4.1). It is formed 
 ## Rules
 
 - The SAMPLE width T meets W * T >= 6.9 * (Ron * W) * 5.8 pF at ss -40 C and vin = 0.7 V, with the boost that the bootstrap capacitor really gives (design review R12). The tracking bench of bootstrap_switch checks the tracked value at vin = 0.7 V at ss -40 C.
-- BUSY is high whenever clk is high and stays high until SAMPLE has ended, with no glitch at the falling edge of clk (issue 4 case 1). It must reach clock_gen before the clk term of the comparator hold ends.
+- BUSY is high whenever clk is high and stays high until SAMPLE has ended, with no glitch at the falling edge of clk (second review of the plan, case 1). It must reach clock_gen before the clk term of the comparator hold ends.
