@@ -36,6 +36,19 @@ class Pcell:
         return f"{self.name}_{self.digest}"
 
 
+# The kit clamps some parameters instead of refusing them (nmos with w = 0 comes back with a flat Activ), so a
+# shape without area marks a device that was not drawn as asked.
+def check_drawn(pcell, path):
+    library = gdstk.read_gds(str(path))
+    cell = next((c for c in library.cells if c.name == pcell.cell_name), None)
+    if cell is None:
+        raise PcellError(f"{path} holds no cell {pcell.cell_name}")
+    for polygon in cell.polygons:
+        if polygon.area() <= 0:
+            raise PcellError(f"{pcell.name} {dict(pcell.params)} came back with a shape of no area on layer "
+                             f"{polygon.layer}/{polygon.datatype}; the kit did not draw these parameters")
+
+
 def klayout_path():
     if os.environ.get("KLAYOUT_PATH"):
         return os.environ["KLAYOUT_PATH"]
@@ -103,6 +116,7 @@ class PcellCache:
                 made = scratch / f"{pcell.cell_name}.gds"
                 if not made.exists() or not gdstk.read_rawcells(str(made)):
                     raise PcellError(f"klayout left no cell for {pcell.name} {dict(pcell.params)}")
+                check_drawn(pcell, made)
                 os.replace(made, self.path(pcell))
         return missing
 

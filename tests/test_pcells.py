@@ -78,6 +78,14 @@ def test_empty_device(tmp_path):
     assert not cache.path(no_gates).exists()
 
 
+def test_zero_width_device(tmp_path):
+    flat = Pcell.of("nmos", w="0u", l="0.5u", ng="1")
+    cache = PcellCache(tmp_path)
+    with pytest.raises(PcellError, match="no area on layer 1/0"):
+        cache.make([flat])
+    assert not cache.path(flat).exists()
+
+
 # REAL DEVICE
 def test_second_make_runs_no_klayout(nmos_cache):
     assert nmos_cache.runs == 1
