@@ -342,6 +342,12 @@ def row_units(roles, row, y, mirror_y, pitch):
 
 
 # INTERDIGITATED PAIR
+def rise(drawing, unit, bus_y, reach):
+    """Source, drain and gate verticals of one unit onto its buses; returns their x."""
+    drain, gate = NETS[unit.role]
+    return [drawing.vertical(unit, terminal, bus_y[net], reach) for terminal, net in (("s", "s"), ("d", drain), ("g", gate))]
+
+
 def interdigitated_pcells(device, width, length, pattern="ABBA", dummies=1):
     pattern = check_interdigitated(pattern, dummies)
     return Builder(device, width, length, cache=False).pcells(len(pattern) + 2 * dummies)
@@ -372,11 +378,7 @@ def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, 
     for unit in units:
         if unit.role == "D":
             continue
-        drain, gate = NETS[unit.role]
-        reach = bus_y[order[-1]]
-        xs.append(drawing.vertical(unit, "s", bus_y["s"], reach))
-        xs.append(drawing.vertical(unit, "d", bus_y[drain], reach))
-        xs.append(drawing.vertical(unit, "g", bus_y[gate], reach))
+        xs.extend(rise(drawing, unit, bus_y, bus_y[order[-1]]))
     bus_left, bus_right = min(xs) - 0.30, max(xs) + 0.30
     for net in order:
         drawing.bus(bus_y[net], bus_left, bus_right)
@@ -462,11 +464,7 @@ def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cac
         if unit.role == "D":
             continue
         targets = sets[0] if unit.row == 1 else sets[1]
-        drain, gate = NETS[unit.role]
-        reach = targets[lower[-1]]
-        xs.append(drawing.vertical(unit, "s", targets["s"], reach))
-        xs.append(drawing.vertical(unit, "d", targets[drain], reach))
-        xs.append(drawing.vertical(unit, "g", targets[gate], reach))
+        xs.extend(rise(drawing, unit, targets, targets[lower[-1]]))
     bus_left, bus_right = min(xs) - 0.30, max(xs) + 0.30
 
     # Each net's two copies are joined on Metal3 beyond the right rail, clear of the Metal1 ties.
