@@ -70,20 +70,16 @@ def test_unknown_pcell(tmp_path):
 
 
 # The kit's nmos divides its width by ng, so ng = 0 fails inside the PCell and KLayout leaves the cell empty.
-def test_empty_device(tmp_path):
-    no_gates = Pcell.of("nmos", w="1u", l="0.5u", ng="0")
+# With w = 0 the kit draws a flat Activ instead of refusing.
+@pytest.mark.parametrize("pcell, message", [
+    (Pcell.of("nmos", w="1u", l="0.5u", ng="0"), "empty"),
+    (Pcell.of("nmos", w="0u", l="0.5u", ng="1"), "no area on layer 1/0"),
+], ids=["no_gates", "zero_width"])
+def test_broken_device(tmp_path, pcell, message):
     cache = PcellCache(tmp_path)
-    with pytest.raises(PcellError, match="empty"):
-        cache.make([no_gates])
-    assert not cache.path(no_gates).exists()
-
-
-def test_zero_width_device(tmp_path):
-    flat = Pcell.of("nmos", w="0u", l="0.5u", ng="1")
-    cache = PcellCache(tmp_path)
-    with pytest.raises(PcellError, match="no area on layer 1/0"):
-        cache.make([flat])
-    assert not cache.path(flat).exists()
+    with pytest.raises(PcellError, match=message):
+        cache.make([pcell])
+    assert not cache.path(pcell).exists()
 
 
 # REAL DEVICE
