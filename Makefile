@@ -13,7 +13,7 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build signoff-primitives signoff-sar_adc unit clean
+.PHONY: all test venv build signoff-primitives signoff-sar_adc unit ci-time clean
 
 all: build signoff-primitives signoff-sar_adc
 
@@ -40,6 +40,13 @@ signoff-sar_adc:
 # UNIT TESTS
 unit: venv
 	$(call timed,$(PYTHON) -m pytest -q tests)
+
+# CI TIME TABLE
+ci-time: venv
+	$(call timed,$(PYTHON) benches/standin/make_standin.py transient && $(PYTHON) benches/standin/make_standin.py layout)
+	$(call timed,$(PYTHON) benches/standin/measure.py transient)
+	$(call timed,$(PYTHON) benches/standin/measure.py extract)
+	$(call timed,$(PYTHON) benches/standin/measure.py project)
 
 clean:
 	rm -rf build

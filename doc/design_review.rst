@@ -115,7 +115,9 @@ Design review of the architecture
        the long one in ``make mc``, the trnoise bandwidth from the
        integration window, and MIM-heavy cells extracted with "c" and the
        array once.
-     - doc/ci_time.rst
+     - The CI time note measures the stand-in and projects 145 minutes on
+       two cores, 208 CPU-minutes of it for the dynamic bench, so this
+       finding is still open under ``sar_adc:spec:enob*``
    * - R11
      - Comparator noise sized at 0.2 LSB at tt is about 0.28 LSB at ff 85 C,
        because gm/Id and the latch Vt both fall.

@@ -1,0 +1,356 @@
+CI time
+=======
+
+CI must finish within 60 minutes on a two-core machine, and we keep it near
+45 minutes. The long poles are the transistor-level transients of the whole
+ADC, the extraction of its 2,000 unit capacitors and the planted faults,
+which extract and simulate again. The ADC does not exist yet, so we measure
+these stages on a stand-in of its size and project the benches of the plan
+from those figures. Measured figures and projections are kept in separate
+tables, and every figure names the run that made it.
+
+As it stands, the projection is 145 minutes on two cores, well over the
+limit. The dynamic bench alone takes 208 CPU-minutes. The sections below
+give the figures behind this and the share of each bench.
+
+Stand-in
+--------
+
+``benches/standin/make_standin.py transient`` writes a netlist of 451
+sg13_hv_nmos and sg13_hv_pmos devices (PSP 103) and 2,000 cap_cmim units of
+2 x 2 um, and the decks that run it. Each side has a binary array of 1, 2,
+4 ... 256 and 489 units (1,000 units), whose bottom plates are driven by
+two-stage drivers from a ten-bit Johnson counter of C2MOS flip-flops.
+Successive bits switch in opposite directions, so each top plate swings
+around 0.45 V as in a SAR and stays inside the rails. Switches reset the top
+plates between conversions, and an hv latch clocked through a 40-inverter
+delay line compares them. Each 1 ms period holds one conversion of ten 5 us
+bit cycles and is idle for the remaining 948 us, as the ADC is. Two trnoise
+sources of 0.2 mV rms in series with the latch inputs stand for the
+comparator noise.
+
+Every deck runs with these settings:
+
+- gear integration, reltol at 1e-4, a 1 Tohm shunt and 0.1 fF on every
+  node (see Convergence)
+- every stimulus edge 0.35 us after a whole microsecond, clear of both
+  trnoise grids
+- a step ceiling of 1 us
+- only the four measured nodes saved
+- one thread per ngspice run (``OMP_NUM_THREADS=1`` and ``set
+  num_threads=1``) and ``rndseed=1``
+
+A run counts only if it shows no ngspice error, holds at least tstop / tmax
+accepted timepoints, and prints the tenth rising edge of the latch clock,
+the first latch decision and the last fall of the largest plate, which must
+lie in the last simulated period. ``benches/standin/measure.py`` refuses
+any other run, and its parsers are tested in
+``tests/test_standin_measure.py``.
+
+``make_standin.py layout`` writes mim_standin, 50 x 40 units of the kit's
+cmim PCell (2 x 2 um) on a 4 um pitch. Metal5 rows on a spine join the
+bottom plates and TopMetal1 columns on a bar join the top plates. The cell
+has no dummy ring and no shield.
+
+Measured stages
+---------------
+
+Our own runs were made on 2026-12-25 (UTC) on this 8-core machine, two
+ngspice runs at a time, each on one thread, with ngspice 45 and the kit's
+corner libraries. A repeat of ff_hot_nt1u ran beside the first two runs.
+``make ci-time`` repeats them.
+
+.. list-table:: Measured stages
+   :header-rows: 1
+
+   * - Stage
+     - Run
+     - Wall
+     - CPU
+   * - Virtual environment
+     - ``bash .ci/run`` on a clean clone, 2026-12-24
+     - 13 s
+     - not measured
+   * - Layouts and netlists
+     - ``bash .ci/run`` on a clean clone, 2026-12-24
+     - 2 s
+     - not measured
+   * - Primitives sign-off
+     - ``bash .ci/run`` on a clean clone, 2026-12-24, and ``time signoff run
+       signoff/primitives.toml`` in the work tree
+     - 8 s
+     - 57 s
+   * - Unit tests, with the pair Monte Carlo gate (200 samples at 3 corners)
+     - ``bash .ci/run`` on a clean clone, 2026-12-24, and ``time pytest -q
+       tests`` in the work tree
+     - 75 s
+     - 259 s
+   * - Stand-in transients, six runs
+     - ``measure.py transient``, 00:10 to 00:30
+     - 19.4 min
+     - 32.4 min
+   * - Extraction of mim_standin with "c"
+     - ``measure.py extract``, which runs ``signoff extract -j 1``, 00:32
+     - 1.8 s
+     - 2.5 s
+
+The whole clean-clone CI run took 102 s on this eight-core machine with all its cores.
+
+.. list-table:: Stand-in transients (``measure.py transient``)
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - trnoise NT
+     - Simulated
+     - Accepted timepoints
+     - Newton iterations
+     - Transient CPU
+     - ms per timepoint
+     - ms per iteration
+   * - tt_quiet
+     - tt
+     - off
+     - 2 ms
+     - 9,503
+     - 46,624
+     - 199.1 s
+     - 20.9
+     - 4.27
+   * - tt_nt1u
+     - tt
+     - 1 us
+     - 2 ms
+     - 16,431
+     - 60,414
+     - 243.9 s
+     - 14.8
+     - 4.04
+   * - tt_nt100n
+     - tt
+     - 100 ns
+     - 1 ms
+     - 47,702
+     - 109,138
+     - 451.1 s
+     - 9.5
+     - 4.13
+   * - ss_cold_nt1u
+     - ss_cold
+     - 1 us
+     - 2 ms
+     - 16,146
+     - 62,788
+     - 228.8 s
+     - 14.2
+     - 3.64
+   * - ff_hot_nt1u
+     - ff_hot
+     - 1 us
+     - 2 ms
+     - 16,675
+     - 68,095
+     - 281.9 s
+     - 16.9
+     - 4.14
+   * - tt_nt1u_4m
+     - tt
+     - 1 us
+     - 4 ms
+     - 32,949
+     - 121,037
+     - 479.3 s
+     - 14.5
+     - 3.96
+
+Transient CPU is ngspice's own transient time. Parse and operating point
+take another 10.4 s of process CPU per run (tt_nt1u). The tt_nt100n run
+covers one period only, to keep it near 8 CPU-minutes.
+
+The cost of a timepoint depends on what happens at it. The quiet run needs
+4.9 iterations per timepoint, while each trnoise step adds about 3.5
+timepoints at NT = 1 us (4.3 at 100 ns) of about 2 iterations each. The
+cost of an iteration hardly moves (3.6 to 4.3 ms at every corner and
+setting). At NT = 1 us, one simulated period costs 122 s of CPU at tt,
+114 s at ss_cold and 141 s at ff_hot.
+
+Two figures check the ms per timepoint:
+
+- The 4 ms run adds 16,518 timepoints to the 2 ms run at 14.36 ms of
+  process CPU each (from the kernel's accounting of the ngspice process),
+  against 14.84 ms from ngspice's own clock. ``measure.py`` fails if the
+  two differ by more than a factor of 1.5.
+- The design review found 9 to 17 ms per timepoint. We measure 14.2 to
+  16.9 ms at NT = 1 us over the three corners, so the two agree. A factor
+  of two either way (under 8.5 or over 28 ms) would have shown.
+
+The timepoint count does not agree as well. The review's 286,000 timepoints
+for 65 conversions are 4,400 per period, while the stand-in takes 8,073 to
+8,338 per period at NT = 1 us. Most of the difference is the tighter
+reltol. An earlier version of the tt_nt1u deck at the default reltol took
+5,470 per period (a ``measure.py transient`` run on 2026-12-24, which then
+stopped at ff_hot). The rest may be the stand-in's own activity, because
+its latch clock passes through 40 inverters twice in every bit cycle, which
+the ADC's release delay may not. The first transient of the extracted
+sar_adc will settle this, and this table is updated then.
+
+Extraction is not a long pole. ``signoff extract`` took 1.8 s of wall time
+for the 2,000 units with "c" and wrote all 2,000 cap_cmim. One-off runs of
+the same command on copies of the configuration under build/ gave 3.3 s
+with "rc", and 2.0 s ("c") or 2.9 s ("rc") on a copy of the cell with a
+TopMetal2 plane over it. The "rc" netlist holds 4,168 resistors, which add
+about as many nodes to every transient.
+
+Projection
+----------
+
+The projection is ``measure.py project``, which reads the two tables above.
+Nothing in it was run as a bench, because no bench of sar_adc exists yet.
+It assumes the following:
+
+- Every run of the whole ADC costs the stand-in's setup (10.4 s) plus its
+  CPU per simulated period at the corner.
+- The dynamic bench simulates 33 periods (the 32-conversion record and one
+  lead-in period) at NT = 1 us at each corner.
+- The power bench simulates three periods at each corner at 0.9 V and again
+  at 0.6 V, at tt_quiet's cost scaled by the corner's NT = 1 us run.
+- The linearity bench makes one operating point and small-signal run of the
+  whole ADC per sample, 30 samples at each corner.
+- The comparator offset search takes 12 steps (60 mV down to 0.015 mV) per
+  sample, 30 samples at each corner. Each step costs 0.4 s, the CPU per
+  sample of today's pair Monte Carlo. The noise bench is one such run per
+  corner.
+- The array is extracted once in sar_adc, and each of the two simulated
+  faults extracts again, each time at mim_standin's 2.5 s. The MSB-unit
+  fault reruns the linearity bench and the comparator fault reruns the
+  offset bench. The two ring faults only run the layout-rule script.
+- Runs are spread over the two cores longest first. Make stages never run
+  side by side.
+
+.. list-table:: Benches, projected
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-min
+     - Longest run (min)
+   * - dynamic
+     - 3
+     - 208.0 (tt 67.3, ss_cold 63.1, ff_hot 77.7)
+     - 77.7
+   * - power
+     - 6
+     - 31.8
+     - 5.9
+   * - linearity
+     - 90
+     - 15.6
+     - 0.2
+   * - comparator_offset
+     - 90
+     - 7.2
+     - 0.1
+   * - comparator_noise
+     - 3
+     - under 0.1
+     - under 0.1
+
+.. list-table:: CI stages on two cores, projected
+   :header-rows: 1
+
+   * - Stage
+     - CPU-min
+     - Wall (min)
+   * - make build
+     - 0.1
+     - 0.1
+   * - signoff run signoff/primitives.toml (57 s of CPU, shared over two cores)
+     - 1.0
+     - 0.5
+   * - signoff run signoff/sar_adc.toml
+     - 262.8
+     - 131.4
+   * - fault msb_unit_removed
+     - 15.7
+     - 7.9
+   * - fault comparator_input_w_halved
+     - 7.2
+     - 3.6
+   * - unit tests (tests/test_mismatch.py)
+     - 4.0
+     - 2.0
+   * - Total
+     -
+     - 145.4
+
+On the same figures, the review's 65-conversion record at three corners
+would take 260 minutes on two cores, against the 93 minutes that the review
+estimated.
+
+What this means
+---------------
+
+Without the dynamic bench, the stages above already take about 41 minutes on
+two cores. The power bench is the next largest item, at 16 minutes of wall
+time. Near 45 minutes, the dynamic bench therefore has a few minutes left,
+while one 33-period record costs 63 to 78 CPU-minutes at a single corner.
+The 32-conversion record at three corners cannot fit, whatever the trnoise
+bandwidth. Turning trnoise off saves only a fifth of the cost per period
+(100 s against 122 s at tt).
+
+The choice between a shorter or single-corner dynamic bench in CI and a
+different split between CI and ``make mc`` belongs to the plan, once the
+first transient of the real ADC has replaced the stand-in's figures.
+``make ci-time`` fails while the projected total is over 60 minutes.
+
+Convergence
+-----------
+
+The stand-in did not run with ngspice's defaults. These runs were made on
+2026-12-24 and 2026-12-25 on hand-edited copies of the decks under
+build/standin/.
+
+- Without the shunt, gmin stepping and source stepping both fail at the
+  operating point. With 1 Tohm, source stepping converges.
+- With the trapezoidal rule, runs with trnoise at tt stopped with "timestep
+  too small" within the first 40 us, mostly at a clock edge.
+- With gear integration at the default reltol, nine of fifteen ff_hot runs
+  with a noise source stopped at a clock or conversion edge in the first or
+  second period. Whether a run passed turned on small changes to the deck
+  (shunt capacitance, edge offset, edge rate, gmin). A trrandom source and
+  a Norton trnoise source each stopped at the same instant as trnoise, so
+  the failure follows the timepoints that the noise forces rather than the
+  noise code. A quiet ff_hot run passed.
+- reltol at 1e-4, trtol at 1 and first-order gear each got past the failing
+  edge, with 1.6 to 1.8 times the timepoints. No run at reltol 1e-4 has
+  stopped so far (every run in the table above and a repeat of
+  ff_hot_nt1u).
+- ngspice names the first free node (xdut.clkg) as the trouble node in
+  nearly every failure.
+
+The benches of the real ADC may meet the same failures, so their options
+belong in the plan before the first long run. A run that stops is never a
+figure here, and ``measure.py`` refuses it.
+
+Three further findings bear on the benches:
+
+- A free-running 5 us clock source put its edges into the idle part of
+  every period and gave 14,247 timepoints in a quiet 2 ms, against 3,991
+  with the clock held to the conversion (both at the default reltol).
+- Saving every node instead of the four that are measured cost 24 % more
+  transient CPU at tt_quiet and 17 % more at tt_nt1u (two ``measure.py
+  transient`` runs on 2026-12-24 at the default reltol).
+- trnoise does not repeat exactly with rndseed set. Two identical 60 us runs
+  at NT = 100 ns gave 4,160 and 4,162 accepted timepoints.
+
+Not measured
+------------
+
+The projection leaves out what we could not run yet. These items must be
+measured once they exist:
+
+- DRC of the ADC layout, and the extraction of its transistors and wiring
+- the real comparator, SAR logic and delay elements, and their activity per
+  bit cycle
+- any bench of sar_adc, and any run at 0.6 V
+- signoff's own work per run, and CI's two-core machine itself
