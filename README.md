@@ -35,7 +35,7 @@ PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH
     make        # build every layout and netlist, then signoff run on both configurations
     make test   # the same, then the unit tests
 
-The first run creates the virtual environment build/venv with pinned versions. `make` writes build/gds/*.gds and build/spice/*.spice, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment.
+The first run creates the virtual environment build/venv with pinned versions. `make` writes build/gds/*.gds and build/spice/*.spice, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 20 minutes on three cores) and fails while the projected CI time is over 60 minutes; it is not part of `make test`.
 
 The test command is `make test`. CI (.ci/run) installs missing tools, checks the locked files with `signoff lock`, runs the stages of `make test` one at a time, prints the time of each and prints signoff/pending at the end.
 
