@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter has been reviewed twice before any block was drawn.
+Two reviews of the converter's plan were written before any ADC block was drawn.
 The design review of the architecture found twelve faults (R1 to R12), and
 a second review of the plan added four cases. Each row below gives the failing case, its severity,
 the fix that the plan or a block description now carries, and the check that
@@ -197,7 +197,7 @@ and the reason of the pending row that covers it now names the check.
      - medium
      - An S-curve with a trnoise current source across each noisy device,
        sized by hand from its gm and Id during integration
-       (4kT * gamma * gm), is compared with .noise within 15 %.
+       (4kT * gamma * gm), must agree with .noise within 15 %.
      - ``mouldkit:study:comparator_trnoise``
 
 Case 2, sign of the DNL

@@ -128,6 +128,7 @@ vdd vdd 0 {vdd}
 {source}
 xunit d d {rail} {rail} {model} w={w}u l={l}u ng=1
 .control
+set num_threads=1
 dc iunit {low} {high} {step}
 let vgs = abs(v(d) - {rail_volts})
 print vgs[0] vgs[1]
@@ -165,13 +166,16 @@ def id_over_gm(device, w, l, current, process, temp, vdd=0.9, folder=None, ngspi
     source = f"iunit d 0 {low:.6e}" if pmos else f"iunit vdd d {low:.6e}"
     deck = OP_DECK.format(model=model, folder=folder, library=f"MOS{family}", process=process, temp=temp, vdd=vdd,
                           source=source, rail=rail, rail_volts=vdd if pmos else 0, w=w, l=l, low=f"{low:.6e}", high=f"{high:.6e}", step=f"{high - low:.6e}")
-    osdi = sorted(Path(folder).parent.joinpath("osdi").glob("*.osdi"))
+    kit_init = folder.parent / ".spiceinit"
+    if not kit_init.is_file():
+        raise MismatchError(f"there is no {kit_init}")
 
     with tempfile.TemporaryDirectory(prefix="id_over_gm_") as scratch:
         scratch = Path(scratch)
-        (scratch / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
+        shutil.copy(kit_init, scratch / ".spiceinit")
         (scratch / "unit.sp").write_text(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(scratch))
+        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(scratch), PDK="ihp-sg13g2",
+                           PDK_ROOT=str(folder.parents[3]))
         done = subprocess.run([program, "-b", "unit.sp"], cwd=scratch, capture_output=True, text=True,
                               env=environment, timeout=120)
     log = done.stdout + done.stderr

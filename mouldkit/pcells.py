@@ -36,13 +36,19 @@ class Pcell:
         return f"{self.name}_{self.digest}"
 
 
+def drawn_cell(pcell, path):
+    """The PCell's cell in a GDS file, or None when the file holds no such cell or only empty ones."""
+    library = gdstk.read_gds(str(path))
+    cell = next((c for c in library.cells if c.name == pcell.cell_name), None)
+    return cell if cell is not None and cell.bounding_box() is not None else None
+
+
 # The kit clamps some parameters instead of refusing them (nmos with w = 0 comes back with a flat Activ), so a
 # shape without area marks a device that was not drawn as asked.
 def check_drawn(pcell, path):
-    library = gdstk.read_gds(str(path))
-    cell = next((c for c in library.cells if c.name == pcell.cell_name), None)
+    cell = drawn_cell(pcell, path) if path.exists() else None
     if cell is None:
-        raise PcellError(f"{path} holds no cell {pcell.cell_name}")
+        raise PcellError(f"klayout left no cell for {pcell.name} {dict(pcell.params)}")
     for polygon in cell.polygons:
         if polygon.area() <= 0:
             raise PcellError(f"{pcell.name} {dict(pcell.params)} came back with a shape of no area on layer "
@@ -114,8 +120,6 @@ class PcellCache:
                 raise PcellError(report["error"])
             for pcell in missing:
                 made = scratch / f"{pcell.cell_name}.gds"
-                if not made.exists() or not gdstk.read_rawcells(str(made)):
-                    raise PcellError(f"klayout left no cell for {pcell.name} {dict(pcell.params)}")
                 check_drawn(pcell, made)
                 os.replace(made, self.path(pcell))
         return missing
@@ -124,8 +128,7 @@ class PcellCache:
         path = self.path(pcell)
         if not path.exists():
             raise PcellError(f"{pcell.name} {dict(pcell.params)} was not made; call make() with every device first")
-        library = gdstk.read_gds(str(path))
-        cell = next((c for c in library.cells if c.name == pcell.cell_name), None)
-        if cell is None or cell.bounding_box() is None:
+        cell = drawn_cell(pcell, path)
+        if cell is None:
             raise PcellError(f"{path} holds no drawn cell {pcell.cell_name}")
         return cell

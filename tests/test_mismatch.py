@@ -163,7 +163,7 @@ def pairs():
 
 @pytest.fixture(scope="module")
 def hand_sigmas():
-    """{(cell, corner): sigma in mV} by hand at every corner."""
+    """{(cell, corner): sigma in mV} from the hand formula, with simulated Id/gm, at every corner."""
     current = bias_current()
     found = {}
     for name, device, width, length, units in pairs():

@@ -128,6 +128,8 @@ def test_tables_are_read_and_garbled_ones_refused(tmp_path):
     twice.write_text((CASES / "extract.csv").read_text() + "mim_standin,2000,2,3\n")
     with pytest.raises(MeasureError, match="mim_standin appears twice"):
         measure.read_table(twice, measure.EXTRACT_COLUMNS)
+    with pytest.raises(MeasureError, match="No such file"):
+        measure.read_table(tmp_path / "none.csv", measure.EXTRACT_COLUMNS)
 
 
 # PROJECTION

@@ -150,8 +150,11 @@ def write_table(path, columns, rows):
 
 
 def read_table(path, columns):
-    with open(path, newline="") as handle:
-        rows = list(csv.reader(handle))
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}; run measure.py transient and extract first") from None
     if not rows or rows[0] != columns:
         raise MeasureError(f"{path}: header is not {','.join(columns)}")
     table = {}

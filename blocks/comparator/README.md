@@ -36,4 +36,4 @@ The decision common modes below were printed by `python blocks/comparator/offset
 
 - The offset bench finds the trip point at the common mode of every decision, for each mismatch sample and corner. The linearity loop takes these ten offsets (`per_decision` in the estimate) with the extracted capacitor weights, and the DNL and INL rows must hold with them (second review of the plan, case 2).
 - The input device of each side is drawn as N unit instances. The planted fault halves W of every unit on one side, in schematic and layout, and the expected offset n Ut ln 2 (about 20 to 27 mV) is compared with a hand calculation (design review R4).
-- The .noise figure gets a second source that does not rest on it. A transient S-curve is run with a trnoise current source across drain and source of each noisy device, sized by hand from that device's gm and Id during integration (4kT * gamma * gm, with gamma for its inversion level). The probit sigma must agree with the .noise figure within 15 % (second review of the plan, case 4). The existing checks test only the trnoise source and the probit fit, because the source is sized from .noise and the S-curve with that source returns it.
+- The .noise figure gets a second source that does not rest on it. A transient S-curve is run with a trnoise current source across drain and source of each noisy device, sized by hand from that device's gm and Id during integration (4kT * gamma * gm, with gamma for its inversion level). The probit sigma must agree with the .noise figure within 15 % (second review of the plan, case 4). The plan's other noise cross-checks can test only the trnoise source and the probit fit, because that source is sized from .noise and an S-curve run with it returns the same figure.
