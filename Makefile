@@ -5,7 +5,7 @@ export PDK_ROOT KLAYOUT_PATH
 BASE_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-REQUIREMENTS := gdstk==1.0.3 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+REQUIREMENTS := gdstk==1.0.3 klayout==0.30.12 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
 # Each stage prints its time on a line of its own, which .ci/run collects.
 timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
@@ -13,11 +13,11 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build signoff-primitives signoff-sar_adc unit ci-time clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit ci-time clean
 
 all: build signoff-primitives signoff-sar_adc
 
-test: all unit
+test: all rules unit
 
 # VIRTUAL ENVIRONMENT
 $(VENV)/.installed: Makefile
@@ -29,6 +29,11 @@ venv: $(VENV)/.installed
 # LAYOUTS AND NETLISTS
 build: venv
 	$(call timed,$(PYTHON) -m mouldkit.build)
+
+# LAYOUT RULES
+# Judges every layout under build/gds that the build left, so a planted fault's copy is judged as it was built.
+rules: venv
+	$(call timed,$(PYTHON) -m mouldkit.rules build/gds build/groups)
 
 # SIGN-OFF
 signoff-primitives:

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
+NSD = (7, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)
@@ -11,8 +12,24 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
+MIM = (36, 0)
 THICKGATEOX = (44, 0)
+PWELL = (46, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 TEXT = 25  # datatype of a pin label on its metal
+
+# Conductors from the bottom up, each with the cut that joins it to the next one
+METAL_STACK = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
+VIA_STACK = (VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2)
 
 GRID = 0.005
 SOURCE_DRAIN = 0.34  # Activ beyond the gate of a one-finger PCell
