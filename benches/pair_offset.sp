@@ -5,7 +5,7 @@ pair input-referred offset at equal drain currents, one mismatch sample
 vdd vdd 0 {vdd}
 
 * PMOS PAIR, INTERDIGITATED
-xpid pid1 pid2 pid1 pid2 vdd vdd pair_id_pmos_lv
+xpid pid1 pid2 pid1 pid2 vdd vdd 0 pair_id_pmos_lv
 ipid1 pid1 0 {ibias}
 ipid2 pid2 0 {ibias}
 
@@ -20,7 +20,7 @@ incc1 vdd ncc1 {ibias}
 incc2 vdd ncc2 {ibias}
 
 * PMOS PAIR, COMMON CENTROID
-xpcc pcc1 pcc2 pcc1 pcc2 vdd vdd pair_cc_pmos_lv
+xpcc pcc1 pcc2 pcc1 pcc2 vdd vdd 0 pair_cc_pmos_lv
 ipcc1 pcc1 0 {ibias}
 ipcc2 pcc2 0 {ibias}
 
@@ -30,7 +30,7 @@ ihnid1 vdd hnid1 {ibias}
 ihnid2 vdd hnid2 {ibias}
 
 * HV PMOS PAIR, COMMON CENTROID
-xhpcc hpcc1 hpcc2 hpcc1 hpcc2 vdd vdd pair_cc_pmos_hv
+xhpcc hpcc1 hpcc2 hpcc1 hpcc2 vdd vdd 0 pair_cc_pmos_hv
 ihpcc1 hpcc1 0 {ibias}
 ihpcc2 hpcc2 0 {ibias}
 

@@ -14,32 +14,37 @@ CELLS = [
     ("pair_cc_pmos_lv", pairs.common_centroid, dict(device="lv_pmos", width=1.25, length=0.5, rows=("ABBA", "BAAB"))),
     ("pair_id_nmos_hv", pairs.interdigitated, dict(device="hv_nmos", width=1.0, length=0.5, pattern="ABBA", dummies=2)),
     ("pair_cc_pmos_hv", pairs.common_centroid, dict(device="hv_pmos", width=1.0, length=0.5, rows=("AB", "BA"))),
+    ("guard_ring_substrate", pairs.single, dict(device="lv_nmos", width=1.0, length=0.5, rings=("substrate",))),
+    ("guard_ring_well", pairs.single, dict(device="lv_pmos", width=1.0, length=0.5, rings=("well",))),
 ]
 
 
-def write(pair, root):
-    gds = Path(root, "gds", f"{pair.name}.gds")
-    spice = Path(root, "spice", f"{pair.name}.spice")
-    groups = Path(root, "groups", f"{pair.name}.json")
+def write(made, root):
+    gds = Path(root, "gds", f"{made.name}.gds")
+    spice = Path(root, "spice", f"{made.name}.spice")
+    groups = Path(root, "groups", f"{made.name}.json")
     for path in (gds, spice, groups):
         path.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(pair.cell, *pair.cell.dependencies(True))
+    library.add(made.cell, *made.cell.dependencies(True))
     library.write_gds(str(gds))
-    spice.write_text(pair.spice)
-    groups.write_text(json.dumps({"cell": pair.name, "groups": pair.groups, "pins": pair.pins}, indent=1) + "\n")
+    spice.write_text(made.spice)
+    groups.write_text(json.dumps({"cell": made.name, "groups": made.groups, "pins": made.pins}, indent=1) + "\n")
 
 
-PLANS = {pairs.interdigitated: pairs.interdigitated_pcells, pairs.common_centroid: pairs.common_centroid_pcells}
+# PCells that each generator asks for, so that one klayout run makes all of them
+PLANS = {pairs.interdigitated: pairs.interdigitated_pcells, pairs.common_centroid: pairs.common_centroid_pcells,
+         pairs.single: pairs.single_pcells}
 
 
 def main(root="build"):
     cache = PcellCache(folder=str(Path(root, "pcells")))
-    cache.make([pcell for _, generator, parameters in CELLS for pcell in PLANS[generator](**parameters)])
+    cache.make([pcell for _, generator, parameters in CELLS
+                for pcell in PLANS[generator](**{k: v for k, v in parameters.items() if k != "rings"})])
     for name, generator, parameters in CELLS:
-        pair = generator(name=name, cache=cache, **parameters)
-        write(pair, root)
-        print(f"{name}: {len(pair.units)} units, build/gds/{name}.gds")
+        made = generator(name=name, cache=cache, **parameters)
+        write(made, root)
+        print(f"{name}: {len(made.units)} MOS units, rings {', '.join(ring.kind for ring in made.rings)}")
     print(f"klayout runs: {cache.runs}")
 
 

@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from . import rings as guard_rings
 from . import tech
 from .pcells import Pcell, PcellCache
 
@@ -123,6 +124,8 @@ class Pair:
     spice: str
     groups: list
     units: list = field(default_factory=list)
+    ports: tuple = PORTS
+    rings: list = field(default_factory=list)
 
 
 class Drawing:
@@ -304,9 +307,9 @@ class Builder:
         model = self.kind.model
         return f"x{unit.name} {' '.join(nets)} {model} w={tech.microns(self.width)} l={tech.microns(self.length)} ng=1"
 
-    def subcircuit(self, name, units, generator):
+    def subcircuit(self, name, units, generator, ports=PORTS):
         lines = [f"* {name}: written by mouldkit.pairs.{generator} from its parameters",
-                 f".subckt {name} {' '.join(PORTS)}"]
+                 f".subckt {name} {' '.join(ports)}"]
         for unit in units:
             if unit.role == "D":
                 lines.append(self.instance_line(unit, ("b", "b", "b", "b")))
@@ -316,7 +319,7 @@ class Builder:
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 
-    def groups(self, drawing, units):
+    def groups(self, drawing, units, kinds):
         def gate_centre(unit):
             shape = drawing.shape
             x = drawing.to_x(unit, (shape.gate[0] + shape.gate[1]) / 2)
@@ -327,6 +330,7 @@ class Builder:
                  "roles": {"A": {"drain": "d1", "gate": "g1", "source": "s"},
                            "B": {"drain": "d2", "gate": "g2", "source": "s"},
                            "dummy": {"drain": "b", "gate": "b", "source": "b"}},
+                 "rings": list(kinds),
                  "units": {role: [gate_centre(u) for u in units if u.role == key]
                            for role, key in (("A", "A"), ("B", "B"), ("dummy", "D"))}}]
 
@@ -341,6 +345,33 @@ def row_units(roles, row, y, mirror_y, pitch):
             for column, role in enumerate(roles)]
 
 
+# RINGS
+def ring_plan(device, kinds=None):
+    """Ring kinds from the inside out and their nets; the ring that taps the body is b."""
+    if device not in tech.DEVICES:
+        raise ValueError(f"unknown device {device!r}; choose from {', '.join(tech.DEVICES)}")
+    well = tech.DEVICES[device].well
+    kinds = (("well", "substrate") if well else ("substrate",)) if kinds is None else guard_rings.check_order(kinds)
+    if "well" in kinds and not well:
+        raise ValueError(f"a {device} pair sits in the substrate, so it takes no well ring")
+    nets = ["b" if (kind == "well") == well else guard_rings.NETS[kind] for kind in kinds]
+    return kinds, nets
+
+
+def surround(drawing, kinds, nets, taps, rail_left, rail_right):
+    """Rings around the drawing; Metal1 bridges at each tap row join the body ring to the end rails."""
+    drawn = guard_rings.enclose(drawing.cell, kinds, nets, labels=[net != "b" for net in nets])
+    for ring in drawn:
+        if ring.net == "b":
+            x0, _, x1, _ = ring.hole
+            for low, high in taps:
+                drawing.rect(tech.METAL1, x0 - ring.width, low, rail_left + RAIL_WIDTH, high)
+                drawing.rect(tech.METAL1, rail_right - RAIL_WIDTH, low, x1 + ring.width, high)
+        else:
+            drawing.pins[ring.net] = {"layer": tech.METAL1, "point": ring.pin_point}
+    return drawn
+
+
 # INTERDIGITATED PAIR
 def rise(drawing, unit, bus_y, reach):
     """Source, drain and gate verticals of one unit onto its buses; returns their x."""
@@ -353,8 +384,9 @@ def interdigitated_pcells(device, width, length, pattern="ABBA", dummies=1):
     return Builder(device, width, length, cache=False).pcells(len(pattern) + 2 * dummies)
 
 
-def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, cache=None):
+def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, cache=None, rings=None):
     pattern = check_interdigitated(pattern, dummies)
+    kinds, nets = ring_plan(device, rings)
     name = name or f"pair_id_{device}"
     builder = Builder(device, width, length, cache)
     roles = "D" * dummies + pattern + "D" * dummies
@@ -391,10 +423,12 @@ def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, 
     tie_dummies(drawing, units, row_left, row_right, low, shape.width + PAD_HIGH)
     drawing.pin("b", tech.METAL1, row_left + RAIL_WIDTH / 2, (low + high) / 2)
     drawing.implants([(0.0, shape.width)])
+    drawn = surround(drawing, kinds, nets, [(low, high)], row_left, row_right)
 
-    spice = builder.subcircuit(name, units, "interdigitated")
+    ports = PORTS + tuple(net for net in nets if net != "b")
+    spice = builder.subcircuit(name, units, "interdigitated", ports)
     return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice,
-                builder.groups(drawing, units), units)
+                builder.groups(drawing, units, kinds), units, ports, drawn)
 
 
 def tap_outline_margin(builder):
@@ -424,8 +458,9 @@ def common_centroid_pcells(device, width, length, rows=("ABBA", "BAAB")):
     return Builder(device, width, length, cache=False).pcells(len(rows[0]) + 2)
 
 
-def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cache=None):
+def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cache=None, rings=None):
     rows = check_common_centroid(rows)
+    kinds, nets = ring_plan(device, rings)
     name = name or f"pair_cc_{device}"
     builder = Builder(device, width, length, cache)
     columns = len(rows[0]) + 2
@@ -490,7 +525,48 @@ def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cac
         tie_dummies(drawing, [u for u in units if u.row == row], row_left, row_right, bottom_low, top_high)
     drawing.pin("b", tech.METAL1, row_left + RAIL_WIDTH / 2, (bottom_low + bottom_high) / 2)
     drawing.implants([(dummy_low, dummy_high + shape.width)])
+    drawn = surround(drawing, kinds, nets, [(bottom_low, bottom_high), (top_low, top_high)], row_left, row_right)
 
-    spice = builder.subcircuit(name, units, "common_centroid")
+    ports = PORTS + tuple(net for net in nets if net != "b")
+    spice = builder.subcircuit(name, units, "common_centroid", ports)
     return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice,
-                builder.groups(drawing, units), units)
+                builder.groups(drawing, units, kinds), units, ports, drawn)
+
+
+# ONE DEVICE IN ITS RINGS
+def single_pcells(device, width, length):
+    return Builder(device, width, length, cache=False).pcells(1)
+
+
+def single(device, width, length, name=None, cache=None, rings=None):
+    """One unit whose rings are its only body tap, with drain, gate and source on Metal2 buses."""
+    kinds, nets = ring_plan(device, rings)
+    name = name or f"single_{device}"
+    builder = Builder(device, width, length, cache)
+    drawing = builder.drawing(name, 1)
+    shape = drawing.shape
+    unit = Unit("A", "a", 0, 0, 0.0, 0.0, False, False)
+    drawing.place(unit)
+
+    # BUSES ABOVE THE DEVICE
+    order = ("g", "d", "s")
+    bus_y = {net: shape.width + FIRST_BUS + k * BUS_PITCH for k, net in enumerate(order)}
+    xs = [drawing.vertical(unit, net, bus_y[net], bus_y[order[-1]]) for net in order]
+    for net in order:
+        drawing.bus(bus_y[net], min(xs) - 0.30, max(xs) + 0.30)
+        drawing.pin(net, tech.METAL2, min(xs) - 0.15, bus_y[net])
+    drawing.implants([(0.0, shape.width)])
+
+    drawn = guard_rings.enclose(drawing.cell, kinds, nets)
+    for ring in drawn:
+        drawing.pins[ring.net] = {"layer": tech.METAL1, "point": ring.pin_point}
+    ports = ("d", "g", "s") + tuple(nets)
+    spice = "\n".join([f"* {name}: written by mouldkit.pairs.single from its parameters",
+                       f".subckt {name} {' '.join(ports)}",
+                       builder.instance_line(unit, ("d", "g", "s", "b")), ".ends"]) + "\n"
+    centre = (tech.snap(drawing.to_x(unit, (shape.gate[0] + shape.gate[1]) / 2)), tech.snap(shape.width / 2))
+    groups = [{"name": "device", "kind": "guarded device", "device": builder.kind.model,
+               "roles": {"M": {"drain": "d", "gate": "g", "source": "s"}}, "rings": list(kinds),
+               "units": {"M": [centre]}}]
+    return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice, groups, [unit],
+                ports, drawn)

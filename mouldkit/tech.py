@@ -47,6 +47,22 @@ VIA_ENDCAP = 0.05
 METAL_SPACE = 0.21
 ACTIV_SPACE = 0.21
 
+# KIT LAYOUT RULES (um), named as in the kit's layout rules
+ACT_A = 0.15    # Act.a   Activ width
+ACT_B = 0.21    # Act.b   Activ space
+CNT_A = 0.16    # Cnt.a   Cont width
+CNT_B = 0.18    # Cnt.b   Cont space
+CNT_C = 0.07    # Cnt.c   Activ enclosure of Cont
+M1_A = 0.16     # M1.a    Metal1 width
+M1_E = 0.22     # M1.e    Metal1 space beside a line wider than 0.3 um
+PSD_A = 0.31    # pSD.a   pSD width
+PSD_C1 = 0.03   # pSD.c1  pSD enclosure of P+ Activ in PWell
+PSD_D = 0.18    # pSD.d   pSD space to unrelated N+ Activ in PWell
+PSD_J1 = 0.40   # pSD.j1  pSD space to an NFET gate inside ThickGateOx
+NW_E = 0.24     # NW.e    NWell enclosure of an N+ NWell tie outside ThickGateOx
+NW_F = 0.24     # NW.f    NWell space to a P+ substrate tie outside ThickGateOx
+TGO_B = 0.27    # TGO.b   ThickGateOx space to Activ outside it
+
 
 @dataclass(frozen=True)
 class Device:

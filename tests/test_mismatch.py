@@ -157,6 +157,8 @@ def bias_current():
 
 def pairs():
     for name, _, parameters in build.CELLS:
+        if "pattern" not in parameters and "rows" not in parameters:
+            continue
         pattern = parameters.get("pattern") or "".join(parameters["rows"])
         yield name, parameters["device"], parameters["width"], parameters["length"], pattern.count("A")
 

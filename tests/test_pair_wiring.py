@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from mouldkit import build, wiring
+from mouldkit import build, pairs, wiring
 
 CASES = Path(__file__).parent / "cases" / "pair_wiring"
 EXTRACTED = Path("build/signoff/primitives/netlists")
@@ -41,7 +41,9 @@ MISSES = {("pair_id_nmos_lv", "d1"): "listed miss: d1 carries about 20 % more wi
 
 
 def cases():
-    for name, _, _ in build.CELLS:
+    for name, generator, _ in build.CELLS:
+        if generator is pairs.single:
+            continue
         for nets in (("d1", "d2"), ("g1", "g2")):
             reason = MISSES.get((name, nets[0]))
             marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []

@@ -127,7 +127,9 @@ def test_interdigitated_row_is_mirror_symmetric(built):
 def test_subcircuit_follows_the_parameters(built, key):
     pair = built[key]
     lines = [line for line in pair.spice.splitlines() if line and not line.startswith("*")]
-    assert lines[0] == f".subckt {pair.name} d1 d2 g1 g2 s b"
+    ports = pairs.PORTS + (("sub",) if tech.DEVICES[pair.device].well else ())
+    assert pair.ports == ports
+    assert lines[0] == f".subckt {pair.name} {' '.join(ports)}"
     assert lines[-1] == ".ends"
     model = tech.DEVICES[pair.device].model
     instances = lines[1:-1]
@@ -145,11 +147,11 @@ def test_subcircuit_follows_the_parameters(built, key):
 
 
 # PINS
-@pytest.mark.parametrize("key", ["id_nmos", "cc_pmos_hv"])
+@pytest.mark.parametrize("key", ["id_nmos", "id_pmos", "cc_pmos_hv"])
 def test_every_port_is_labelled_on_its_metal(built, key):
     pair = built[key]
     labels = {label.text: label for label in pair.cell.labels}
-    assert set(labels) == set(pairs.PORTS)
+    assert set(labels) == set(pair.ports)
     for net, label in labels.items():
         layer = pair.pins[net]["layer"]
         assert (label.layer, label.texttype) == (layer[0], tech.TEXT)

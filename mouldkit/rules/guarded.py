@@ -1,0 +1,28 @@
+from .pair import rings
+from .result import Result
+
+ROLE = "M"
+TERMINALS = ("drain", "gate", "source")
+
+
+def check(drawing, group):
+    if set(group.roles) != {ROLE} or set(group.roles[ROLE]) != set(TERMINALS):
+        return [Result("devices", False, f"a guarded device has exactly one role {ROLE} with the nets "
+                                         f"{', '.join(TERMINALS)}")]
+    nets = group.roles[ROLE]
+    members = [t for t in drawing.transistors if t.gate == nets["gate"]]
+    if not members:
+        return [Result("devices", False, f"no device found (no gate on net {nets['gate']})")] + [
+            Result(f"{kind} ring", False, "not judged, because there is no device to judge")
+            for kind in group.rings or ("rings",)]
+
+    wanted = {nets["drain"], nets["source"]}
+    wrong = [f"device at {t.where()} has source and drain on "
+             f"{', '.join(sorted(name or 'an unlabelled net' for name in t.diffusions))}"
+             for t in members if t.diffusions != wanted]
+    count = f"{len(members)} {'/'.join(sorted({t.polarity for t in members}))} device{'s' * (len(members) > 1)}"
+    if wrong:
+        result = Result("devices", False, f"{count}: {'; '.join(wrong)}, not {', '.join(sorted(wanted))}")
+    else:
+        result = Result("devices", True, f"{count} on {', '.join(sorted(wanted))} with gate {nets['gate']}")
+    return [result] + rings(drawing, group, members, "a guarded device")

@@ -1,0 +1,142 @@
+from collections import Counter
+from dataclasses import dataclass
+from fractions import Fraction
+
+import klayout.db as db
+
+from .. import tech
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    polarity: str          # nmos or pmos
+    gate: str              # net name, "" when the net carries no label
+    diffusions: frozenset  # source and drain net names
+    box: db.Box            # gate region (GatPoly & Activ), database units
+    centre: tuple          # gate region centre in um, as Fractions
+
+    def where(self):
+        return f"({float(self.centre[0]):.4f}, {float(self.centre[1]):.4f})"
+
+
+@dataclass
+class Drawing:
+    cell: str
+    dbu: Fraction
+    transistors: list
+    pieces: Counter        # named nets and how many separate nets carry each name
+    activ: db.Region
+    gates: db.Region
+    nwell: db.Region
+    substrate_tap: db.Region
+    well_tap: db.Region
+
+    def um(self, value):
+        return value * self.dbu
+
+
+def read(path, cell_name):
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"unreadable GDS {path}: {str(error).splitlines()[0]}") from None
+    tops = [cell for cell in layout.top_cells() if cell.name == cell_name]
+    if not tops:
+        names = ", ".join(cell.name for cell in layout.top_cells()) or "none"
+        raise LayoutError(f"{path} has no top cell {cell_name} (top cells: {names})")
+    top = tops[0]
+    top.flatten(-1, True)
+    return extract(layout, top)
+
+
+def index(layout, layer):
+    return layout.layer(layer[0], layer[1])
+
+
+def flat(layout, top, layer):
+    return db.Region(top.begin_shapes_rec(index(layout, layer))).merged()
+
+
+def extract(layout, top):
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(name, pair):
+        return l2n.make_polygon_layer(index(layout, pair), name)
+
+    # DRAWN LAYERS
+    activ = layer("activ", tech.ACTIV)
+    poly = layer("gatpoly", tech.GATPOLY)
+    psd = layer("psd", tech.PSD)
+    nwell = layer("nwell", tech.NWELL)
+    cont = layer("cont", tech.CONT)
+    metals = [layer(f"metal{k}", metal) for k, metal in enumerate(tech.METAL_STACK, 1)]
+    vias = [layer(f"via{k}", via) for k, via in enumerate(tech.VIA_STACK, 1)]
+    labels = [l2n.make_text_layer(index(layout, (metal[0], tech.TEXT)), f"label{k}")
+              for k, metal in enumerate(tech.METAL_STACK, 1)]
+
+    # DEVICE LAYERS
+    gate = activ & poly
+    diffusion = activ - poly
+    pdiff = diffusion & psd
+    ndiff = diffusion - psd
+    pgate = gate & psd
+    ngate = gate - psd
+    for region, name in ((pdiff, "pdiff"), (ndiff, "ndiff"), (pgate, "pgate"), (ngate, "ngate")):
+        l2n.register(region, name)
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"), {"SD": pdiff, "G": pgate, "P": poly, "W": nwell})
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": ndiff, "G": ngate, "P": poly})
+
+    # CONNECTIVITY
+    for conductor in [poly, pdiff, ndiff, nwell, cont] + metals + vias:
+        l2n.connect(conductor)
+    for conductor in (poly, pdiff, ndiff):
+        l2n.connect(conductor, cont)
+    l2n.connect(nwell, ndiff)
+    l2n.connect(cont, metals[0])
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        l2n.connect(lower, via)
+        l2n.connect(via, upper)
+    for metal, label in zip(metals, labels):
+        l2n.connect(metal, label)
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    dbu = Fraction(str(layout.dbu))
+    transistors = []
+    pieces = Counter()
+    if circuit is not None:
+        pieces.update(net.name for net in circuit.each_net() if net.name)
+        transistors = [transistor(l2n, device, dbu) for device in circuit.each_device()]
+
+    # TAP DIFFUSION
+    drawn = {name: flat(layout, top, pair) for name, pair in
+             (("activ", tech.ACTIV), ("gatpoly", tech.GATPOLY), ("psd", tech.PSD), ("nwell", tech.NWELL))}
+    substrate_tap = ((drawn["activ"] & drawn["psd"]) - drawn["nwell"] - drawn["gatpoly"]).merged()
+    well_tap = (((drawn["activ"] - drawn["psd"]) & drawn["nwell"]) - drawn["gatpoly"]).merged()
+    gates = (drawn["activ"] & drawn["gatpoly"]).merged()
+    return Drawing(top.name, dbu, transistors, pieces, drawn["activ"], gates, drawn["nwell"],
+                   substrate_tap, well_tap)
+
+
+def net_name(device, terminal):
+    net = device.net_for_terminal(device.device_class().terminal_id(terminal))
+    return net.name if net is not None and net.name else ""
+
+
+def transistor(l2n, device, dbu):
+    shapes = l2n.shapes_of_terminal(device.terminal_ref("G"), db.ICplxTrans())
+    region = db.Region()
+    for part in shapes.values():
+        region += part
+    box = region.bbox()
+    if box.empty():
+        raise LayoutError(f"device {device.expanded_name()} has no gate shape")
+    centre = (Fraction(box.left + box.right, 2) * dbu, Fraction(box.bottom + box.top, 2) * dbu)
+    polarity = "pmos" if device.device_class().name == "PMOS" else "nmos"
+    return Transistor(polarity, net_name(device, "G"), frozenset((net_name(device, "S"), net_name(device, "D"))),
+                      box, centre)

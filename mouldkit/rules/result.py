@@ -1,0 +1,8 @@
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Result:
+    check: str
+    passed: bool
+    text: str
