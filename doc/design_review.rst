@@ -1,18 +1,20 @@
 Design review
 =============
 
-Two reviews of the converter's plan were written before any ADC block was drawn.
-The design review of the architecture found twelve faults (R1 to R12), and
-a second review of the plan added four cases. Each row below gives the failing case, its severity,
-the fix that the plan or a block description now carries, and the check that
-covers it. Where that check does not exist yet, the row names the key in
-``signoff/pending`` under which the finding stays listed until its bench is
-written.
+Three reviews of the converter's plan were written before any ADC block was
+drawn. The design review of the architecture found twelve faults (R1 to R12),
+a second review of the plan added four cases, and a review of the changed
+plan found five more (R13 to R17). Each row below gives the failing case, its
+severity, the fix that the plan or a block description now carries, and the
+check that covers it. Where that check does not exist yet, the row names the
+key in ``signoff/pending`` under which the finding stays listed until its
+bench is written.
 
-So far only the differential pair cells with their offset rows, the CI time
-table and the lock check exist. Nothing of the ADC has been simulated, so most findings are still open.
-The figures in the failing cases are those of the reviews and were not
-repeated here, except where a check below says so.
+So far the differential pair cells with their offset rows, the substrate and
+well guard rings, the layout-rule script, the CI time table and the lock
+check exist. Nothing of the ADC has been simulated, so most findings are
+still open. The figures in the failing cases are those of the reviews and
+were not repeated here, except where a check below says so.
 
 Design review of the architecture
 ---------------------------------
@@ -75,9 +77,9 @@ Design review of the architecture
        is wrong before clk rises, and the half-on inverters draw 33 to 50 nW.
      - high
      - Every node that holds after done is static. A 500 us hold bench of
-       sar_logic runs at ff 85 C, and the dynamic bench reads the code just
-       before clk rises.
-     - ``mouldkit:cell:sar_logic``, ``sar_adc:spec:enob*``
+       sar_logic runs at ff 85 C, and the power bench, which runs a whole
+       period, reads the code just before clk rises.
+     - ``mouldkit:cell:sar_logic``, ``sar_adc:spec:power*``
    * - R7
      - At ss -40 C and 0.6 V the conversion does not finish in the 500 us
        low half, and the power bench would average a stalled circuit.
@@ -111,13 +113,13 @@ Design review of the architecture
        65-conversion record with trnoise at 1 us takes about 44 CPU-minutes
        per corner, about 93 minutes on two cores for three corners.
      - high
-     - A CI time table measured per stage, a 32-conversion record in CI and
-       the long one in ``make mc``, the trnoise bandwidth from the
-       integration window, and MIM-heavy cells extracted with "c" and the
-       array once.
-     - The CI time note measures the stand-in and projects 145 minutes on
-       two cores, 208 CPU-minutes of it for the dynamic bench, so this
-       finding is still open under ``sar_adc:spec:enob*``
+     - A CI time table measured per stage, a short dynamic bench in CI
+       (16 conversions per corner since R15) and a long form in
+       ``make dynamic``, the trnoise bandwidth from the integration window,
+       and MIM-heavy cells extracted with "c" and the array once.
+     - The CI time note measures the stand-in, but its projection still
+       counts the earlier 32-conversion record (145 minutes on two cores),
+       so this finding stays open with R15 under ``sar_adc:spec:enob*``
    * - R11
      - Comparator noise sized at 0.2 LSB at tt is about 0.28 LSB at ff 85 C,
        because gm/Id and the latch Vt both fall.
@@ -176,15 +178,18 @@ and the reason of the pending row that covers it now names the check.
        difference between them removes one code and doubles its neighbour
        at 255/256 and at 767/768.
      - high
-     - The offset bench finds each sample's trip point at every decision's
-       common mode, and the linearity loop uses these ten offsets. DNL and
-       INL are held to the specification's limits with them.
+     - The linearity bench finds each sample's trip point at 0.325, 0.39
+       and 0.45 V and interpolates the offset of every decision between
+       them. DNL and INL are held to the specification's limits with these
+       offsets. The offset bench prints the difference between 0.325 and
+       0.45 V, which is sized for 0.1 mV sigma at every corner.
      - ``mouldkit:cell:comparator``, ``sar_adc:spec:dnl*``,
        ``sar_adc:spec:inl*``
    * - 3
-     - A last bit that is lost, or stored after done, passes every row. The
-       dynamic bench reads d just before clk rises, the linearity loop has no
-       logic, and a stuck LSB still gives about 8.92 bit.
+     - A last bit that is lost, or stored after done, passes every row. In
+       the plan that this review read, the dynamic bench read d just before
+       clk rises. The linearity loop has no logic, and a stuck LSB still
+       gives about 8.92 bit.
      - high
      - done rises only after bit cell 0 has stored. At every corner the
        logic bench compares d with the comparator's ten decisions at the
@@ -265,3 +270,105 @@ ENOB = 10 - 0.5 log\ :sub:`2` 4.48 = 10 - 1.08 = 8.92 bit. This is above the
 8.7 bit limit. kT/C and the DNL budget lower it by less than 0.05 bit, and
 noise at the 0.3 LSB limit gives 8.83 bit, so the ENOB row passes in every
 case and only a comparison of d with the decisions can find the fault.
+
+Review of the changed plan
+--------------------------
+
+One reviewer who had no part in the plan read the requirements and the
+changed plan, and worked five cases through it with short device checks on
+the kit's models. R13 came from a device probe made while the plan was being
+changed. We have not repeated those device checks, and every block they
+concern is still to be built, so each finding stays open under the pending
+rows named below. The comparator and clock_gen rules are in their block
+descriptions. The DAC and the whole ADC have no folder yet, so their rules
+are in the reasons of their pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 33 8 33 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At ss -40 C the lv PMOS pair (W = 5 um, L = 0.5 um, ng = 4, well at
+       vdd) needs 0.39 V of source-gate voltage for 100 nA. At 0.47 V of
+       common mode the common source sits at 0.86 V and leaves the tail
+       about 40 mV. The tail drops out of saturation, stops rejecting the
+       common mode, and the offset moves with the decision's common mode
+       (case 2).
+     - high
+     - The sizing code holds the tail's drain-source margin at 0.47 V and
+       ss -40 C. The comparator's operating-point bench prints that margin
+       at every corner.
+     - ``mouldkit:study:comparator_sizing``, ``mouldkit:cell:comparator``
+   * - R14
+     - The first fix for R13 tied the pair's wells to the common source. That
+       gains only 6 to 24 mV at the top of the range and loses about 85 mV
+       at the bottom. A 50 um pair at ff 85 C then puts the common source at
+       0.31 to 0.33 V at 0.325 V of common mode, level with the 0.30 V latch
+       threshold. The pair's gain at the latch trip falls to 3.3 at decision
+       2 against 5.9 at decision 10, so the latch offset reaches the input
+       1.8 times larger at decision 2. The wide pair also slows a decision to
+       about 5 us at ss -40 C, which broke the 50 us conversion budget.
+     - high
+     - The wells stay at vdd. The sizing code also holds the pair's
+       source-drain margin at the latch trip at 0.30 V and ff 85 C, and
+       counts the common-source slewing after each release into the bit
+       cycle. Ten bit cycles must take less than 100 us. The offset-difference
+       and noise benches run at 0.325 V and at 0.45 V, at every corner.
+     - ``mouldkit:study:comparator_sizing``, ``mouldkit:cell:comparator``,
+       ``sar_adc:spec:comparator_noise*``, ``mouldkit:cell:sar_logic``
+       (conversion time)
+   * - R15
+     - At the stand-in's 81 to 108 CPU-seconds per conversion and about 10 s
+       of setup per run, 32 separate conversions at three corners take 75 to
+       85 minutes on two cores, against a 20-minute share. The power bench
+       with two periods at six points takes about 11 minutes against its 5.
+     - high
+     - The short form runs 16 conversions per corner at transistor level and
+       compares each code with the behavioural loop within one LSB. ENOB
+       comes from a four-parameter sine fit with the residual power divided
+       by n - 4 (0.25 to 0.35 bit of standard error against 0.9 bit of
+       margin). The cost per conversion is cut before the count, and the
+       count never goes below 12 per corner. The power bench runs one period
+       from the reset state.
+     - ``sar_adc:spec:enob*``, ``sar_adc:spec:power*``. The CI time note
+       holds no conversion-only run of the stand-in yet.
+   * - R16
+     - A trip-point search at each of the ten decision common modes, for 30
+       samples at three corners, makes 900 searches. At 12 steps of
+       0.4 CPU-seconds each that is 72 CPU-minutes, so the linearity bench
+       alone takes about 44 minutes on two cores, and the MSB-unit fault
+       runs it again.
+     - high
+     - Trip points are found at 0.325, 0.39 and 0.45 V only, and the
+       decisions between are interpolated. Each trip point is found in one
+       transient whose input the bench's own search steps from one decision
+       to the next, so the setup is paid once per search.
+     - ``sar_adc:spec:dnl*``, ``sar_adc:spec:inl*``
+   * - R17
+     - A 10-bit quantiser with 0.2 LSB of noise, fitted 4,000 times, gives an
+       ENOB spread of 0.21 bit for 32 codes and 0.10 bit for 128, and the
+       short fit reads 0.08 bit high. The two differ by more than 0.3 bit in
+       20 % of the draws, so a fixed-seed comparison within 0.3 bit fails
+       about one time in five on a sound converter.
+     - medium
+     - The long form of ``make dynamic`` runs once at tt with trnoise off at
+       the short form's 16 sampling instants. Every code must agree within
+       one LSB, and the two ENOB figures within three times their combined
+       standard error (about 0.8 bit for 16 against 128 samples).
+     - ``sar_adc:spec:enob*``
+
+The review counts 3,600 searches for R16. Ten common modes, 30 samples and
+three corners make 900, and it is 900 searches of 12 steps at 0.4
+CPU-seconds that give its 72 CPU-minutes, so the row above gives 900.
+
+At the trimmed full scale decision 2 does not sit exactly at 0.325 V. Its
+common mode is 0.45 V minus an eighth of the full scale, 0.321 V at
+1.03 Vpp and 0.3175 V at 1.06 Vpp (``decision_common_modes`` in
+``blocks/comparator/offset_common_mode.py``), so the interpolation of R16
+reaches 4 to 8 mV below its lowest trip point. The comparator's block
+description keeps this open.

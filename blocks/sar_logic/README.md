@@ -22,7 +22,7 @@ Sampling leaves the 256-unit groups at vdd and every other group at vss. After t
 
 ## Rules
 
-- Every node that holds after done is static (a clocked feedback inverter or a keeper), because a disabled hv C2MOS stage holds a 0 for only about 90 us at ff 85 C (design review R6). A 500 us hold bench runs at ff 85 C, and the dynamic bench reads the code just before clk rises.
+- Every node that holds after done is static (a clocked feedback inverter or a keeper), because a disabled hv C2MOS stage holds a 0 for only about 90 us at ff 85 C (design review R6). A 500 us hold bench runs at ff 85 C, and the power bench, which runs a whole period from the reset state, reads the code just before clk rises.
 - done feeds the clock feedback control in clock_gen and stops the loop after the tenth decision (design review R2).
 - The bit-cell store and the driver delay count in clock_gen's release delay (design review R1).
 - done rises only after bit cell 0 has stored (second review of the plan, case 3). At every corner the logic bench compares d with the comparator's ten decisions at the rising edge of done and again just before clk rises. No specification row sees a lost or late last bit.
