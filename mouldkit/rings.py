@@ -146,15 +146,17 @@ def check_order(kinds):
     return kinds
 
 
-def enclose(cell, kinds, nets, contacts=1, labels=None):
+def enclose(cell, kinds, nets, contacts=1, labels=None, width=None):
     """Draws each ring around all that the cell holds so far, innermost first."""
     kinds = check_order(kinds)
     labels = [True] * len(kinds) if labels is None else list(labels)
+    if len(nets) != len(kinds) or len(labels) != len(kinds):
+        raise RingError(f"rings {kinds} need one net and one label flag each, not {list(nets)} and {labels}")
     rings = []
     for kind, net, label in zip(kinds, nets, labels):
         (x0, y0), (x1, y1) = cell.bounding_box()
         hole = (x0 - CLEARANCE, y0 - CLEARANCE, x1 + CLEARANCE, y1 + CLEARANCE)
-        rings.append(draw(cell, kind, hole, net, contacts, label=label))
+        rings.append(draw(cell, kind, hole, net, contacts, width, label))
     return rings
 
 
