@@ -27,10 +27,15 @@ Ports
      - common source of both halves
    * - b
      - Metal1
-     - body tap (ptap row for NMOS, ntap row in the NWell for PMOS); every dummy terminal
+     - body: the tap rows and the ring around the pair (substrate ring for
+       NMOS, well ring for PMOS), and every dummy terminal
+   * - sub
+     - Metal1
+     - PMOS pairs only: the substrate ring around the well ring
 
-The subcircuit is ``.subckt NAME d1 d2 g1 g2 s b`` with one kit instance per
-unit (``ng=1``) and no ``m=``. Dummies have drain, gate and source on b.
+The subcircuit is ``.subckt NAME d1 d2 g1 g2 s b`` (``... s b sub`` for a
+PMOS pair) with one kit instance per unit (``ng=1``) and no ``m=``. Dummies
+have drain, gate and source on b.
 
 Structure
 ---------
@@ -59,6 +64,10 @@ joins the copies of each net on Metal3 beyond the right end. The dummies are
 tied at their gate heads to Metal1 rails at both row ends, which run into
 the tap rows.
 
+The finished pair is enclosed by its guard rings, as the guard rings note
+describes, and Metal1 bridges at each tap row join the body ring to the end
+rails.
+
 The router needs L of at least 0.40 um, because three Metal1 verticals pass
 over each unit, and W of at least 0.5 um.
 
@@ -82,40 +91,41 @@ The test cells are built by ``python -m mouldkit.build`` and signed off by
      - 1.25 / 0.5
      - ABBAABBA, one dummy at each end
      - 2.5
-     - 127.7
+     - 230.13
    * - pair_id_nmos_lv
      - lv_nmos
      - 1.0 / 0.5
      - ABBA, one dummy at each end
      - 1.0
-     - 51.8
+     - 77.112
    * - pair_cc_nmos_lv
      - lv_nmos
      - 1.0 / 0.5
      - ABBA over BAAB
      - 2.0
-     - 188.5
+     - 232.57
    * - pair_cc_pmos_lv
      - lv_pmos
      - 1.25 / 0.5
      - ABBA over BAAB
      - 2.5
-     - 272.5
+     - 399.08
    * - pair_id_nmos_hv
      - hv_nmos
      - 1.0 / 0.5
      - ABBA, two dummies at each end
      - 1.0
-     - 94.2
+     - 129.62
    * - pair_cc_pmos_hv
      - hv_pmos
      - 1.0 / 0.5
      - AB over BA
      - 1.0
-     - 268.3
+     - 395.04
 
 pair_id_pmos_lv is sized like the comparator input pair of the plan. Areas
-are the ``CELL.area_um2`` figures of that run. The datasheet row of every
+are the ``CELL.area_um2`` figures of ``make test`` on 2026-12-25, rings
+included. The datasheet row of every
 pair is its offset sigma, derived and tabled in the pair offset note.
 
 Wiring balance

@@ -25,7 +25,7 @@ These must be on PATH:
 | klayout | the kit's SG13_dev PCells and DRC deck |
 | ngspice | benches |
 | magic, netgen | extraction and LVS inside signoff |
-| python3 (3.11 or newer, with venv) | build/venv with gdstk, numpy, scipy and pytest |
+| python3 (3.11 or newer, with venv) | build/venv with gdstk, the klayout Python module, numpy, scipy and pytest |
 | make, git, patch | the Makefile, and the planted faults that signoff applies with patch |
 
 PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH to the kit's klayout folder unless it is already set.
@@ -33,9 +33,10 @@ PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH
 ## Building and testing
 
     make        # build every layout and netlist, then signoff run on both configurations
-    make test   # the same, then the unit tests
+    make rules  # the layout-rule script on every built layout
+    make test   # make, then make rules, then the unit tests
 
-The first run creates the virtual environment build/venv with pinned versions. `make` writes build/gds/*.gds and build/spice/*.spice, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 20 minutes on three cores) and fails while the projected CI time is over 60 minutes; it is not part of `make test`.
+The first run creates the virtual environment build/venv with pinned versions. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry (centroid, symmetry, end dummies and closed guard rings, as the guard rings note describes) and fails on any miss. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 20 minutes on three cores) and fails while the projected CI time is over 60 minutes; it is not part of `make test`.
 
 The test command is `make test`. CI (.ci/run) installs missing tools, checks the locked files with `signoff lock`, runs the stages of `make test` one at a time, prints the time of each and prints signoff/pending at the end.
 
@@ -43,7 +44,8 @@ The test command is `make test`. CI (.ci/run) installs missing tools, checks the
 
 | Path | Contents |
 |---|---|
-| mouldkit/ | the library: technology data, PCell runner, primitives, routing, netlists |
+| mouldkit/ | the library: technology data, PCell runner, primitives, guard rings, routing, netlists |
+| mouldkit/rules/ | the layout-rule script |
 | blocks/ | one folder per ADC block with its schematic, layout script and sizing code |
 | benches/ | ngspice decks and post scripts |
 | signoff/ | configurations, locked limits and the pending list |
