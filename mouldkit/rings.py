@@ -149,7 +149,11 @@ def check_order(kinds):
 def enclose(cell, kinds, nets, contacts=1, labels=None):
     """Draws each ring around all that the cell holds so far, innermost first."""
     kinds = check_order(kinds)
+    nets = list(nets)
     labels = [True] * len(kinds) if labels is None else list(labels)
+    if len(nets) != len(kinds) or len(labels) != len(kinds):
+        raise RingError(f"rings {kinds} need one net and one label flag each, not {len(nets)} nets and "
+                        f"{len(labels)} flags")
     rings = []
     for kind, net, label in zip(kinds, nets, labels):
         (x0, y0), (x1, y1) = cell.bounding_box()
