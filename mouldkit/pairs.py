@@ -352,6 +352,8 @@ def ring_plan(device, kinds=None):
         raise ValueError(f"unknown device {device!r}; choose from {', '.join(tech.DEVICES)}")
     well = tech.DEVICES[device].well
     kinds = (("well", "substrate") if well else ("substrate",)) if kinds is None else guard_rings.check_order(kinds)
+    if not kinds:
+        raise ValueError("a matched group needs at least one ring around it")
     if "well" in kinds and not well:
         raise ValueError(f"a {device} pair sits in the substrate, so it takes no well ring")
     nets = ["b" if (kind == "well") == well else guard_rings.NETS[kind] for kind in kinds]
@@ -541,6 +543,9 @@ def single_pcells(device, width, length):
 def single(device, width, length, name=None, cache=None, rings=None):
     """One unit whose rings are its only body tap, with drain, gate and source on Metal2 buses."""
     kinds, nets = ring_plan(device, rings)
+    if "b" not in nets:
+        body = "well" if tech.DEVICES[device].well else "substrate"
+        raise ValueError(f"a single {device} has no tap row, so its rings must include the {body} ring")
     name = name or f"single_{device}"
     builder = Builder(device, width, length, cache)
     drawing = builder.drawing(name, 1)

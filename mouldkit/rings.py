@@ -149,6 +149,7 @@ def check_order(kinds):
 def enclose(cell, kinds, nets, contacts=1, labels=None, width=None):
     """Draws each ring around all that the cell holds so far, innermost first."""
     kinds = check_order(kinds)
+    nets = list(nets)
     labels = [True] * len(kinds) if labels is None else list(labels)
     if len(nets) != len(kinds) or len(labels) != len(kinds):
         raise RingError(f"rings {kinds} need one net and one label flag each, not {list(nets)} and {labels}")
