@@ -42,6 +42,8 @@ def group(path, entry):
         if not isinstance(entry.get(key), kind):
             raise GroupError(f"{path}: group {entry.get('name')!r} has no {kind.__name__} {key!r}")
     name = entry["name"]
+    if not name or name.split() != [name]:
+        raise GroupError(f"{path}: group name {name!r} must be one word, because it is a field of the report line")
     roles = {}
     for role, nets in entry["roles"].items():
         if not isinstance(nets, dict) or not nets or not all(

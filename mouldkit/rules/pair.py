@@ -102,6 +102,11 @@ def centroid(members):
 
 
 # SYMMETRY
+def shift(mapping, transistor):
+    x, y = mapping(*transistor.centre)
+    return max(abs(x - transistor.centre[0]), abs(y - transistor.centre[1]))
+
+
 def symmetry(members):
     cx, cy = mean([t.centre for role in ("A", "B") for t in members[role]])
     mappings = {
@@ -109,8 +114,12 @@ def symmetry(members):
         f"mirror about y = {um(cy)}": lambda x, y: (x, 2 * cy - y),
         f"point reflection about {point((cx, cy))}": lambda x, y: (2 * cx - x, 2 * cy - y),
     }
+    # The mirror along a single row's own axis leaves every device in place and would pass any row, so a mapping
+    # that moves no device is left out.
     worst = {}
     for name, mapping in mappings.items():
+        if all(shift(mapping, t) <= TOLERANCE for role in ("A", "B") for t in members[role]):
+            continue
         offsets = []
         for role in ("A", "B"):
             targets = [t.centre for t in members[role]]
@@ -118,6 +127,8 @@ def symmetry(members):
                 x, y = mapping(*transistor.centre)
                 offsets.append(min(max(abs(x - tx), abs(y - ty)) for tx, ty in targets))
         worst[name] = max(offsets)
+    if not worst:
+        return Result("symmetry", False, "every mapping leaves each A and B device in its own place")
     found = [name for name, offset in worst.items() if offset <= TOLERANCE]
     if found:
         return Result("symmetry", True, f"{'; '.join(found)} maps A onto A and B onto B, worst offset "

@@ -51,6 +51,7 @@ def main(arguments):
     names = cells(gds_folder, group_folder)
     if not gds_folder.is_dir() or not any(gds_folder.glob("*.gds")):
         print(f"- - read FAIL no GDS in {gds_folder}")
+        checks += 1
         failed += 1
     for cell in names:
         try:

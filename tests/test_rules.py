@@ -1,0 +1,500 @@
+import contextlib
+import io
+import json
+import random
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from mouldkit import build, pairs, tech
+from mouldkit.pcells import PcellCache
+from mouldkit.rules import layout, run
+from mouldkit.rules.pair import symmetry
+
+ROOT = Path(__file__).resolve().parents[1]
+LINE = re.compile(r"(\S+) (\S+) (.+?) (PASS|FAIL) (.*)")
+TOTAL = re.compile(r"rules (PASS|FAIL): (\d+) cells, (\d+) checks, (\d+) failed")
+UNIT_LABEL = (51, 0)   # the kit's device label at each unit's gate centre
+
+
+@pytest.fixture(scope="module")
+def cache(tmp_path_factory):
+    cache = PcellCache(folder=str(tmp_path_factory.mktemp("pcells")))
+    cache.make([pcell for _, generator, parameters in build.CELLS
+                for pcell in build.PLANS[generator](**{k: v for k, v in parameters.items() if k != "rings"})])
+    return cache
+
+
+@pytest.fixture(scope="module")
+def made(cache):
+    return {name: generator(name=name, cache=cache, **parameters) for name, generator, parameters in build.CELLS}
+
+
+# REPORT
+@dataclass
+class Line:
+    cell: str
+    group: str
+    check: str
+    passed: bool
+    text: str
+
+
+@dataclass
+class Report:
+    status: int
+    lines: list
+    verdict: str
+
+    def only(self, check):
+        found = [line for line in self.lines if line.check == check]
+        assert len(found) == 1, (check, self.lines)
+        return found[0]
+
+    def failed(self):
+        return [line for line in self.lines if not line.passed]
+
+
+def parse(status, text):
+    *body, last = text.splitlines()
+    total = TOTAL.fullmatch(last)
+    assert total, last
+    lines = []
+    for line in body:
+        match = LINE.fullmatch(line)
+        assert match, line
+        cell, group, check, verdict, words = match.groups()
+        lines.append(Line(cell, group, check, verdict == "PASS", words))
+    assert int(total[3]) == len(lines)
+    assert int(total[4]) == sum(not line.passed for line in lines)
+    assert (total[1] == "PASS") == (status == 0) == (int(total[4]) == 0)
+    return Report(status, lines, total[1])
+
+
+def rules(root):
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        status = run.main([str(root / "gds"), str(root / "groups")])
+    return parse(status, printed.getvalue())
+
+
+def assert_fails(report, check, words=""):
+    assert report.status == 1 and report.verdict == "FAIL"
+    line = report.only(check)
+    assert not line.passed and words in line.text, line
+    return line
+
+
+# A BUILT CELL TO DAMAGE
+class Copy:
+    def __init__(self, pair, root):
+        build.write(pair, root)
+        self.pair = pair
+        self.root = root
+        self.gds = root / "gds" / f"{pair.name}.gds"
+        self.json = root / "groups" / f"{pair.name}.json"
+        self.library = gdstk.read_gds(str(self.gds))
+        self.top = next(cell for cell in self.library.top_level() if cell.name == pair.name)
+        self.data = json.loads(self.json.read_text())
+
+    @property
+    def group(self):
+        return self.data["groups"][0]
+
+    def units(self, role):
+        """References of one role, bottom row first and left to right."""
+        wanted = [tuple(point) for point in self.group["units"][role]]
+        found = []
+        for reference in self.top.references:
+            labels = reference.get_labels(depth=0, layer=UNIT_LABEL[0], texttype=UNIT_LABEL[1])
+            if labels and any(abs(labels[0].origin[0] - x) < 1e-6 and abs(labels[0].origin[1] - y) < 1e-6
+                              for x, y in wanted):
+                found.append((labels[0].origin[1], labels[0].origin[0], reference))
+        assert len(found) == len(wanted)
+        return [reference for _, _, reference in sorted(found, key=lambda entry: entry[:2])]
+
+    def move(self, references, dx, dy):
+        for reference in references:
+            reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
+
+    def remove(self, references):
+        self.top.remove(*references)
+
+    def label(self, net):
+        labels = [label for label in self.top.labels if label.text == net]
+        assert len(labels) == 1, net
+        return labels[0]
+
+    def ring(self, kind):
+        return next(ring for ring in self.pair.rings if ring.kind == kind)
+
+    def open_ring(self, kind, side):
+        ring = self.ring(kind)
+        x0, y0, x1, y1 = ring.hole
+        width = ring.width
+        box = {"bottom": (x0 - width, y0 - width, x1 + width, y0), "top": (x0 - width, y1, x1 + width, y1 + width),
+               "left": (x0 - width, y0, x0, y1), "right": (x1, y0, x1 + width, y1)}[side]
+        found = [p for p in self.top.polygons if (p.layer, p.datatype) == tech.ACTIV
+                 and all(abs(a - b) < 1e-6 for a, b in zip((*p.bounding_box()[0], *p.bounding_box()[1]), box))]
+        assert len(found) == 1
+        self.top.remove(*found)
+
+    def remove_ring(self, kind):
+        for side in ("bottom", "top", "left", "right"):
+            self.open_ring(kind, side)
+
+    def cut_nwell(self, kind="well", inset=0.10, width=0.20):
+        """Cuts a frame out of the top cell's NWell just inside the ring's hole, clear of every unit."""
+        x0, y0, x1, y1 = self.ring(kind).hole
+        outer = gdstk.rectangle((x0 + inset, y0 + inset), (x1 - inset, y1 - inset))
+        inner = gdstk.rectangle((x0 + inset + width, y0 + inset + width), (x1 - inset - width, y1 - inset - width))
+        frame = gdstk.boolean(outer, inner, "not")
+        wells = [p for p in self.top.polygons if (p.layer, p.datatype) == tech.NWELL]
+        self.top.remove(*wells)
+        self.top.add(*gdstk.boolean(wells, frame, "not", layer=tech.NWELL[0], datatype=tech.NWELL[1]))
+
+    def judge(self):
+        self.library.write_gds(str(self.gds))
+        self.json.write_text(json.dumps(self.data))
+        return rules(self.root)
+
+
+@pytest.fixture
+def copy(made, tmp_path):
+    return lambda name: Copy(made[name], tmp_path)
+
+
+# BUILT CELLS
+def test_every_built_cell_passes(made, tmp_path):
+    for pair in made.values():
+        build.write(pair, tmp_path)
+    report = rules(tmp_path)
+    assert report.status == 0 and report.verdict == "PASS"
+    assert sorted({line.cell for line in report.lines}) == sorted(made)
+    for name, pair in made.items():
+        checks = [line.check for line in report.lines if line.cell == name]
+        rings = [f"{kind} ring" for kind in pair.groups[0]["rings"]]
+        if pair.groups[0]["kind"] == "differential pair":
+            assert checks == ["devices", "centroid", "symmetry", "ends"] + rings
+        else:
+            assert checks == ["devices"] + rings
+
+
+def test_command_line_prints_the_same_and_exits_by_verdict(made, tmp_path):
+    build.write(made["guard_ring_well"], tmp_path)
+    command = [sys.executable, "-m", "mouldkit.rules", str(tmp_path / "gds"), str(tmp_path / "groups")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0
+    assert parse(done.returncode, done.stdout).verdict == "PASS"
+
+    (tmp_path / "groups" / "guard_ring_well.json").write_text("{")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 1
+    assert parse(done.returncode, done.stdout).only("read").passed is False
+
+    done = subprocess.run(command[:-1], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 2 and done.stdout == ""
+
+
+# CENTROID
+# Every unit of a role moves by the same step, so the centroid difference is exactly the step. A moves only in x
+# and B only in y, because a unit moved up overlaps the gate head drawn in the top cell, which widens its gate
+# once it has also moved sideways.
+@pytest.mark.parametrize("a_step, b_step, passed", [
+    ((0.005, 0.0), (0.0, 0.0), True),
+    ((0.006, 0.0), (0.0, 0.0), False),
+    ((0.010, 0.0), (0.0, 0.0), False),
+    ((0.0, 0.0), (0.0, -0.005), True),
+    ((0.0, 0.0), (0.0, -0.006), False),
+    ((0.0, 0.0), (0.0, 0.010), False),
+    ((-0.005, 0.0), (0.0, 0.005), True),
+    ((0.005, 0.0), (0.0, -0.010), False),
+    ((0.010, 0.0), (0.0, -0.005), False),
+    ((-0.010, 0.0), (0.0, 0.005), False),
+    ((-0.005, 0.0), (0.0, 0.010), False),
+])
+def test_centroid_limit_is_one_grid_step(copy, a_step, b_step, passed):
+    cell = copy("pair_cc_nmos_lv")
+    cell.move(cell.units("A"), *a_step)
+    cell.move(cell.units("B"), *b_step)
+    line = cell.judge().only("centroid")
+    difference = (a_step[0] - b_step[0], a_step[1] - b_step[1])
+    assert line.passed is passed, line
+    assert f"difference ({difference[0]:.4f}, {difference[1]:.4f}) um".replace("-0.0000", "0.0000") in line.text
+
+
+# SYMMETRY
+# One unit moves in y. The mirror about x of ABBA over BAAB then finds it exactly that far from its partner, and
+# the point reflection of AB over BA half that far, because the centre moves with it.
+@pytest.mark.parametrize("name, role, end, dy, offset, passed", [
+    ("pair_cc_nmos_lv", "A", 0, 0.005, 0.005, True),
+    ("pair_cc_nmos_lv", "A", 0, 0.006, 0.006, False),
+    ("pair_cc_nmos_lv", "A", -1, -0.006, 0.006, False),
+    ("pair_cc_nmos_lv", "B", 0, 0.006, 0.006, False),
+    ("pair_cc_nmos_lv", "B", -1, 0.005, 0.005, True),
+    ("pair_cc_nmos_lv", "B", -1, -0.006, 0.006, False),
+    ("pair_cc_pmos_hv", "A", 0, 0.010, 0.005, True),
+    ("pair_cc_pmos_hv", "A", -1, -0.012, 0.006, False),
+    ("pair_cc_pmos_hv", "B", 0, 0.012, 0.006, False),
+    ("pair_cc_pmos_hv", "B", -1, -0.010, 0.005, True),
+])
+def test_symmetry_limit_is_one_grid_step(copy, name, role, end, dy, offset, passed):
+    cell = copy(name)
+    cell.move([cell.units(role)[end]], 0.0, dy)
+    line = cell.judge().only("symmetry")
+    mapping = r"mirror about x = \S+" if name == "pair_cc_nmos_lv" else r"point reflection about \(\S+, \S+\)"
+    assert line.passed is passed, line
+    if passed:
+        assert re.match(mapping, line.text) and f"worst offset {offset:.4f} um" in line.text, line
+    else:
+        assert re.search(rf"{mapping} {offset:.4f} um", line.text), line
+
+
+def test_array_without_symmetry_fails_though_centroids_match(cache, tmp_path, monkeypatch):
+    monkeypatch.setattr(pairs, "check_common_centroid", lambda rows: tuple(rows))
+    pair = pairs.common_centroid("hv_nmos", 1.0, 0.5, ("AABBBA", "BBAAAB"), name="pair_cc_skew", cache=cache)
+    report = Copy(pair, tmp_path).judge()
+    assert report.only("centroid").passed
+    assert report.only("ends").passed
+    assert_fails(report, "symmetry", "no mirror or point reflection")
+
+
+def test_row_without_symmetry_fails_though_centroids_match(cache, tmp_path, monkeypatch):
+    monkeypatch.setattr(pairs, "check_interdigitated", lambda pattern, dummies: pattern)
+    pair = pairs.interdigitated("lv_pmos", 1.25, 0.5, "BAABABBA", name="pair_id_skew", cache=cache)
+    report = Copy(pair, tmp_path).judge()
+    assert report.only("centroid").passed
+    assert_fails(report, "symmetry", "no mirror or point reflection")
+
+
+def test_devices_on_one_point_have_no_symmetry():
+    centre = (Fraction(1), Fraction(1))
+    members = {role: [layout.Transistor("nmos", role, frozenset(), None, centre)] for role in ("A", "B")}
+    result = symmetry(members)
+    assert not result.passed and "in its own place" in result.text
+
+
+# DUMMIES AT THE ENDS
+@pytest.mark.parametrize("name, end, role", [
+    ("pair_id_nmos_lv", 0, "A"),
+    ("pair_id_nmos_lv", -1, "A"),
+    ("pair_id_baab", 0, "B"),
+    ("pair_id_baab", -1, "B"),
+])
+def test_unit_at_a_row_end_fails(made, cache, tmp_path, name, end, role):
+    if name == "pair_id_baab":
+        pair = pairs.interdigitated("lv_nmos", 1.0, 0.5, "BAAB", name=name, cache=cache)
+    else:
+        pair = made[name]
+    cell = Copy(pair, tmp_path)
+    cell.remove([cell.units("dummy")[end]])
+    line = assert_fails(cell.judge(), "ends", f"not a dummy: {role} at")
+    assert line.text.count(" at ") == 1
+
+
+def test_role_swap_puts_a_units_at_the_ends(copy):
+    cell = copy("pair_id_nmos_lv")
+    roles = cell.group["roles"]
+    roles["A"]["gate"], roles["dummy"]["gate"] = roles["dummy"]["gate"], roles["A"]["gate"]
+    report = cell.judge()
+    assert_fails(report, "devices", "has source and drain on b")
+    assert_fails(report, "ends", "not a dummy: A at")
+
+
+@pytest.mark.parametrize("row", [0, -1])
+def test_first_and_last_rows_must_be_whole_dummies(copy, row):
+    cell = copy("pair_cc_nmos_lv")
+    dummies = cell.units("dummy")
+    y = dummies[row].origin[1]
+    cell.remove([unit for unit in dummies if abs(unit.origin[1] - y) < 1e-6])
+    line = assert_fails(cell.judge(), "ends", "3 rows")
+    assert re.search(r"not a dummy: [AB] at", line.text)
+
+
+# RINGS
+@pytest.mark.parametrize("name, side", [
+    ("pair_id_nmos_lv", "right"),
+    ("pair_id_nmos_lv", "left"),
+    ("pair_id_nmos_lv", "top"),
+    ("pair_id_nmos_lv", "bottom"),
+    ("guard_ring_substrate", "right"),
+    ("pair_cc_pmos_hv", "left"),
+])
+def test_opened_substrate_ring_fails(copy, name, side):
+    cell = copy(name)
+    cell.open_ring("substrate", side)
+    assert_fails(cell.judge(), "substrate ring", "not inside a closed substrate ring")
+
+
+@pytest.mark.parametrize("name", ["guard_ring_well", "pair_cc_pmos_lv"])
+def test_opened_well_ring_fails(copy, name):
+    cell = copy(name)
+    cell.open_ring("well", "right")
+    report = cell.judge()
+    assert_fails(report, "well ring", "not inside a closed well ring")
+    assert len(report.failed()) == 1
+
+
+@pytest.mark.parametrize("name", ["guard_ring_well", "pair_id_pmos_lv"])
+def test_well_ring_apart_from_the_devices_nwell_fails(copy, name):
+    cell = copy(name)
+    cell.cut_nwell()
+    report = cell.judge()
+    assert_fails(report, "well ring", "not inside a closed well ring: the NWell under the n+ tap ring does not cover")
+    assert len(report.failed()) == 1
+
+
+def test_well_ring_without_nwell_fails(copy):
+    cell = copy("guard_ring_well")
+    cell.top.remove(*[p for p in cell.top.polygons if (p.layer, p.datatype) == tech.NWELL])
+    assert_fails(cell.judge(), "well ring", "not inside a closed well ring: no hole")
+
+
+# The well ring's NWell would cut any substrate ring inside it, so only a group that lists the substrate ring
+# first can have an outer ring that misses the inner one.
+def test_rings_listed_outside_in_fail(copy):
+    cell = copy("pair_id_pmos_lv")
+    cell.group["rings"] = ["substrate", "well"]
+    report = cell.judge()
+    assert report.only("substrate ring").passed
+    assert_fails(report, "well ring", "not inside a closed well ring that also holds its substrate ring")
+
+
+def test_ring_missing_from_the_layout_fails(copy):
+    cell = copy("pair_id_pmos_lv")
+    cell.remove_ring("substrate")
+    report = cell.judge()
+    assert report.only("well ring").passed
+    assert_fails(report, "substrate ring", "not inside a closed substrate ring")
+
+
+def test_ring_the_layout_never_drew_fails(copy):
+    cell = copy("pair_id_nmos_lv")
+    cell.group["rings"] = ["well", "substrate"]
+    report = cell.judge()
+    assert_fails(report, "well ring", "not inside a closed well ring")
+    assert report.only("substrate ring").passed
+
+
+@pytest.mark.parametrize("name", ["pair_id_nmos_lv", "guard_ring_substrate"])
+def test_group_without_rings_fails(copy, name):
+    cell = copy(name)
+    cell.group["rings"] = []
+    assert_fails(cell.judge(), "rings", "names no ring")
+
+
+# GUARDED DEVICE
+def test_guarded_device_without_its_gate_net_fails(copy):
+    cell = copy("guard_ring_substrate")
+    cell.top.remove(cell.label("g"))
+    report = cell.judge()
+    assert_fails(report, "devices", "no device found")
+    assert_fails(report, "substrate ring", "not judged")
+
+
+def test_guarded_device_on_wrong_nets_fails(copy):
+    cell = copy("guard_ring_substrate")
+    cell.label("s").text = "d"
+    assert_fails(cell.judge(), "devices", "has source and drain on d, not d, s")
+
+
+def test_guarded_device_needs_one_role_with_three_nets(copy):
+    cell = copy("guard_ring_well")
+    cell.group["roles"]["M"].pop("source")
+    assert_fails(cell.judge(), "devices", "exactly one role M")
+
+
+# PAIR DEVICES
+def test_pair_with_a_role_net_missing_fails(copy):
+    cell = copy("pair_id_nmos_lv")
+    cell.top.remove(cell.label("d1"))
+    assert_fails(cell.judge(), "devices", "role nets not in the layout: d1")
+
+
+def test_pair_without_b_devices_is_not_judged(copy):
+    cell = copy("pair_id_nmos_lv")
+    cell.top.remove(cell.label("g2"))
+    report = cell.judge()
+    assert_fails(report, "devices", "no B device found")
+    for check in ("centroid", "symmetry", "ends", "substrate ring"):
+        assert_fails(report, check, "not judged")
+
+
+# INPUTS
+def garble_gds(cell):
+    cell.gds.write_bytes(random.Random(1).randbytes(4096))
+
+
+def truncate_gds(cell):
+    cell.gds.write_bytes(cell.gds.read_bytes()[:2000])
+
+
+def garble_json(cell):
+    cell.json.write_text('{"cell": "guard_ring_well", "groups": [')
+
+
+def edit(change):
+    def damage(cell):
+        change(cell.data)
+        cell.json.write_text(json.dumps(cell.data))
+    return damage
+
+
+@pytest.mark.parametrize("damage, check", [
+    pytest.param(lambda cell: cell.gds.unlink(), "read", id="no gds"),
+    pytest.param(lambda cell: cell.json.unlink(), "read", id="no json"),
+    pytest.param(garble_gds, "read", id="garbled gds"),
+    pytest.param(truncate_gds, "read", id="truncated gds"),
+    pytest.param(garble_json, "read", id="garbled json"),
+    pytest.param(edit(lambda data: data.update(cell="guard_ring_substrate")), "read", id="json of another cell"),
+    pytest.param(edit(lambda data: data["groups"][0].pop("rings")), "read", id="no rings"),
+    pytest.param(edit(lambda data: data["groups"][0].update(rings=["moat"])), "read", id="unknown ring"),
+    pytest.param(edit(lambda data: data["groups"][0].update(kind="current mirror")), "kind", id="unknown kind"),
+    pytest.param(edit(lambda data: data.update(groups=data["groups"][0])), "read", id="groups not a list"),
+    pytest.param(edit(lambda data: data["groups"][0].update(name="guarded device")), "read", id="name of two words"),
+    pytest.param(edit(lambda data: data["groups"][0].update(name="")), "read", id="empty name"),
+])
+def test_missing_or_garbled_input_fails(made, copy, damage, check):
+    cell = copy("guard_ring_well")
+    build.write(made["guard_ring_substrate"], cell.root)
+    damage(cell)
+    report = rules(cell.root)
+    line = assert_fails(report, check)
+    assert line.cell == "guard_ring_well"
+    assert all(line.passed for line in report.lines if line.cell == "guard_ring_substrate")
+
+
+def test_empty_gds_folder_fails(tmp_path):
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "groups").mkdir()
+    report = rules(tmp_path)
+    assert report.status == 1 and report.verdict == "FAIL"
+    assert report.only("read").text.startswith("no GDS in")
+
+
+def test_missing_folders_fail(tmp_path):
+    report = rules(tmp_path / "nowhere")
+    assert report.status == 1 and report.verdict == "FAIL"
+
+
+def test_crash_in_a_check_fails(copy, monkeypatch):
+    def crash(drawing, group):
+        raise ZeroDivisionError("planted")
+
+    monkeypatch.setitem(run.KINDS, "guarded device", crash)
+    report = copy("guard_ring_well").judge()
+    assert_fails(report, "error", "ZeroDivisionError: planted")
+
+
+def test_cell_without_matched_groups_passes_with_one_line_by_design(copy):
+    cell = copy("guard_ring_well")
+    cell.data["groups"] = []
+    report = cell.judge()
+    assert report.status == 0
+    assert [(line.check, line.passed, line.text) for line in report.lines] == [("groups", True, "no matched group")]
