@@ -145,6 +145,21 @@ class Copy:
         assert len(found) == 1
         self.top.remove(*found)
 
+    def slit_ring(self, kind, side, gap):
+        """Cuts the ring's tap diffusion across one side, leaving a slit gap um wide at the side's middle."""
+        ring = self.ring(kind)
+        x0, y0, x1, y1 = ring.hole
+        width = ring.width
+        middle = tech.snap((y0 + y1) / 2)
+        box = {"left": (x0 - width, y0, x0, y1), "right": (x1, y0, x1 + width, y1)}[side]
+        found = [p for p in self.top.polygons if (p.layer, p.datatype) == tech.ACTIV
+                 and all(abs(a - b) < 1e-6 for a, b in zip((*p.bounding_box()[0], *p.bounding_box()[1]), box))]
+        assert len(found) == 1
+        self.top.remove(*found)
+        layer = dict(layer=tech.ACTIV[0], datatype=tech.ACTIV[1])
+        self.top.add(gdstk.rectangle((box[0], box[1]), (box[2], middle), **layer),
+                     gdstk.rectangle((box[0], middle + gap), (box[2], box[3]), **layer))
+
     def remove_ring(self, kind):
         for side in ("bottom", "top", "left", "right"):
             self.open_ring(kind, side)
@@ -273,6 +288,24 @@ def test_row_without_symmetry_fails_though_centroids_match(cache, tmp_path, monk
     assert_fails(report, "symmetry", "no mirror or point reflection")
 
 
+# One A and one B unit trade places, so the centroids part by one unit pitch in the sense of the swap. The
+# generator's own unit list gives the pitch to compare with.
+@pytest.mark.parametrize("generator, pattern, sense", [
+    ("interdigitated", "BABA", 1),
+    ("interdigitated", "ABAB", -1),
+    ("common_centroid", ("ABBA", "BABA"), 1),
+    ("common_centroid", ("ABBA", "ABAB"), -1),
+])
+def test_halves_swapped_in_one_unit_move_the_centroid(cache, tmp_path, monkeypatch, generator, pattern, sense):
+    monkeypatch.setattr(pairs, "check_interdigitated", lambda pattern, dummies: pattern)
+    monkeypatch.setattr(pairs, "check_common_centroid", lambda rows: tuple(rows))
+    pair = getattr(pairs, generator)("lv_nmos", 1.0, 0.5, pattern, name="pair_swapped", cache=cache)
+    xs = sorted({x for role in pair.groups[0]["units"].values() for x, _ in role})
+    shift = (xs[1] - xs[0]) * sense / (2 if generator == "common_centroid" else 1)
+    line = assert_fails(Copy(pair, tmp_path).judge(), "centroid", "difference")
+    assert f"difference ({shift:.4f}, 0.0000) um" in line.text, line
+
+
 def test_devices_on_one_point_have_no_symmetry():
     centre = (Fraction(1), Fraction(1))
     members = {role: [layout.Transistor("nmos", role, frozenset(), None, centre)] for role in ("A", "B")}
@@ -330,6 +363,22 @@ def test_opened_substrate_ring_fails(copy, name, side):
     cell = copy(name)
     cell.open_ring("substrate", side)
     assert_fails(cell.judge(), "substrate ring", "not inside a closed substrate ring")
+
+
+@pytest.mark.parametrize("kind, name, side, gap, passed", [
+    ("substrate", "pair_id_nmos_lv", "right", 0.0, True),
+    ("substrate", "pair_id_nmos_lv", "right", 0.005, False),
+    ("substrate", "pair_id_nmos_lv", "left", 0.005, False),
+    ("substrate", "pair_cc_pmos_lv", "left", 0.005, False),
+    ("well", "pair_cc_pmos_lv", "right", 0.005, False),
+])
+def test_ring_with_a_gap_of_one_grid_step(copy, kind, name, side, gap, passed):
+    cell = copy(name)
+    cell.slit_ring(kind, side, gap)
+    line = cell.judge().only(f"{kind} ring")
+    assert line.passed is passed, line
+    if not passed:
+        assert f"not inside a closed {kind} ring" in line.text
 
 
 @pytest.mark.parametrize("name", ["guard_ring_well", "pair_cc_pmos_lv"])
