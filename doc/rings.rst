@@ -86,7 +86,9 @@ per check, and a last line with the count of cells, checks and failures.
    * - symmetry
      - a mirror about the group's centre line in x or y, or a point
        reflection about its centre, maps every A gate onto an A gate and
-       every B gate onto a B gate within one grid step
+       every B gate onto a B gate within one grid step (a mapping that
+       leaves every gate in its place, such as the mirror along a single
+       row, does not count)
    * - ends
      - both ends of every row are dummies, and in an array of more than one
        row the first and last rows are dummies throughout
@@ -110,6 +112,22 @@ the drains and gates), and it checks no distance between a ring and the
 devices. The kit's LU.b rule and the wide-line spacing rules are not
 measured yet and stay listed in ``signoff/pending``. Capacitor groups (MIM
 units) are judged only once the capacitor array exists.
+
+Tests
+-----
+
+``tests/test_rules.py`` builds the eight cells once, damages copies of them
+with gdstk and runs the script on each copy. The cases are a centroid moved
+by one grid step (passes) and by 0.006 and 0.010 um (fail) in x and in y, a
+unit moved against the symmetry by the same steps, one A and one B unit
+trading places in a row and in an array, a dummy removed at either end and
+a whole dummy row removed, each ring kind opened by a whole side or by a
+slit one grid step wide, a well ring whose NWell no longer covers the
+devices, rings listed in the wrong order, a label missing, and missing or
+garbled GDS and group files. ``tests/test_rings.py`` measures the drawn
+rings against the rules they are built from (enclosures, contact sizes and
+spaces, clearance, one hole per ring) and holds the ring plans and the
+Metal1 bridges of the pairs.
 
 Test cells
 ----------
