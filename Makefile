@@ -13,7 +13,7 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit ci-time clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit pair-offset-study ci-time clean
 
 all: build signoff-primitives signoff-sar_adc
 
@@ -45,6 +45,11 @@ signoff-sar_adc:
 # UNIT TESTS
 unit: venv
 	$(call timed,$(PYTHON) -m pytest -q tests)
+
+# PAIR OFFSET STUDY
+# Not part of make test: 300 sign-off samples and 2000 own draws a corner take about ten minutes on eight cores.
+pair-offset-study: build
+	$(call timed,$(PYTHON) benches/pair_offset_study.py --jobs $(or $(JOBS),2))
 
 # CI TIME TABLE
 ci-time: venv

@@ -209,14 +209,14 @@ def read_sigmas(path, samples=None):
         if not match or (samples is not None and int(match[2]) != samples):
             continue
         try:
-            sigma = float(value)
+            figure = float(value)
         except ValueError:
             raise MismatchError(f"{path} line {number}: {value!r} is not a number") from None
-        if not math.isfinite(sigma) or sigma < 0:
+        if not math.isfinite(figure) or figure < 0:
             raise MismatchError(f"{path} line {number}: {value} is no sigma")
         if (row, match[1]) in found:
             raise MismatchError(f"{path} holds {row} at {match[1]} twice")
-        found[row, match[1]] = sigma
+        found[row, match[1]] = figure
     return found
 
 
@@ -231,8 +231,8 @@ def compare(monte_carlo, hand, tolerance=TOLERANCE):
     return error
 
 
-def monte_carlo(config, bench, samples, corner, signoff="signoff", timeout=1800):
-    """{row: sigma} of one bench over `samples` mismatch samples at one corner, from `signoff sim` on the extracted cells."""
+def run_sim(config, bench, samples, corner, signoff="signoff", timeout=1800):
+    """The folder of one `signoff sim` run of a bench over `samples` mismatch samples at one corner."""
     program = shutil.which(signoff)
     if program is None:
         raise MismatchError(f"{signoff} is not on PATH, so the Monte Carlo sigma can't be found")
@@ -245,12 +245,246 @@ def monte_carlo(config, bench, samples, corner, signoff="signoff", timeout=1800)
     folder = re.findall(r"(?m)runs in (\S+)\s*$", log)
     if done.returncode or len(folder) != 1:
         raise MismatchError(f"{' '.join(command)} failed (exit {done.returncode}): {log.strip()[-600:]}")
+    return ROOT / folder[0]
+
+
+def monte_carlo(config, bench, samples, corner, signoff="signoff", timeout=1800):
+    """{row: sigma} of one bench over `samples` mismatch samples at one corner, from `signoff sim` on the extracted cells."""
+    folder = run_sim(config, bench, samples, corner, signoff, timeout)
 
     # Only rows taken over exactly this corner and sample count are returned.
     found = {}
-    for (row, where), sigma in read_sigmas(ROOT / folder[0] / "values.csv", samples).items():
+    for (row, where), value in read_sigmas(folder / "values.csv", samples).items():
         if where == corner:
-            found[row] = sigma
+            found[row] = value
     if not found:
-        raise MismatchError(f"{' '.join(command)} gave no sigma of {samples} samples at {corner}")
+        raise MismatchError(f"signoff sim {bench} gave no sigma of {samples} samples at {corner}")
     return found
+
+
+# SAMPLE WINDOWS
+def read_sample_logs(folder, corner, samples):
+    """{figure: [value of sample 1, 2, ...]} from the run.log of each `<corner>_sample_<n>` run that `signoff sim` leaves."""
+    folder = Path(folder)
+    found = {}
+    for sample in range(1, samples + 1):
+        log = folder / f"{corner}_sample_{sample}" / "run.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise MismatchError(f"can't read {log}: {error.strerror}") from None
+        values = {}
+        for line in text.splitlines():
+            match = re.fullmatch(r"\s*(offset_\w+)\s*=\s*(\S+)\s*", line)
+            if not match:
+                continue
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise MismatchError(f"{log}: {match[1]} = {match[2]!r} is not a number") from None
+            if not math.isfinite(value) or match[1] in values:
+                raise MismatchError(f"{log}: {match[1]} is {'given twice' if match[1] in values else match[2]}")
+            values[match[1]] = value
+        if not values:
+            raise MismatchError(f"{log} holds no offset figure")
+        if found and set(values) != set(found):
+            raise MismatchError(f"{log} gives {sorted(values)}, not {sorted(found)}")
+        for name, value in values.items():
+            found.setdefault(name, []).append(value)
+    return found
+
+
+def sigma(values):
+    """Sample standard deviation, with n - 1 in the denominator as signoff takes it."""
+    if len(values) < 2:
+        raise MismatchError(f"a sigma needs two values or more, not {len(values)}")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def window_study(values, limit, size=30):
+    """Sigma of the first `size` samples, of all, and of each disjoint window of `size`, with the windows over the limit."""
+    if size < 2 or not values or len(values) % size:
+        raise MismatchError(f"{len(values)} samples do not split into windows of {size}")
+    if not (limit > 0 and math.isfinite(limit)):
+        raise MismatchError(f"no limit to hold the windows to: {limit}")
+    windows = [sigma(values[start:start + size]) for start in range(0, len(values), size)]
+    worst = max(range(len(windows)), key=lambda index: windows[index])
+    return {"first": windows[0], "all": sigma(values) if len(values) > 1 else windows[0], "windows": windows,
+            "over": [index + 1 for index, window in enumerate(windows) if window > limit],
+            "worst": windows[worst], "worst_window": worst + 1}
+
+
+# GATE-REFERRED SENSITIVITIES
+SENSITIVITY_DECK = """gate-referred sensitivities of one diode-connected {model}
+.lib {folder}/corner{library}.lib mos_{process}
+.temp {temp}
+vdd vdd 0 {vdd}
+.subckt probe d g s b w=1u l=1u shift=0 mobility=1 ng=1 m=1 rfmode=0 pre_layout=0 trise=0
+.include {folder}/sg13g2_mos{family}_parm.lib
+n1 d g s b {prefix}_psp w=w l=l nf=1 mult=1 as='w*0.34e-6' ad='w*0.34e-6' ps='2*(w+0.34e-6)' pd='2*(w+0.34e-6)'
++ ngcon=2 delvto=shift factuo=mobility
+.ends
+{units}
+.control
+set num_threads=1
+op
+print {prints}
+.endc
+.end
+"""
+
+# step of each draw: threshold shift in V, mobility factor, relative width and length
+STEPS = {"delvto": 1e-3, "factuo": 1e-2, "w": 1e-2, "l": 1e-2}
+
+
+def gate_sensitivities(device, w, l, current, process, temp, vdd=0.9, folder=None, ngspice="ngspice"):
+    """dVgs per unit of each mismatch draw (delvto in V, factuo, W and L in m) of one diode-connected unit.
+
+    The kit's model card is driven directly with the four draws stepped one at a time, so each sensitivity includes
+    what the hand formula leaves out (drain-induced barrier lowering in the diode, short-channel threshold roll-off)."""
+    model, family, prefix = device_entry(device)
+    folder = Path(folder) if folder else models_folder()
+    program = shutil.which(ngspice)
+    if program is None:
+        raise MismatchError(f"{ngspice} is not on PATH, so the sensitivities can't be found")
+    for needed in (folder / f"cornerMOS{family}.lib", folder / f"sg13g2_mos{family}_parm.lib", folder.parent / ".spiceinit"):
+        if not needed.is_file():
+            raise MismatchError(f"there is no {needed}")
+
+    # UNITS
+    pmos = device.endswith("pmos")
+    cases = {"nominal": (w, l, 0, 1), "delvto": (w, l, STEPS["delvto"], 1), "factuo": (w, l, 0, 1 + STEPS["factuo"]),
+             "w": (w * (1 + STEPS["w"]), l, 0, 1), "l": (w, l * (1 + STEPS["l"]), 0, 1)}
+    units = []
+    for name, (width, length, shift, mobility) in cases.items():
+        rail = "vdd" if pmos else "0"
+        units.append(f"x{name} g{name} g{name} {rail} {rail} probe w={width}u l={length}u shift={shift} mobility={mobility}")
+        units.append(f"i{name} g{name} 0 {current:.6e}" if pmos else f"i{name} vdd g{name} {current:.6e}")
+    deck = SENSITIVITY_DECK.format(model=model, folder=folder, library=f"MOS{family}", process=process, temp=temp,
+                                   vdd=vdd, family=family, prefix=prefix, units="\n".join(units),
+                                   prints=" ".join(f"v(g{name})" for name in cases))
+
+    with tempfile.TemporaryDirectory(prefix="sensitivity_") as scratch:
+        scratch = Path(scratch)
+        shutil.copy(folder.parent / ".spiceinit", scratch / ".spiceinit")
+        (scratch / "unit.sp").write_text(deck)
+        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(scratch), PDK="ihp-sg13g2",
+                           PDK_ROOT=str(folder.parents[3]))
+        done = subprocess.run([program, "-b", "unit.sp"], cwd=scratch, capture_output=True, text=True,
+                              env=environment, timeout=120)
+    log = done.stdout + done.stderr
+    found = {name: re.search(rf"(?m)^v\(g{name}\)\s*=\s*(\S+)", log) for name in cases}
+    if done.returncode or not all(found.values()) or re.search(r"(?im)^\s*(error|fatal)\b", log):
+        raise MismatchError(f"ngspice found no operating point for {model} at {process} {temp} C: {log.strip()[-600:]}")
+    vgs = {name: abs(float(match[1]) - (vdd if pmos else 0)) for name, match in found.items()}
+
+    # Each step is taken in the draw's own unit, so the sensitivity multiplies the kit's sigma directly.
+    return {"delvto": (vgs["delvto"] - vgs["nominal"]) / STEPS["delvto"],
+            "factuo": (vgs["factuo"] - vgs["nominal"]) / STEPS["factuo"],
+            "w": (vgs["w"] - vgs["nominal"]) / (w * STEPS["w"] * 1e-6),
+            "l": (vgs["l"] - vgs["nominal"]) / (l * STEPS["l"] * 1e-6)}
+
+
+def linear_pair_sigma(mismatch, sensitivities, w, l, units):
+    """Sigma in V of a pair's offset, summing each draw's sigma times its simulated sensitivity."""
+    if units < 1 or w <= 0 or l <= 0 or set(sensitivities) != set(STEPS):
+        raise MismatchError(f"no pair of {units} units of {w} x {l} um with sensitivities {sorted(sensitivities)}")
+    unit = math.sqrt((sensitivities["delvto"] * mismatch.sigma_vt(w, l)) ** 2
+                     + (sensitivities["factuo"] * mismatch.factuo_mm / math.sqrt(w * l)) ** 2
+                     + (sensitivities["w"] * mismatch.dw_mm) ** 2 + (sensitivities["l"] * mismatch.dl_mm) ** 2)
+    return math.sqrt(2) * unit / math.sqrt(units)
+
+
+# MANY DRAWS
+MANY_DECK = """{copies} copies of each pair cell, one mismatch draw each
+.lib {folder}/cornerMOSlv.lib mos_{process}_mismatch
+.lib {folder}/cornerMOShv.lib mos_{process}_mismatch
+.option seed={seed}
+.temp {temp}
+.param vdd={vdd}
+{cells}
+vdd vdd 0 {{vdd}}
+{pairs}
+.option reltol=1e-7 vntol=1e-10 abstol=1e-15
+.nodeset {nodesets}
+.control
+set num_threads=1
+op
+{prints}
+.endc
+.end
+"""
+
+
+def many_draws_deck(cells, copies, seed, corner, current, folder=None):
+    """A deck holding `copies` of each pair cell, each half diode-connected at `current`, as the pair bench biases them.
+
+    cells is [(name, device, netlist text)]; every copy draws its own mismatch, so one run gives `copies` draws."""
+    _, process, temp, vdd = corner
+    folder = Path(folder) if folder else models_folder()
+    if copies < 1 or not cells:
+        raise MismatchError(f"no deck of {copies} copies of {len(cells)} cells")
+    pairs, nodesets, prints = [], [], []
+    for name, device, netlist in cells:
+        ports = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*)$", netlist)
+        if not ports or ports[1].split()[:6] != ["d1", "d2", "g1", "g2", "s", "b"]:
+            raise MismatchError(f"the netlist of {name} has no .subckt {name} d1 d2 g1 g2 s b")
+        pmos = device_entry(device)[0].endswith("pmos")
+        rail = "vdd" if pmos else "0"
+        start = vdd - (0.7 if device == "hv_pmos" else 0.6) if pmos else (0.5 if device == "hv_nmos" else 0.3)
+        extra = " 0" * (len(ports[1].split()) - 6)
+        for copy in range(copies):
+            one, two = f"{name}_{copy}_1", f"{name}_{copy}_2"
+            pairs.append(f"x{name}_{copy} {one} {two} {one} {two} {rail} {rail}{extra} {name}")
+            for node in (one, two):
+                pairs.append(f"i{node} {node} 0 {current:.6e}" if pmos else f"i{node} vdd {node} {current:.6e}")
+                nodesets.append(f"v({node})={start:.3f}")
+            prints.append(f"print (v({one}) - v({two})) * 1000")
+    return MANY_DECK.format(copies=copies, folder=folder, process=process, seed=seed, temp=temp, vdd=vdd,
+                            cells="\n".join(netlist.strip() for _, _, netlist in cells), pairs="\n".join(pairs),
+                            nodesets=" ".join(nodesets), prints="\n".join(prints))
+
+
+def read_draws(log, names, copies):
+    """{cell: [offset in mV of each copy]} from the log of a many-draw deck."""
+    found = {}
+    for match in re.finditer(r"(?m)^\(v\((\w+)_(\d+)_1\)\s*-\s*v\(\w+_2\)\)\s*\*\s*1000\s*=\s*(\S+)\s*$", log):
+        try:
+            value = float(match[3])
+        except ValueError:
+            raise MismatchError(f"the draw of {match[1]} copy {match[2]} is {match[3]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise MismatchError(f"the draw of {match[1]} copy {match[2]} is {match[3]}")
+        found.setdefault(match[1], {})[int(match[2])] = value
+    for name in names:
+        if sorted(found.get(name, {})) != list(range(copies)):
+            raise MismatchError(f"the log gives {len(found.get(name, {}))} draws of {name}, not {copies}")
+    if set(found) != set(names):
+        raise MismatchError(f"the log gives draws of {sorted(set(found) - set(names))}, which the deck does not hold")
+    return {name: [found[name][copy] for copy in range(copies)] for name in names}
+
+
+def run_many_draws(deck, folder, ngspice="ngspice", timeout=1800):
+    """The log of one many-draw deck, run in its own folder with the kit's .spiceinit."""
+    program = shutil.which(ngspice)
+    if program is None:
+        raise MismatchError(f"{ngspice} is not on PATH, so the draws can't be made")
+    folder = Path(folder)
+    kit_init = models_folder().parent / ".spiceinit"
+    if not kit_init.is_file():
+        raise MismatchError(f"there is no {kit_init}")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_init, folder / ".spiceinit")
+    (folder / "draws.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    try:
+        done = subprocess.run([program, "-b", "draws.sp"], cwd=folder, capture_output=True, text=True,
+                              env=environment, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MismatchError(f"ngspice took longer than {timeout} s on {folder / 'draws.sp'}") from None
+    log = done.stdout + done.stderr
+    (folder / "draws.log").write_text(log)
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b", log):
+        raise MismatchError(f"ngspice failed on {folder / 'draws.sp'}: {log.strip()[-600:]}")
+    return log

@@ -211,3 +211,160 @@ def signoff_cases():
 def test_signoff_sigma_of_30_samples_near_hand(hand_sigmas, name, corner):
     found = mismatch.read_sigmas(SIGNOFF_VALUES, 30)
     mismatch.compare(found[f"offset_{name}", corner], hand_sigmas[name, corner])
+
+
+# SAMPLE WINDOWS
+SAMPLES = CASES / "samples"
+
+
+def copied_samples(tmp_path):
+    shutil.copytree(SAMPLES, tmp_path / "samples")
+    return tmp_path / "samples"
+
+
+def test_sample_logs_are_read_in_sample_order():
+    assert mismatch.read_sample_logs(SAMPLES, "tt", 3) == {
+        "offset_pair_a_mv": [1.0, 3.0, -1.0], "offset_pair_b_mv": [-2.0, 4.0, 0.0]}
+
+
+@pytest.mark.parametrize("sample, old, new, message", [
+    (2, "= 3.0000000000e+00", "= 3.0x", "not a number"),
+    (2, "= 3.0000000000e+00", "= nan", "is nan"),
+    (3, "offset_pair_b_mv", "offset_pair_a_mv", "given twice"),
+    (3, "offset_pair_b_mv = 0.0000000000e+00\n", "", "gives"),
+    (1, "offset_pair", "result_pair", "no offset figure"),
+])
+def test_garbled_sample_logs_fail(tmp_path, sample, old, new, message):
+    folder = copied_samples(tmp_path)
+    log = folder / f"tt_sample_{sample}" / "run.log"
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(MismatchError, match=message):
+        mismatch.read_sample_logs(folder, "tt", 3)
+
+
+def test_missing_sample_fails():
+    with pytest.raises(MismatchError, match="can't read"):
+        mismatch.read_sample_logs(SAMPLES, "tt", 4)
+    with pytest.raises(MismatchError, match="can't read"):
+        mismatch.read_sample_logs(SAMPLES, "ss_cold", 1)
+
+
+def test_sigma_by_hand():
+    # mean 2.5, squares 2.25 + 0.25 + 0.25 + 2.25 = 5, over 3
+    assert mismatch.sigma([1, 2, 3, 4]) == pytest.approx(math.sqrt(5 / 3))
+    with pytest.raises(MismatchError, match="two values"):
+        mismatch.sigma([1.0])
+
+
+def window(target, size=30):
+    """Values of one window whose sigma is exactly target."""
+    base = [1.0, -1.0] * (size // 2)
+    return [value * target / mismatch.sigma(base) for value in base]
+
+
+def test_window_just_past_the_limit_counts():
+    study = mismatch.window_study(window(1.0) + window(2.0 * 1.000001) + window(2.0 * 0.999999), 2.0)
+    assert study["over"] == [2]
+    assert study["windows"] == pytest.approx([1.0, 2.0, 2.0], rel=1e-5)
+
+
+def test_first_window_and_whole_draw():
+    values = window(1.0) + window(3.0)
+    study = mismatch.window_study(values, 10.0)
+    assert study["first"] == pytest.approx(1.0)
+    assert study["all"] == pytest.approx(mismatch.sigma(values))
+    assert study["over"] == []
+
+
+def test_worst_window_in_either_order():
+    assert mismatch.window_study(window(1.0) + window(3.0), 2.0)["worst_window"] == 2
+    assert mismatch.window_study(window(3.0) + window(1.0), 2.0)["worst_window"] == 1
+    for values in (window(1.0) + window(3.0), window(3.0) + window(1.0)):
+        study = mismatch.window_study(values, 2.0)
+        assert study["worst"] == pytest.approx(3.0)
+        assert len(study["over"]) == 1
+
+
+@pytest.mark.parametrize("values, limit, size", [
+    ([], 1.0, 30), (window(1.0)[:29], 1.0, 30), (window(1.0) + [0.5], 1.0, 30),
+    (window(1.0), 0.0, 30), (window(1.0), float("nan"), 30), (window(1.0), 1.0, 1)])
+def test_windows_that_do_not_split_fail(values, limit, size):
+    with pytest.raises(MismatchError):
+        mismatch.window_study(values, limit, size)
+
+
+# SENSITIVITIES
+def test_sensitivities_against_id_over_gm():
+    # The hand formula's own assumptions: a threshold shift moves Vgs one to one and a mobility
+    # step moves it by Id/gm per unit, so the simulated figures must land near them.
+    found = mismatch.gate_sensitivities("hv_nmos", 1.0, 0.5, 100e-9, "tt", 27)
+    id_over_gm = mismatch.id_over_gm("hv_nmos", 1.0, 0.5, 100e-9, "tt", 27)
+    assert 0.9 < found["delvto"] < 1.05
+    assert found["factuo"] == pytest.approx(-id_over_gm, rel=0.1)
+    assert found["w"] == pytest.approx(-id_over_gm / 1e-6, rel=0.3)
+
+
+def test_linear_sigma_with_the_hand_sensitivities_gives_the_hand_sigma():
+    kit = mismatch.kit_mismatch("lv_nmos", CASES)
+    hand = {"delvto": 1.0, "factuo": -0.03, "w": -0.03 / 2e-6, "l": 0.03 / 0.5e-6}
+    assert mismatch.linear_pair_sigma(kit, hand, 2.0, 0.5, 3) == pytest.approx(
+        mismatch.pair_offset_sigma(kit, 2.0, 0.5, 3, 0.03))
+    with pytest.raises(MismatchError):
+        mismatch.linear_pair_sigma(kit, {"delvto": 1.0}, 2.0, 0.5, 3)
+    with pytest.raises(MismatchError):
+        mismatch.linear_pair_sigma(kit, hand, 2.0, 0.5, 0)
+
+
+def test_sensitivities_fail_without_simulator_or_corner(tmp_path):
+    with pytest.raises(MismatchError, match="not on PATH"):
+        mismatch.gate_sensitivities("hv_nmos", 1.0, 0.5, 100e-9, "tt", 27, ngspice="nokit-ngspice")
+    with pytest.raises(MismatchError, match="there is no"):
+        mismatch.gate_sensitivities("hv_nmos", 1.0, 0.5, 100e-9, "tt", 27, folder=tmp_path)
+    with pytest.raises(MismatchError, match="no operating point"):
+        mismatch.gate_sensitivities("hv_nmos", 1.0, 0.5, 100e-9, "nokit", 27)
+
+
+# MANY DRAWS
+NETLIST_A = ".subckt pair_a d1 d2 g1 g2 s b\nxa d1 g1 s b sg13_lv_nmos w=1u l=0.5u\nxb d2 g2 s b sg13_lv_nmos w=1u l=0.5u\n.ends\n"
+NETLIST_B = NETLIST_A.replace("pair_a", "pair_b").replace("lv_nmos", "lv_pmos").replace("s b\n", "s b sub\n", 1)
+
+
+def test_many_draw_deck_holds_each_copy():
+    deck = mismatch.many_draws_deck([("pair_a", "lv_nmos", NETLIST_A), ("pair_b", "lv_pmos", NETLIST_B)], 2, 1001,
+                                    ("ss_cold", "ss", -40, 0.9), 100e-9)
+    assert ".option seed=1001" in deck and "mos_ss_mismatch" in deck and ".temp -40" in deck
+    assert "xpair_a_1 pair_a_1_1 pair_a_1_2 pair_a_1_1 pair_a_1_2 0 0 pair_a" in deck
+    assert "xpair_b_0 pair_b_0_1 pair_b_0_2 pair_b_0_1 pair_b_0_2 vdd vdd 0 pair_b" in deck
+    assert "ipair_b_0_1 pair_b_0_1 0 1.000000e-07" in deck and "ipair_a_0_2 vdd pair_a_0_2 1.000000e-07" in deck
+    assert deck.count("print ") == 4
+
+
+def test_many_draw_deck_refuses_other_ports_and_no_copies():
+    with pytest.raises(MismatchError, match="no .subckt"):
+        mismatch.many_draws_deck([("pair_a", "lv_nmos", NETLIST_A.replace("g1 g2", "g2 g1"))], 1, 1,
+                                 ("tt", "tt", 27, 0.9), 100e-9)
+    with pytest.raises(MismatchError, match="no deck"):
+        mismatch.many_draws_deck([("pair_a", "lv_nmos", NETLIST_A)], 0, 1, ("tt", "tt", 27, 0.9), 100e-9)
+
+
+def test_draws_are_read_by_cell_and_copy():
+    log = (CASES / "draws/draws.log").read_text()
+    assert mismatch.read_draws(log, ["pair_a", "pair_b"], 2) == {"pair_a": [1.5, -2.5], "pair_b": [0.3, 0.7]}
+
+
+@pytest.mark.parametrize("old, new, names, message", [
+    ("= -2.500000e+00", "= -2.5q", ["pair_a", "pair_b"], "not a number"),
+    ("(v(pair_b_1_1) - v(pair_b_1_2)) * 1000 = 7.000000e-01\n", "", ["pair_a", "pair_b"], "1 draws of pair_b"),
+    ("", "", ["pair_a"], "does not hold"),
+    ("", "", ["pair_a", "pair_b", "pair_c"], "0 draws of pair_c"),
+])
+def test_bad_draw_logs_fail(old, new, names, message):
+    log = (CASES / "draws/draws.log").read_text().replace(old, new) if old else (CASES / "draws/draws.log").read_text()
+    with pytest.raises(MismatchError, match=message):
+        mismatch.read_draws(log, names, 2)
+
+
+def test_many_draws_fail_without_simulator(tmp_path):
+    with pytest.raises(MismatchError, match="not on PATH"):
+        mismatch.run_many_draws("title\n.end\n", tmp_path, ngspice="nokit-ngspice")
