@@ -47,7 +47,7 @@ unit: venv
 	$(call timed,$(PYTHON) -m pytest -q tests)
 
 # PAIR OFFSET STUDY
-# Not part of make test: 300 sign-off samples and 2000 own draws a corner take about ten minutes on eight cores.
+# Not part of make test: 300 sign-off samples and 2000 own draws a corner take about six minutes with JOBS=6 on eight cores.
 pair-offset-study: build
 	$(call timed,$(PYTHON) benches/pair_offset_study.py --jobs $(or $(JOBS),2))
 
