@@ -1,6 +1,5 @@
 import argparse
 import datetime
-import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -19,32 +18,17 @@ WINDOW = 30
 FIRST_SEED = 1001
 
 
-def pair_cells():
-    for name, _, parameters in build.CELLS:
-        if "pattern" not in parameters and "rows" not in parameters:
-            continue
-        pattern = parameters.get("pattern") or "".join(parameters["rows"])
-        yield name, parameters["device"], parameters["width"], parameters["length"], pattern.count("A")
-
-
-def bias_current():
-    found = re.findall(r"(?m)^\.param\s+ibias\s*=\s*(\d+(?:\.\d+)?)n\s*$", BENCH.read_text())
-    if len(found) != 1:
-        raise mismatch.MismatchError(f"{BENCH} must set ibias once, in nA")
-    return float(found[0]) * 1e-9
-
-
 def limits():
     rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
-    return {name: rows[f"offset_{name}"]["max"] for name, *_ in pair_cells()}
+    return {name: rows[f"offset_{name}"]["max"] for name, *_ in build.pair_cells()}
 
 
 def many_draws(corner, decks, copies, jobs, folder):
-    cells = [(name, device, (ROOT / "build/spice" / f"{name}.spice").read_text()) for name, device, *_ in pair_cells()]
+    cells = [(name, device, (ROOT / "build/spice" / f"{name}.spice").read_text()) for name, device, *_ in build.pair_cells()]
     names = [name for name, *_ in cells]
 
     def one(seed):
-        deck = mismatch.many_draws_deck(cells, copies, seed, corner, bias_current())
+        deck = mismatch.many_draws_deck(cells, copies, seed, corner, mismatch.bench_current(BENCH))
         log = mismatch.run_many_draws(deck, folder / f"{corner[0]}_{seed}")
         return mismatch.read_draws(log, names, copies)
 
@@ -83,7 +67,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc/pair_offset_study.inc")
     arguments = parser.parse_args()
 
-    current = bias_current()
+    current = mismatch.bench_current(BENCH)
     rows = limits()
     results = {}
     for corner in mismatch.corners():
@@ -98,7 +82,7 @@ def main():
                            ROOT / "build/pair_offset_study")
 
         # HAND AND SENSITIVITIES
-        for name, device, width, length, units in pair_cells():
+        for name, device, width, length, units in build.pair_cells():
             kit = mismatch.kit_mismatch(device)
             unit_current = current / units
             hand = mismatch.pair_offset_sigma(kit, width, length, units,

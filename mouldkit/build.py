@@ -19,6 +19,15 @@ CELLS = [
 ]
 
 
+def pair_cells():
+    """(name, device, width, length, units per side) of every pair test cell."""
+    for name, _, parameters in CELLS:
+        if "pattern" not in parameters and "rows" not in parameters:
+            continue
+        pattern = parameters.get("pattern") or "".join(parameters["rows"])
+        yield name, parameters["device"], parameters["width"], parameters["length"], pattern.count("A")
+
+
 def write(made, root):
     gds = Path(root, "gds", f"{made.name}.gds")
     spice = Path(root, "spice", f"{made.name}.spice")

@@ -149,6 +149,19 @@ def corners(limits=ROOT / "signoff/primitives.limits.toml"):
     return found
 
 
+def _run_unit_deck(program, deck, folder):
+    """The log of a small deck run in a scratch folder with the kit's .spiceinit beside it."""
+    with tempfile.TemporaryDirectory(prefix="mismatch_") as scratch:
+        scratch = Path(scratch)
+        shutil.copy(folder.parent / ".spiceinit", scratch / ".spiceinit")
+        (scratch / "unit.sp").write_text(deck)
+        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(scratch), PDK="ihp-sg13g2",
+                           PDK_ROOT=str(folder.parents[3]))
+        done = subprocess.run([program, "-b", "unit.sp"], cwd=scratch, capture_output=True, text=True,
+                              env=environment, timeout=120)
+    return done.returncode, done.stdout + done.stderr
+
+
 def id_over_gm(device, w, l, current, process, temp, vdd=0.9, folder=None, ngspice="ngspice"):
     """Id/gm in V of one unit carrying `current` A at a corner, from an ngspice DC run with the kit's plain models."""
     model, family, _ = device_entry(device)
@@ -170,17 +183,9 @@ def id_over_gm(device, w, l, current, process, temp, vdd=0.9, folder=None, ngspi
     if not kit_init.is_file():
         raise MismatchError(f"there is no {kit_init}")
 
-    with tempfile.TemporaryDirectory(prefix="id_over_gm_") as scratch:
-        scratch = Path(scratch)
-        shutil.copy(kit_init, scratch / ".spiceinit")
-        (scratch / "unit.sp").write_text(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(scratch), PDK="ihp-sg13g2",
-                           PDK_ROOT=str(folder.parents[3]))
-        done = subprocess.run([program, "-b", "unit.sp"], cwd=scratch, capture_output=True, text=True,
-                              env=environment, timeout=120)
-    log = done.stdout + done.stderr
+    returncode, log = _run_unit_deck(program, deck, folder)
     found = [re.search(rf"(?m)^vgs\[{index}\]\s*=\s*(\S+)", log) for index in (0, 1)]
-    if done.returncode or not all(found) or re.search(r"(?im)^\s*(error|fatal)\b", log):
+    if returncode or not all(found) or re.search(r"(?im)^\s*(error|fatal)\b", log):
         raise MismatchError(f"ngspice found no operating point for {model} at {process} {temp} C: {log.strip()[-600:]}")
     first, second = (float(match[1]) for match in found)
     result = (second - first) / math.log(high / low)
@@ -260,6 +265,17 @@ def monte_carlo(config, bench, samples, corner, signoff="signoff", timeout=1800)
     if not found:
         raise MismatchError(f"signoff sim {bench} gave no sigma of {samples} samples at {corner}")
     return found
+
+
+def bench_current(deck):
+    """The bias current in A that a pair bench sets once as .param ibias in nA."""
+    try:
+        found = re.findall(r"(?m)^\.param\s+ibias\s*=\s*(\d+(?:\.\d+)?)n\s*$", Path(deck).read_text())
+    except OSError as error:
+        raise MismatchError(f"can't read {deck}: {error.strerror}") from None
+    if len(found) != 1:
+        raise MismatchError(f"{deck} sets ibias {len(found)} times in nA, not once")
+    return float(found[0]) * 1e-9
 
 
 # SAMPLE WINDOWS
@@ -365,17 +381,9 @@ def gate_sensitivities(device, w, l, current, process, temp, vdd=0.9, folder=Non
                                    vdd=vdd, family=family, prefix=prefix, units="\n".join(units),
                                    prints=" ".join(f"v(g{name})" for name in cases))
 
-    with tempfile.TemporaryDirectory(prefix="sensitivity_") as scratch:
-        scratch = Path(scratch)
-        shutil.copy(folder.parent / ".spiceinit", scratch / ".spiceinit")
-        (scratch / "unit.sp").write_text(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(scratch), PDK="ihp-sg13g2",
-                           PDK_ROOT=str(folder.parents[3]))
-        done = subprocess.run([program, "-b", "unit.sp"], cwd=scratch, capture_output=True, text=True,
-                              env=environment, timeout=120)
-    log = done.stdout + done.stderr
+    returncode, log = _run_unit_deck(program, deck, folder)
     found = {name: re.search(rf"(?m)^v\(g{name}\)\s*=\s*(\S+)", log) for name in cases}
-    if done.returncode or not all(found.values()) or re.search(r"(?im)^\s*(error|fatal)\b", log):
+    if returncode or not all(found.values()) or re.search(r"(?im)^\s*(error|fatal)\b", log):
         raise MismatchError(f"ngspice found no operating point for {model} at {process} {temp} C: {log.strip()[-600:]}")
     vgs = {name: abs(float(match[1]) - (vdd if pmos else 0)) for name, match in found.items()}
 

@@ -150,17 +150,20 @@ def test_missing_signoff_fails():
 
 # PAIR OFFSET ROWS
 def bias_current():
-    found = re.findall(r"(?m)^\.param\s+ibias\s*=\s*(\d+(?:\.\d+)?)n\s*$", DECK.read_text())
-    assert len(found) == 1, f"{DECK} must set ibias once, in nA"
-    return float(found[0]) * 1e-9
+    return mismatch.bench_current(DECK)
 
 
 def pairs():
-    for name, _, parameters in build.CELLS:
-        if "pattern" not in parameters and "rows" not in parameters:
-            continue
-        pattern = parameters.get("pattern") or "".join(parameters["rows"])
-        yield name, parameters["device"], parameters["width"], parameters["length"], pattern.count("A")
+    return build.pair_cells()
+
+
+def test_bench_current_is_read_once(tmp_path):
+    assert mismatch.bench_current(DECK) == pytest.approx(200e-9)
+    (tmp_path / "twice.sp").write_text("title\n.param ibias=200n\n.param ibias=100n\n")
+    with pytest.raises(MismatchError, match="2 times"):
+        mismatch.bench_current(tmp_path / "twice.sp")
+    with pytest.raises(MismatchError, match="can't read"):
+        mismatch.bench_current(tmp_path / "none.sp")
 
 
 @pytest.fixture(scope="module")
