@@ -80,6 +80,9 @@ per check, and a last line with the count of cells, checks and failures.
      - every device whose gate is on a role's gate net has its source and
        drain on that role's nets, A and B are not empty, every role net is
        drawn as one piece, and the group holds one polarity
+   * - sizes
+     - every A, B and dummy device has the same W and L as the extractor
+       reads them, to the 1 nm database unit
    * - centroid
      - the mean gate centres of A and B agree within one 5 nm grid step in
        x and in y
@@ -123,8 +126,9 @@ unit moved against the symmetry by the same steps, one A and one B unit
 trading places in a row and in an array, a dummy removed at either end and
 a whole dummy row removed, each ring kind opened by a whole side or by a
 slit one grid step wide, a well ring whose NWell no longer covers the
-devices, rings listed in the wrong order, a label missing, and missing or
-garbled GDS and group files. ``tests/test_rings.py`` measures the drawn
+devices, rings listed in the wrong order, a label missing, one A, B or
+dummy unit whose gate region is lengthened by Activ drawn under its gate
+head, and missing or garbled GDS and group files. ``tests/test_rings.py`` measures the drawn
 rings against the rules they are built from (enclosures, contact sizes and
 spaces, clearance, one hole per ring) and holds the ring plans and the
 Metal1 bridges of the pairs.

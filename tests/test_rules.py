@@ -15,6 +15,7 @@ import pytest
 from mouldkit import build, pairs, tech
 from mouldkit.pcells import PcellCache
 from mouldkit.rules import layout, run
+from mouldkit.rules.pair import sizes as pair_sizes
 from mouldkit.rules.pair import symmetry
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -196,7 +197,7 @@ def test_every_built_cell_passes(made, tmp_path):
         checks = [line.check for line in report.lines if line.cell == name]
         rings = [f"{kind} ring" for kind in pair.groups[0]["rings"]]
         if pair.groups[0]["kind"] == "differential pair":
-            assert checks == ["devices", "centroid", "symmetry", "ends"] + rings
+            assert checks == ["devices", "sizes", "centroid", "symmetry", "ends"] + rings
         else:
             assert checks == ["devices"] + rings
 
@@ -308,7 +309,7 @@ def test_halves_swapped_in_one_unit_move_the_centroid(cache, tmp_path, monkeypat
 
 def test_devices_on_one_point_have_no_symmetry():
     centre = (Fraction(1), Fraction(1))
-    members = {role: [layout.Transistor("nmos", role, frozenset(), None, centre)] for role in ("A", "B")}
+    members = {role: [layout.Transistor("nmos", role, frozenset(), None, centre, (1, 1))] for role in ("A", "B")}
     result = symmetry(members)
     assert not result.passed and "in its own place" in result.text
 
@@ -471,8 +472,60 @@ def test_pair_without_b_devices_is_not_judged(copy):
     cell.top.remove(cell.label("g2"))
     report = cell.judge()
     assert_fails(report, "devices", "no B device found")
-    for check in ("centroid", "symmetry", "ends", "substrate ring"):
+    for check in ("sizes", "centroid", "symmetry", "ends", "substrate ring"):
         assert_fails(report, check, "not judged")
+
+
+# UNIT SIZES
+# Activ drawn under the gate head beyond one unit lengthens that unit's gate region by the head's overlap, so
+# the extractor reads a longer L for it while its centre hardly moves.
+def lengthen_gate(cell, role, index, height=0.05):
+    x, y = cell.group["units"][role][index]
+    parameters = next(parameters for name, _, parameters in build.CELLS if name == cell.pair.name)
+    length, top = parameters["length"], y + parameters["width"] / 2
+    cell.top.add(gdstk.rectangle((x - length / 2, top), (x + length / 2, top + height),
+                                 layer=tech.ACTIV[0], datatype=tech.ACTIV[1]))
+
+
+@pytest.mark.parametrize("name, role, index", [
+    ("pair_id_nmos_lv", "A", 0), ("pair_id_nmos_lv", "B", -1), ("pair_id_nmos_lv", "dummy", 0),
+    ("pair_cc_pmos_hv", "A", -1), ("pair_cc_pmos_hv", "dummy", -1)])
+def test_one_unit_of_another_size_fails(copy, name, role, index):
+    cell = copy(name)
+    lengthen_gate(cell, role, index)
+    line = assert_fails(cell.judge(), "sizes", "1 devices differ")
+    assert line.text.split(": ", 1)[1].startswith(f"{role} at ")
+
+
+def unit(size, x=0):
+    return layout.Transistor("nmos", "g", frozenset(("d", "s")), None, (Fraction(x), Fraction(0)), size)
+
+
+DBU = Fraction(1, 1000)
+
+
+@pytest.mark.parametrize("sizes, passed, odd", [
+    ([(1, Fraction(1, 2)), (1, Fraction(1, 2)), (1, Fraction(1, 2))], True, ""),
+    ([(1, Fraction(1, 2)), (1, Fraction(1, 2)), (1, Fraction(1, 2) + DBU)], False, "0.5010"),
+    ([(1, Fraction(1, 2) + DBU), (1, Fraction(1, 2)), (1, Fraction(1, 2))], False, "0.5010"),
+    ([(1, Fraction(1, 2)), (1 + DBU, Fraction(1, 2)), (1, Fraction(1, 2))], False, "W 1.0010"),
+    ([(1 - DBU, Fraction(1, 2)), (1, Fraction(1, 2)), (1, Fraction(1, 2))], False, "W 0.9990"),
+])
+def test_sizes_name_the_units_off_the_common_size_in_either_order(sizes, passed, odd):
+    members = {"A": [unit(sizes[0], 0)], "B": [unit(sizes[1], 1)], "dummy": [unit(sizes[2], 2)]}
+    result = pair_sizes(members)
+    assert result.passed is passed
+    assert odd in result.text
+    if not passed:
+        assert result.text.startswith("1 devices differ from W 1.0000 x L 0.5000 um")
+
+
+def test_sizes_of_two_halves_split_evenly_fail_in_either_order():
+    small, large = (1, Fraction(1, 2)), (1, Fraction(1, 2) + DBU)
+    first = pair_sizes({"A": [unit(small)], "B": [unit(large)], "dummy": []})
+    second = pair_sizes({"A": [unit(large)], "B": [unit(small)], "dummy": []})
+    assert not first.passed and not second.passed
+    assert first.text.split(":")[0] == second.text.split(":")[0]
 
 
 # INPUTS

@@ -18,6 +18,7 @@ class Transistor:
     diffusions: frozenset  # source and drain net names
     box: db.Box            # gate region (GatPoly & Activ), database units
     centre: tuple          # gate region centre in um, as Fractions
+    size: tuple            # W and L in um from the extractor, rounded to the database unit
 
     def where(self):
         return f"({float(self.centre[0]):.4f}, {float(self.centre[1]):.4f})"
@@ -138,5 +139,6 @@ def transistor(l2n, device, dbu):
         raise LayoutError(f"device {device.expanded_name()} has no gate shape")
     centre = (Fraction(box.left + box.right, 2) * dbu, Fraction(box.bottom + box.top, 2) * dbu)
     polarity = "pmos" if device.device_class().name == "PMOS" else "nmos"
+    size = tuple(Fraction(round(device.parameter(name) / float(dbu))) * dbu for name in ("W", "L"))
     return Transistor(polarity, net_name(device, "G"), frozenset((net_name(device, "S"), net_name(device, "D"))),
-                      box, centre)
+                      box, centre, size)

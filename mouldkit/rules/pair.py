@@ -27,11 +27,11 @@ def check(drawing, group):
     if not members["A"] or not members["B"]:
         return [result] + unjudged(group, "there are no A or B devices to judge")
     enclosed = [t for role in ROLES for t in members[role]]
-    return [result, centroid(members), symmetry(members), ends(members)] + rings(drawing, group, enclosed, "a differential pair")
+    return [result, sizes(members), centroid(members), symmetry(members), ends(members)] + rings(drawing, group, enclosed, "a differential pair")
 
 
 def unjudged(group, reason):
-    names = ["centroid", "symmetry", "ends"] + [f"{kind} ring" for kind in group.rings or ("rings",)]
+    names = ["sizes", "centroid", "symmetry", "ends"] + [f"{kind} ring" for kind in group.rings or ("rings",)]
     return [Result(name, False, f"not judged, because {reason}") for name in names]
 
 
@@ -85,6 +85,23 @@ def devices(drawing, group):
         shown = "; ".join(faults[:4]) + (f"; and {len(faults) - 4} more" if len(faults) > 4 else "")
         return members, Result("devices", False, f"{counts}: {shown}")
     return members, Result("devices", True, f"{counts} {polarities.pop()} devices on their role nets")
+
+
+# UNIT SIZES
+def sizes(members):
+    """Every A, B and dummy device must be one and the same unit, or the centroid of the halves says nothing."""
+    found = {}
+    for role in ROLES:
+        for transistor in members[role]:
+            found.setdefault(transistor.size, []).append((role, transistor))
+    if len(found) == 1:
+        (width, length), = found
+        return Result("sizes", True, f"every device is W {um(width)} x L {um(length)} um")
+    common = max(found, key=lambda size: (len(found[size]), size))
+    odd = [f"{role} at {transistor.where()} is W {um(size[0])} x L {um(size[1])} um"
+           for size, entries in found.items() if size != common for role, transistor in entries]
+    return Result("sizes", False, f"{len(odd)} devices differ from W {um(common[0])} x L {um(common[1])} um: "
+                                  f"{'; '.join(sorted(odd)[:4])}" + (f"; and {len(odd) - 4} more" if len(odd) > 4 else ""))
 
 
 # CENTROID
