@@ -183,7 +183,7 @@ is that device's only body tie.
 The areas are the ``CELL.area_um2`` figures of ``make test`` on 2026-12-25,
 in which ``signoff run signoff/primitives.toml`` ended SIGNOFF PASS with
 drc, lvs and pex passing on all eight cells. ``make rules`` in the same run
-printed ``rules PASS: 8 cells, 37 checks, 0 failed``, with centroid
+printed ``rules PASS: 8 cells, 43 checks, 0 failed``, with centroid
 differences of 0.0000 um on every pair.
 
 Planted fault
@@ -196,6 +196,6 @@ drc,lvs,pex`` passed drc, lvs and pex on all eight cells on 2026-12-25,
 because the open ring is still one connected tap. ``make rules`` on the same
 copy failed the substrate ring of all seven cells that have one, with
 "not inside a closed substrate ring", and printed
-``rules FAIL: 8 cells, 37 checks, 7 failed``. The ``[[fault]]`` entry in
+``rules FAIL: 8 cells, 43 checks, 7 failed``. The ``[[fault]]`` entry in
 ``signoff/primitives.toml`` has signoff plant the patch, rebuild and expect
 that text from ``make rules``.
