@@ -145,9 +145,10 @@ Second review of the plan
 The second review worked its four cases from the plan alone, and simulated
 nothing for them. Each one holds for the plan as written. We checked case 2
 with a behavioural estimate and case 3 by hand (below). Cases 1 and 4 rest
-on reading the plan, because their blocks are not built. The rule each adds is in the description of the block it belongs to
-(blocks/comparator, blocks/clock_gen, blocks/sample_logic, blocks/sar_logic),
-and the reason of the pending row that covers it now names the check.
+on reading the plan, because their blocks are not built. The rule each
+adds is in the description of the block it belongs to (blocks/comparator,
+blocks/clock_gen, blocks/sample_logic, blocks/sar_logic), and the reason of
+the pending row that covers it now names the check.
 
 .. list-table::
    :header-rows: 1
