@@ -24,11 +24,12 @@ def limits():
 
 
 def many_draws(corner, decks, copies, jobs, folder):
+    current = mismatch.bench_current(BENCH)
     cells = [(name, device, (ROOT / "build/spice" / f"{name}.spice").read_text()) for name, device, *_ in build.pair_cells()]
     names = [name for name, *_ in cells]
 
     def one(seed):
-        deck = mismatch.many_draws_deck(cells, copies, seed, corner, mismatch.bench_current(BENCH))
+        deck = mismatch.many_draws_deck(cells, copies, seed, corner, current)
         log = mismatch.run_many_draws(deck, folder / f"{corner[0]}_{seed}")
         return mismatch.read_draws(log, names, copies)
 
@@ -88,16 +89,14 @@ def main():
             hand = mismatch.pair_offset_sigma(kit, width, length, units,
                                               mismatch.id_over_gm(device, width, length, unit_current, process, temp, vdd))
             sensitivities = mismatch.gate_sensitivities(device, width, length, unit_current, process, temp, vdd)
-            results[name, name_of_corner] = {
-                "limit": rows[name], "hand": hand * 1e3,
-                "linear": mismatch.linear_pair_sigma(kit, sensitivities, width, length, units) * 1e3,
-                "draws": mismatch.sigma(draws[name]),
-                "windows": mismatch.window_study(samples[f"offset_{name}_mv"], rows[name], WINDOW)}
-            print(f"{name} {name_of_corner}: hand {hand * 1e3:.2f}, sensitivities "
-                  f"{results[name, name_of_corner]['linear']:.2f}, {len(draws[name])} draws "
-                  f"{results[name, name_of_corner]['draws']:.2f}, {arguments.samples} samples "
-                  f"{results[name, name_of_corner]['windows']['all']:.2f} mV, windows over "
-                  f"{results[name, name_of_corner]['windows']['over'] or 'none'}")
+            result = {"limit": rows[name], "hand": hand * 1e3,
+                      "linear": mismatch.linear_pair_sigma(kit, sensitivities, width, length, units) * 1e3,
+                      "draws": mismatch.sigma(draws[name]),
+                      "windows": mismatch.window_study(samples[f"offset_{name}_mv"], rows[name], WINDOW)}
+            results[name, name_of_corner] = result
+            print(f"{name} {name_of_corner}: hand {result['hand']:.2f}, sensitivities {result['linear']:.2f}, "
+                  f"{len(draws[name])} draws {result['draws']:.2f}, {arguments.samples} samples "
+                  f"{result['windows']['all']:.2f} mV, windows over {result['windows']['over'] or 'none'}")
 
     arguments.out.write_text(table(results, arguments.samples, arguments.decks * arguments.copies))
     print(f"wrote {arguments.out}")

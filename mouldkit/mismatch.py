@@ -149,17 +149,25 @@ def corners(limits=ROOT / "signoff/primitives.limits.toml"):
     return found
 
 
-def _run_unit_deck(program, deck, folder):
-    """The log of a small deck run in a scratch folder with the kit's .spiceinit beside it."""
-    with tempfile.TemporaryDirectory(prefix="mismatch_") as scratch:
-        scratch = Path(scratch)
-        shutil.copy(folder.parent / ".spiceinit", scratch / ".spiceinit")
-        (scratch / "unit.sp").write_text(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(scratch), PDK="ihp-sg13g2",
-                           PDK_ROOT=str(folder.parents[3]))
-        done = subprocess.run([program, "-b", "unit.sp"], cwd=scratch, capture_output=True, text=True,
-                              env=environment, timeout=120)
+def _run_deck(program, deck, models, folder, timeout):
+    """Return code and log of one deck run in `folder`, with the kit's .spiceinit beside it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(models.parent / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2",
+                       PDK_ROOT=str(models.parents[3]))
+    try:
+        done = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env=environment, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MismatchError(f"ngspice took longer than {timeout} s on {folder / 'deck.sp'}") from None
     return done.returncode, done.stdout + done.stderr
+
+
+def _run_unit_deck(program, deck, models):
+    with tempfile.TemporaryDirectory(prefix="mismatch_") as scratch:
+        return _run_deck(program, deck, models, scratch, timeout=120)
 
 
 def id_over_gm(device, w, l, current, process, temp, vdd=0.9, folder=None, ngspice="ngspice"):
@@ -326,7 +334,7 @@ def window_study(values, limit, size=30):
         raise MismatchError(f"no limit to hold the windows to: {limit}")
     windows = [sigma(values[start:start + size]) for start in range(0, len(values), size)]
     worst = max(range(len(windows)), key=lambda index: windows[index])
-    return {"first": windows[0], "all": sigma(values) if len(values) > 1 else windows[0], "windows": windows,
+    return {"first": windows[0], "all": sigma(values), "windows": windows,
             "over": [index + 1 for index, window in enumerate(windows) if window > limit],
             "worst": windows[worst], "worst_window": worst + 1}
 
@@ -478,21 +486,11 @@ def run_many_draws(deck, folder, ngspice="ngspice", timeout=1800):
     program = shutil.which(ngspice)
     if program is None:
         raise MismatchError(f"{ngspice} is not on PATH, so the draws can't be made")
-    folder = Path(folder)
-    kit_init = models_folder().parent / ".spiceinit"
-    if not kit_init.is_file():
-        raise MismatchError(f"there is no {kit_init}")
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_init, folder / ".spiceinit")
-    (folder / "draws.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    try:
-        done = subprocess.run([program, "-b", "draws.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise MismatchError(f"ngspice took longer than {timeout} s on {folder / 'draws.sp'}") from None
-    log = done.stdout + done.stderr
-    (folder / "draws.log").write_text(log)
-    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b", log):
-        raise MismatchError(f"ngspice failed on {folder / 'draws.sp'}: {log.strip()[-600:]}")
+    models = models_folder()
+    if not (models.parent / ".spiceinit").is_file():
+        raise MismatchError(f"there is no {models.parent / '.spiceinit'}")
+    returncode, log = _run_deck(program, deck, models, folder, timeout)
+    (Path(folder) / "deck.log").write_text(log)
+    if returncode or re.search(r"(?im)^\s*(error|fatal)\b", log):
+        raise MismatchError(f"ngspice failed on {Path(folder) / 'deck.sp'}: {log.strip()[-600:]}")
     return log

@@ -371,3 +371,19 @@ def test_bad_draw_logs_fail(old, new, names, message):
 def test_many_draws_fail_without_simulator(tmp_path):
     with pytest.raises(MismatchError, match="not on PATH"):
         mismatch.run_many_draws("title\n.end\n", tmp_path, ngspice="nokit-ngspice")
+
+
+def test_many_draws_of_a_small_deck(tmp_path):
+    deck = mismatch.many_draws_deck([("pair_a", "lv_nmos", NETLIST_A)], 3, 1001, ("tt", "tt", 27, 0.9), 100e-9)
+    draws = mismatch.read_draws(mismatch.run_many_draws(deck, tmp_path), ["pair_a"], 3)["pair_a"]
+    # one unit of 1 x 0.5 um a side: the hand sigma is about 7.8 mV, so three draws land within +-40 mV
+    assert len(set(draws)) == 3 and all(abs(value) < 40 for value in draws)
+    assert (tmp_path / "deck.log").is_file()
+
+
+def test_many_draws_fail_on_a_broken_deck_or_a_time_out(tmp_path):
+    with pytest.raises(MismatchError, match="ngspice failed"):
+        mismatch.run_many_draws("broken deck\nr1 a 0\n.end\n", tmp_path / "broken")
+    slow = "slow deck\nv1 a 0 sin(0 1 1e6)\nr1 a 0 1k\n.control\ntran 1n 10m\n.endc\n.end\n"
+    with pytest.raises(MismatchError, match="longer than"):
+        mismatch.run_many_draws(slow, tmp_path / "slow", timeout=0.5)
