@@ -149,14 +149,6 @@ def test_missing_signoff_fails():
 
 
 # PAIR OFFSET ROWS
-def bias_current():
-    return mismatch.bench_current(DECK)
-
-
-def pairs():
-    return build.pair_cells()
-
-
 def test_bench_current_is_read_once(tmp_path):
     assert mismatch.bench_current(DECK) == pytest.approx(200e-9)
     (tmp_path / "twice.sp").write_text("title\n.param ibias=200n\n.param ibias=100n\n")
@@ -169,9 +161,9 @@ def test_bench_current_is_read_once(tmp_path):
 @pytest.fixture(scope="module")
 def hand_sigmas():
     """{(cell, corner): sigma in mV} from the hand formula, with simulated Id/gm, at every corner."""
-    current = bias_current()
+    current = mismatch.bench_current(DECK)
     found = {}
-    for name, device, width, length, units in pairs():
+    for name, device, width, length, units in build.pair_cells():
         kit = mismatch.kit_mismatch(device)
         for corner, process, temp, vdd in mismatch.corners():
             id_over_gm = mismatch.id_over_gm(device, width, length, current / units, process, temp, vdd)
@@ -181,7 +173,7 @@ def hand_sigmas():
 
 def test_every_pair_has_its_row_and_the_limit_its_derivation_gives(hand_sigmas):
     rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
-    for name, *_ in pairs():
+    for name, *_ in build.pair_cells():
         row = rows[f"offset_{name}"]
         assert (row["figure"], row["samples"], row["statistic"]) == (f"pair_offset.offset_{name}_mv", 30, "sigma")
         sigmas = [hand_sigmas[name, corner[0]] * 1e-3 for corner in mismatch.corners()]
@@ -191,7 +183,7 @@ def test_every_pair_has_its_row_and_the_limit_its_derivation_gives(hand_sigmas):
 @pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
 def test_monte_carlo_sigma_matches_hand(hand_sigmas, corner):
     found = mismatch.monte_carlo(CONFIG, "pair_offset", MONTE_CARLO_SAMPLES, corner)
-    for name, *_ in pairs():
+    for name, *_ in build.pair_cells():
         mismatch.compare(found[f"offset_{name}"], hand_sigmas[name, corner])
 
 
@@ -203,7 +195,7 @@ SAMPLING_MISSES = {
 
 
 def signoff_cases():
-    for name, *_ in pairs():
+    for name, *_ in build.pair_cells():
         reason = SAMPLING_MISSES.get(name)
         marks = [pytest.mark.xfail(strict=True, raises=MismatchError, reason=reason)] if reason else []
         for corner in mismatch.corners():
