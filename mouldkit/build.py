@@ -1,9 +1,10 @@
 import json
+import sys
 from pathlib import Path
 
 import gdstk
 
-from . import pairs
+from . import caps, pairs
 from .pcells import PcellCache
 
 # TEST CELLS
@@ -16,6 +17,8 @@ CELLS = [
     ("pair_cc_pmos_hv", pairs.common_centroid, dict(device="hv_pmos", width=1.0, length=0.5, rows=("AB", "BA"))),
     ("guard_ring_substrate", pairs.single, dict(device="lv_nmos", width=1.0, length=0.5, rings=("substrate",))),
     ("guard_ring_well", pairs.single, dict(device="lv_pmos", width=1.0, length=0.5, rings=("well",))),
+    ("cap_array_small", caps.array, dict(sizes=caps.binary(4), unit=2.0)),
+    ("cap_array_7bit", caps.array, dict(sizes=caps.binary(7), unit=2.0)),
 ]
 
 
@@ -26,6 +29,19 @@ def pair_cells():
             continue
         pattern = parameters.get("pattern") or "".join(parameters["rows"])
         yield name, parameters["device"], parameters["width"], parameters["length"], pattern.count("A")
+
+
+# The converter's DAC at full size, both sides: built only for the extraction time, outside make test.
+ADC_SIDE = dict(caps.binary(9), ca=400)
+
+
+def adc_size(root="build/cap_array_adc"):
+    cache = PcellCache(folder=str(Path("build", "pcells")))
+    side = caps.array(ADC_SIDE, name="cap_array_adc_side", cache=cache)
+    made = caps.side_by_side(side, "cap_array_adc")
+    write(made, root)
+    print(f"cap_array_adc: {len(made.units)} cap_cmim units, {side.rows} x {side.columns} core a side")
+    return made
 
 
 def write(made, root):
@@ -43,7 +59,7 @@ def write(made, root):
 
 # PCells that each generator asks for, so that one klayout run makes all of them
 PLANS = {pairs.interdigitated: pairs.interdigitated_pcells, pairs.common_centroid: pairs.common_centroid_pcells,
-         pairs.single: pairs.single_pcells}
+         pairs.single: pairs.single_pcells, caps.array: caps.array_pcells}
 
 
 def main(root="build"):
@@ -53,9 +69,13 @@ def main(root="build"):
     for name, generator, parameters in CELLS:
         made = generator(name=name, cache=cache, **parameters)
         write(made, root)
-        print(f"{name}: {len(made.units)} MOS units, rings {', '.join(ring.kind for ring in made.rings)}")
+        kind = "cap_cmim" if isinstance(made, caps.CapArray) else "MOS"
+        print(f"{name}: {len(made.units)} {kind} units, rings {', '.join(ring.kind for ring in made.rings)}")
     print(f"klayout runs: {cache.runs}")
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["adc-size"]:
+        adc_size()
+    else:
+        main()

@@ -42,7 +42,7 @@ MISSES = {("pair_id_nmos_lv", "d1"): "listed miss: d1 carries about 20 % more wi
 
 def cases():
     for name, generator, _ in build.CELLS:
-        if generator is pairs.single:
+        if generator not in (pairs.interdigitated, pairs.common_centroid):
             continue
         for nets in (("d1", "d2"), ("g1", "g2")):
             reason = MISSES.get((name, nets[0]))
