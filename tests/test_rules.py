@@ -12,9 +12,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from mouldkit import build, pairs, tech
+from mouldkit import build, caps, pairs, tech
 from mouldkit.pcells import PcellCache
-from mouldkit.rules import layout, run
+from mouldkit.rules import caparray, layout, run
 from mouldkit.rules.pair import sizes as pair_sizes
 from mouldkit.rules.pair import symmetry
 
@@ -198,6 +198,8 @@ def test_every_built_cell_passes(made, tmp_path):
         rings = [f"{kind} ring" for kind in pair.groups[0]["rings"]]
         if pair.groups[0]["kind"] == "differential pair":
             assert checks == ["devices", "sizes", "centroid", "symmetry", "ends"] + rings
+        elif pair.groups[0]["kind"] == "capacitor array":
+            assert checks == ["units", "sizes", "grid", "centroid", "dummy ring", "shield"] + rings
         else:
             assert checks == ["devices"] + rings
 
@@ -600,3 +602,173 @@ def test_cell_without_matched_groups_passes_with_one_line_by_design(copy):
     report = cell.judge()
     assert report.status == 0
     assert [(line.check, line.passed, line.text) for line in report.lines] == [("groups", True, "no matched group")]
+
+
+# CAPACITOR ARRAYS
+def unit_references(cell, column, row):
+    pitch = cell.pair.pitch
+    return [reference for reference in cell.top.references
+            if abs(reference.origin[0] - column * pitch) < 1e-6 and abs(reference.origin[1] - row * pitch) < 1e-6]
+
+
+def rebuilt(cache, tmp_path, name="cap_array_small"):
+    parameters = next(parameters for cell, _, parameters in build.CELLS if cell == name)
+    made = caps.array(name=name, cache=cache, **parameters)
+    build.write(made, tmp_path)
+    return rules(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["cap_array_small", "cap_array_7bit"])
+def test_deleted_dummy_ring_names_the_missing_dummies(cache, tmp_path, monkeypatch, name):
+    monkeypatch.setattr(caps, "ring_positions", lambda columns, rows: [])
+    line = assert_fails(rebuilt(cache, tmp_path, name), "dummy ring", "missing dummies: ")
+    assert "outer positions hold group units: c" in line.text
+
+
+def test_removed_ring_dummy_leaves_a_hole_in_the_grid(copy):
+    cell = copy("cap_array_small")
+    cell.remove(unit_references(cell, 0, 3))
+    assert_fails(cell.judge(), "grid", "1 empty")
+
+
+def test_removed_core_unit_fails_its_group_count(copy):
+    cell = copy("cap_array_small")
+    unit = next(cap for cap in cell.pair.units if cap.role == "c4")
+    cell.remove(unit_references(cell, unit.column, unit.row))
+    report = cell.judge()
+    assert_fails(report, "units", "group c4 has 7 units, not 8")
+
+
+def test_swapped_units_of_two_groups_move_both_centroids(cache, tmp_path, monkeypatch):
+    assign = caps.assign
+
+    def swapped(sizes, rows, columns, tracks):
+        placed = assign(sizes, rows, columns, tracks)
+        first = next(where for where, net in sorted(placed.items()) if net == "c4")
+        second = next(where for where, net in sorted(placed.items()) if net == "c3")
+        placed[first], placed[second] = "c3", "c4"
+        return placed
+
+    monkeypatch.setattr(caps, "assign", swapped)
+    line = assert_fails(rebuilt(cache, tmp_path), "centroid")
+    assert "group c3" in line.text and "group c4" in line.text
+
+
+@pytest.mark.parametrize("distance, passed", [(1, True), (2, False)])
+def test_second_single_unit_is_held_to_one_pitch_from_the_centre(cache, tmp_path, monkeypatch, distance, passed):
+    assign = caps.assign
+
+    def moved(sizes, rows, columns, tracks):
+        placed = assign(sizes, rows, columns, tracks)
+        old = next(where for where, net in placed.items() if net == "c1")
+        new = next(where for where, net in sorted(placed.items())
+                   if net == caps.SPARE and max(abs(where[0] - 2), abs(where[1] - 2)) == distance)
+        placed[old], placed[new] = caps.SPARE, "c1"
+        return placed
+
+    monkeypatch.setattr(caps, "assign", moved)
+    report = rebuilt(cache, tmp_path)
+    line = report.only("centroid")
+    assert line.passed is passed, line
+    assert "c1" in line.text and f" {distance * 4}.0000 um" in line.text
+
+
+def test_top_plate_outside_the_shield_fails(copy):
+    cell = copy("cap_array_small")
+    x = cell.pair.pitch * 3 + cell.pair.unit / 2
+    strips = [p for p in cell.top.polygons if (p.layer, p.datatype) == tech.TOPMETAL2
+              and abs((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 - x) < 1e-6
+              and p.bounding_box()[1][0] - p.bounding_box()[0][0] < 2.5]
+    assert len(strips) == 1
+    cell.remove(strips)
+    assert_fails(cell.judge(), "shield", "outside TopMetal2 on shield")
+
+
+def test_opened_substrate_ring_around_an_array_fails(copy):
+    cell = copy("cap_array_7bit")
+    cell.open_ring("substrate", "left")
+    assert_fails(cell.judge(), "substrate ring", "its MIM spans")
+
+
+@pytest.mark.parametrize("change, check, words", [
+    (lambda group: group["sizes"].update(c4=7), "units", "group c4 has 8 units, not 7"),
+    (lambda group: group["roles"].pop("dummy"), "units", "needs a dummy role"),
+    (lambda group: group["roles"]["dummy"].update(top="top"), "units", "both plates on the shield"),
+    (lambda group: group["roles"]["c2"].update(top="shield"), "units", "share one top plate"),
+    (lambda group: group["roles"]["c2"].update(bottom="c3"), "units", "bottom-plate net of its own"),
+    (lambda group: group["roles"]["spare"].update(bottom="c0"), "units", "a spare must"),
+    (lambda group: group["roles"]["c4"].update(bottom="c9"), "units", "nets not in the layout: c9"),
+    (lambda group: group.pop("sizes"), "units", "unit count of every group"),
+    (lambda group: group["sizes"].pop("c0"), "units", "c0 is in one only"),
+])
+def test_capacitor_group_faults_fail(copy, change, check, words):
+    cell = copy("cap_array_small")
+    change(cell.group)
+    assert_fails(cell.judge(), check, words)
+
+
+@pytest.mark.parametrize("sizes", [{"c0": 0}, {"c0": "1"}, {"c0": True}, [], {}])
+def test_garbled_sizes_fail_to_read(copy, sizes):
+    cell = copy("cap_array_small")
+    cell.group["sizes"] = sizes
+    assert_fails(cell.judge(), "read", "sizes")
+
+
+def capacitor(x, y, bottom="a", top="t", size=(Fraction(2), Fraction(2))):
+    return layout.Capacitor(top, bottom, None, (Fraction(x), Fraction(y)), size)
+
+
+def ring_of(inner, shield="s", top="t", exits=()):
+    members = []
+    for x in range(5):
+        for y in range(5):
+            if x in (0, 4) or y in (0, 4):
+                members.append(capacitor(4 * x, 4 * y, shield, top if (x, y) in exits else shield))
+            else:
+                members.append(capacitor(4 * x, 4 * y, inner.get((x, y), "a")))
+    return members
+
+
+NETS = {"top": "t", "shield": "s", "groups": {"a": 8, "b": 1}}
+
+
+@pytest.mark.parametrize("exits, passed", [((), True), (((4, 2),), True), (((4, 2), (0, 2)), False),
+                                           (((0, 2), (4, 2)), False)])
+def test_at_most_one_dummy_carries_the_top_plate(exits, passed):
+    members = ring_of({(2, 2): "b"}, exits=exits)
+    grid, result = caparray.positions(members)
+    assert result.passed
+    line = caparray.dummy_ring(members, grid, NETS)
+    assert line.passed is passed, line
+
+
+@pytest.mark.parametrize("dx, passed", [(Fraction(1, 200), True), (Fraction(6, 1000), False),
+                                        (-Fraction(1, 200), True), (-Fraction(6, 1000), False)])
+def test_centroid_limit_is_one_grid_step_for_an_even_group(dx, passed):
+    members = ring_of({(1, 1): "b", (3, 3): "b", (2, 2): "c"})
+    grid, _ = caparray.positions(members)
+    moved = [capacitor(c.centre[0] + (dx if c.bottom == "b" else 0), c.centre[1], c.bottom, c.top) for c in members]
+    nets = {"top": "t", "shield": "s", "groups": {"a": 6, "b": 2, "c": 1}}
+    line = caparray.centroid(None, moved, grid, nets)
+    assert line.passed is passed, line
+
+
+@pytest.mark.parametrize("first, second, passed", [
+    ((Fraction(2), Fraction(2)), (Fraction(2), Fraction(2)), True),
+    ((Fraction(2), Fraction(2)), (Fraction(2), Fraction(2) + DBU), False),
+    ((Fraction(2) + DBU, Fraction(2)), (Fraction(2), Fraction(2)), False),
+])
+def test_mim_sizes_name_the_odd_unit_in_either_order(first, second, passed):
+    members = [capacitor(0, 0, size=first)] + [capacitor(4 * k, 0, size=second) for k in range(1, 3)]
+    members = members if first == (Fraction(2), Fraction(2)) else members[::-1]
+    line = caparray.sizes(members)
+    assert line.passed is passed
+    if not passed:
+        assert line.text.startswith("1 MIMs differ from")
+
+
+def test_units_off_the_grid_fail():
+    members = ring_of({})
+    members[7] = capacitor(members[7].centre[0] + Fraction(1, 100), members[7].centre[1], "a")
+    grid, line = caparray.positions(members)
+    assert grid is None and not line.passed

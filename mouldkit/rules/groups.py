@@ -14,6 +14,7 @@ class Group:
     kind: str
     roles: dict    # role -> {terminal: net}
     rings: tuple   # ring kinds, innermost first
+    sizes: dict = None   # capacitor group -> unit count
 
 
 def read(path, cell_name):
@@ -55,4 +56,10 @@ def group(path, entry):
             raise GroupError(f"{path}: group {name} names ring {ring!r}, not one of {', '.join(RINGS)}")
     if len(set(entry["rings"])) != len(entry["rings"]):
         raise GroupError(f"{path}: group {name} names a ring kind twice")
-    return Group(name, entry["kind"], roles, tuple(entry["rings"]))
+    sizes = entry.get("sizes")
+    if sizes is not None:
+        if not isinstance(sizes, dict) or not sizes or not all(
+                isinstance(k, str) and isinstance(v, int) and not isinstance(v, bool) and v > 0 for k, v in sizes.items()):
+            raise GroupError(f"{path}: group {name} has sizes that are not a map of group names to unit counts")
+        sizes = dict(sizes)
+    return Group(name, entry["kind"], roles, tuple(entry["rings"]), sizes)

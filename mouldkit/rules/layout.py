@@ -1,5 +1,5 @@
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from fractions import Fraction
 
 import klayout.db as db
@@ -24,6 +24,18 @@ class Transistor:
         return f"({float(self.centre[0]):.4f}, {float(self.centre[1]):.4f})"
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    top: str               # net of the MIM plate, "" when the net carries no label
+    bottom: str            # net of the Metal5 under it
+    box: db.Box            # MIM shape, database units
+    centre: tuple          # in um, as Fractions
+    size: tuple            # width and height in um
+
+    def where(self):
+        return f"({float(self.centre[0]):.4f}, {float(self.centre[1]):.4f})"
+
+
 @dataclass
 class Drawing:
     cell: str
@@ -35,6 +47,8 @@ class Drawing:
     nwell: db.Region
     substrate_tap: db.Region
     well_tap: db.Region
+    capacitors: list = field(default_factory=list)
+    net_metal: dict = field(default_factory=dict)   # (net, layer) -> Region of that net's shapes, top metals only
 
     def um(self, value):
         return value * self.dbu
@@ -79,6 +93,8 @@ def extract(layout, top):
     vias = [layer(f"via{k}", via) for k, via in enumerate(tech.VIA_STACK, 1)]
     labels = [l2n.make_text_layer(index(layout, (metal[0], tech.TEXT)), f"label{k}")
               for k, metal in enumerate(tech.METAL_STACK, 1)]
+    mim = layer("mim", tech.MIM)
+    vmim = layer("vmim", tech.VMIM)
 
     # DEVICE LAYERS
     gate = activ & poly
@@ -93,8 +109,11 @@ def extract(layout, top):
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": ndiff, "G": ngate, "P": poly})
 
     # CONNECTIVITY
-    for conductor in [poly, pdiff, ndiff, nwell, cont] + metals + vias:
+    # The MIM plate is a conductor of its own, joined only through Vmim to TopMetal1, never to the Metal5 under it.
+    for conductor in [poly, pdiff, ndiff, nwell, cont, mim, vmim] + metals + vias:
         l2n.connect(conductor)
+    l2n.connect(mim, vmim)
+    l2n.connect(vmim, metals[5])
     for conductor in (poly, pdiff, ndiff):
         l2n.connect(conductor, cont)
     l2n.connect(nwell, ndiff)
@@ -110,9 +129,17 @@ def extract(layout, top):
     dbu = Fraction(str(layout.dbu))
     transistors = []
     pieces = Counter()
+    capacitors = []
+    net_metal = {}
     if circuit is not None:
         pieces.update(net.name for net in circuit.each_net() if net.name)
         transistors = [transistor(l2n, device, dbu) for device in circuit.each_device()]
+        capacitors = [capacitor(l2n, mim, metals[4], polygon, dbu) for polygon in flat(layout, top, tech.MIM).each()]
+        for net in circuit.each_net():
+            if net.name:
+                for name, region in (("topmetal1", metals[5]), ("topmetal2", metals[6])):
+                    shapes = l2n.shapes_of_net(net, region, True)
+                    net_metal.setdefault((net.name, name), db.Region()).insert(shapes)
 
     # TAP DIFFUSION
     drawn = {name: flat(layout, top, pair) for name, pair in
@@ -121,7 +148,7 @@ def extract(layout, top):
     well_tap = (((drawn["activ"] - drawn["psd"]) & drawn["nwell"]) - drawn["gatpoly"]).merged()
     gates = (drawn["activ"] & drawn["gatpoly"]).merged()
     return Drawing(top.name, dbu, transistors, pieces, drawn["activ"], gates, drawn["nwell"],
-                   substrate_tap, well_tap)
+                   substrate_tap, well_tap, capacitors, net_metal)
 
 
 def net_name(device, terminal):
@@ -142,3 +169,16 @@ def transistor(l2n, device, dbu):
     size = tuple(Fraction(round(device.parameter(name) / float(dbu))) * dbu for name in ("W", "L"))
     return Transistor(polarity, net_name(device, "G"), frozenset((net_name(device, "S"), net_name(device, "D"))),
                       box, centre, size)
+
+
+def capacitor(l2n, mim, metal5, polygon, dbu):
+    box = polygon.bbox()
+    if not polygon.is_box():
+        raise LayoutError(f"MIM shape at {box} is not a rectangle")
+    centre = box.center()
+    nets = []
+    for region in (mim, metal5):
+        net = l2n.probe_net(region, db.Point(centre.x, centre.y))
+        nets.append(net.name if net is not None and net.name else "")
+    middle = (Fraction(box.left + box.right, 2) * dbu, Fraction(box.bottom + box.top, 2) * dbu)
+    return Capacitor(nets[0], nets[1], box, middle, (box.width() * dbu, box.height() * dbu))

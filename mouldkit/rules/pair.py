@@ -188,17 +188,21 @@ def ends(members):
 # RINGS
 def rings(drawing, group, transistors, what):
     """One result for each ring kind the group names, innermost first; each ring must also hold the ones inside it."""
-    if not group.rings:
-        return [Result("rings", False, f"the group names no ring, and {what} needs at least one")]
     gates = db.Region()
     for transistor in transistors:
         gates.insert(transistor.box)
-    activ = drawing.activ.interacting(gates)
+    return rings_around(drawing, group, drawing.activ.interacting(gates), what, "Activ")
+
+
+def rings_around(drawing, group, activ, what, layer):
+    """The ring results for a group whose shapes on one layer (its devices' Activ, its MIM plates) are `activ`."""
+    if not group.rings:
+        return [Result("rings", False, f"the group names no ring, and {what} needs at least one")]
     results = []
     inner = db.Region()
     inner_names = []
     for kind in group.rings:
-        result, polygon = ring(drawing, group, kind, activ, inner, inner_names)
+        result, polygon = ring(drawing, group, kind, activ, inner, inner_names, layer)
         results.append(result)
         if polygon is not None:
             inner.insert(polygon)
@@ -206,11 +210,11 @@ def rings(drawing, group, transistors, what):
     return results
 
 
-def ring(drawing, group, kind, activ, inner, inner_names):
+def ring(drawing, group, kind, activ, inner, inner_names, layer="Activ"):
     taps = drawing.substrate_tap if kind == "substrate" else drawing.well_tap
     fault = f"group {group.name} is not inside a closed {kind} ring"
     box = activ.bbox()
-    extent = f"its Activ spans {point((drawing.um(box.left), drawing.um(box.bottom)))} to " \
+    extent = f"its {layer} spans {point((drawing.um(box.left), drawing.um(box.bottom)))} to " \
              f"{point((drawing.um(box.right), drawing.um(box.top)))} um"
     holding = []
     for polygon in taps.each():

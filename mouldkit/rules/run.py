@@ -2,13 +2,14 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import groups, guarded, layout, pair
+from . import caparray, groups, guarded, layout, pair
 from .result import Result
 
 # Each kind of matched group maps to the function that judges it.
 KINDS = {
     "differential pair": pair.check,
     "guarded device": guarded.check,
+    "capacitor array": caparray.check,
 }
 
 
