@@ -120,6 +120,55 @@ def limit_mv(sigmas_v, factor=LIMIT_FACTOR):
     return math.ceil(round(max(sigmas_v) * factor * 1e4, 6)) / 10
 
 
+# CAPACITOR MISMATCH
+# The kit scales each cap_cmim instance by one draw of this form, so the relative sigma of an instance is the draw's
+# sigma over the square root of its area in um2.
+CAP_DRAW = "agauss(1,{sigma},(mm_ok!=1?0:1))"
+CAP_SCALE = "scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'"
+CAP_LIMIT_STEP = 0.001   # %
+
+
+def kit_cap_mismatch(folder=None):
+    """Relative sigma of a cap_cmim instance times the square root of its area in um2 (0.01 for 1 % um)."""
+    folder = Path(folder) if folder else models_folder()
+    path = folder / "capacitors_mod_mismatch.lib"
+    subcircuit = re.search(r"(?ims)^\.subckt\s+cap_cmim\s(.*?)^\.ends", _read(path))
+    if not subcircuit:
+        raise MismatchError(f"{path} has no subcircuit cap_cmim")
+    body = re.sub(r"[ \t]", "", subcircuit[1])
+    draws = re.findall(r"(?im)^\.paramcap_carea_mm='agauss\(1,([^,]+),\(mm_ok!=1\?0:1\)\)'\s*$", body)
+    if len(draws) != 1:
+        raise MismatchError(f"{path}: cap_cmim draws cap_carea_mm {len(draws)} times in the form "
+                            f"{CAP_DRAW.format(sigma='SIGMA')}, not once")
+    try:
+        sigma = float(draws[0])
+    except ValueError:
+        raise MismatchError(f"{path}: the cap_carea_mm sigma {draws[0]!r} is not a number") from None
+    if not 0 < sigma < 1:
+        raise MismatchError(f"{path}: the cap_carea_mm sigma {sigma} is not a fraction")
+    scales = re.findall(r"(?im)^C1\S*(scale='[^']*')", body)
+    if not scales or any(scale != CAP_SCALE for scale in scales):
+        raise MismatchError(f"{path}: cap_cmim scales its capacitor by {sorted(set(scales)) or 'nothing'}, not "
+                            f"{CAP_SCALE}, so the hand calculation does not apply")
+    return sigma
+
+
+def ratio_sigma(area_sigma, width, length, largest, others):
+    """Relative sigma of C(largest) / C(others) - 1 for groups of `largest` and `others` units of W x L um."""
+    if width <= 0 or length <= 0 or largest < 1 or others < 1 or area_sigma <= 0:
+        raise MismatchError(f"no ratio of {largest} against {others} units of {width} x {length} um")
+    unit = area_sigma / math.sqrt(width * length)
+    return unit * math.sqrt(1 / largest + 1 / others)
+
+
+def limit_percent(sigma, factor=LIMIT_FACTOR):
+    """A ratio row's limit in %: the hand sigma times the factor, rounded up to 0.001 %."""
+    if not sigma > 0:
+        raise MismatchError("no hand sigma to derive a limit from")
+    steps = math.ceil(round(sigma * 100 * factor / CAP_LIMIT_STEP, 6))
+    return round(steps * CAP_LIMIT_STEP, 6)
+
+
 # OPERATING POINT
 OP_DECK = """id/gm of one diode-connected {model}
 .lib {folder}/corner{library}.lib mos_{process}

@@ -89,6 +89,78 @@ def test_limit_takes_the_worst_corner_in_either_order():
         mismatch.limit_mv([])
 
 
+# CAPACITOR MISMATCH
+def test_cap_mismatch_is_read_from_the_kit_and_the_case_folder():
+    assert mismatch.kit_cap_mismatch() == 0.01
+    assert mismatch.kit_cap_mismatch(CASES) == 0.02
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("agauss(1, 0.02,", "agauss(1, 0.02x,", "not a number"),
+    ("agauss(1, 0.02,", "agauss(1, 2,", "not a fraction"),
+    ("agauss(1, 0.02,", "agauss(0, 0.02,", "1 times|0 times"),
+    (".param mm_ok=1\n", ".param mm_ok=1\n.param cap_carea_mm='agauss(1, 0.03, (mm_ok != 1 ? 0 : 1))'\n", "2 times"),
+    ("/sqrt(l*w*1e12)", "/(l*w*1e12)", "hand calculation does not apply"),
+    (".subckt cap_cmim PLUS", ".subckt cap_other PLUS", "no subcircuit"),
+])
+def test_changed_cap_models_are_refused(tmp_path, old, new, message):
+    with pytest.raises(MismatchError, match=message):
+        mismatch.kit_cap_mismatch(edited_case(tmp_path, "capacitors_mod_mismatch.lib", old, new))
+
+
+def test_cap_ratio_sigma_by_hand():
+    # 1 % um over 2 um: 0.5 % a unit, and sqrt(1/8 + 1/8) of it for 8 units against 8
+    assert mismatch.ratio_sigma(0.01, 2, 2, 8, 8) == pytest.approx(0.0025)
+    assert mismatch.ratio_sigma(0.01, 2, 2, 64, 64) == pytest.approx(0.005 * (2 / 64) ** 0.5)
+    for arguments in ((0.01, 0, 2, 8, 8), (0.01, 2, 2, 0, 8), (0.01, 2, 2, 8, 0), (0, 2, 2, 8, 8)):
+        with pytest.raises(MismatchError):
+            mismatch.ratio_sigma(*arguments)
+
+
+def test_ratio_limit_rounds_up_to_the_step():
+    assert mismatch.limit_percent(0.0025) == 0.325
+    assert mismatch.limit_percent(0.0025 + 1e-9) == 0.326
+    assert mismatch.limit_percent(0.0025 - 1e-9) == 0.325
+    with pytest.raises(MismatchError):
+        mismatch.limit_percent(0)
+
+
+def cap_hand_sigmas():
+    """{row: sigma in %} of every ratio row, from the kit's cap_cmim mismatch."""
+    kit = mismatch.kit_cap_mismatch()
+    found = {}
+    for name, generator, parameters in build.CELLS:
+        if "sizes" in parameters:
+            counts = sorted(parameters["sizes"].values())
+            unit = parameters["unit"]
+            found[f"ratio_{name}"] = 100 * mismatch.ratio_sigma(kit, unit, unit, counts[-1], sum(counts[:-1]))
+    return found
+
+
+def test_every_array_has_its_ratio_row_and_the_limit_its_derivation_gives():
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+    hand = cap_hand_sigmas()
+    assert sorted(hand) == ["ratio_cap_array_7bit", "ratio_cap_array_small"]
+    for name, sigma in hand.items():
+        row = rows[name]
+        assert (row["samples"], row["statistic"], row["corners"]) == (30, "sigma", [c[0] for c in mismatch.corners()])
+        assert row["max"] == mismatch.limit_percent(sigma / 100)
+
+
+@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+def test_cap_monte_carlo_sigma_matches_hand(corner):
+    found = mismatch.monte_carlo(CONFIG, "cap_ratio", MONTE_CARLO_SAMPLES, corner)
+    for name, sigma in cap_hand_sigmas().items():
+        mismatch.compare(found[name], sigma)
+
+
+@pytest.mark.parametrize("name", ["ratio_cap_array_small", "ratio_cap_array_7bit"])
+@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+def test_signoff_cap_sigma_of_30_samples_near_hand(name, corner):
+    found = mismatch.read_sigmas(SIGNOFF_VALUES, 30)
+    mismatch.compare(found[name, corner], cap_hand_sigmas()[name])
+
+
 # OPERATING POINT
 @pytest.mark.parametrize("corner", mismatch.corners(), ids=lambda corner: corner[0])
 def test_id_over_gm_is_near_n_thermal_voltages(corner):
