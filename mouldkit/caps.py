@@ -14,7 +14,6 @@ DUMMY = "dummy"
 
 # KIT RULES USED HERE (um), named as in the kit's layout rules
 MIM_C = 0.60     # MIM.c   Metal5 enclosure of MIM
-M4_B = 0.21      # M4.b    Metal4 space
 M5_E = 0.24      # M5.e    Metal5 space beside a line wider than 0.39 um
 TV1_A = 0.42     # TV1.a   TopVia1 size
 TV1_C = 0.10     # TV1.c   Metal5 enclosure of TopVia1
@@ -229,7 +228,7 @@ class Layout:
         return self.unit / 2 + MIM_C
 
     def tracks(self):
-        """Metal4 track centres under one plate, relative to the position centre."""
+        """Bottom-plate track centres under one plate, relative to the position centre."""
         usable = 2 * (self.plate - TRACK_MARGIN) - TRACK_WIDTH
         count = int(usable / TRACK_PITCH + 1e-9) + 1
         return [tech.snap(-usable / 2 + k * TRACK_PITCH) for k in range(count)]
@@ -243,9 +242,18 @@ def check_pitch(unit, pitch):
     if pitch < least - 1e-9:
         raise ArrayError(f"a {pitch} um pitch is below {least:.2f} um, which Metal5 plates of {plate:.2f} um "
                          f"(MIM.c) and M5.e, or the TopMetal1 and TopMetal2 width and space rules, need")
-    # The TopMetal1 column and its space to the band over the dummy ring must fit between two position centres.
-    if pitch < HALF + TM1_B + HALF - 1e-9:
-        raise ArrayError(f"a {pitch} um pitch leaves no TopMetal1 space between a column and the ring band")
+
+
+def check_vias(unit_cell, unit):
+    """The PCell's Vmim must lie under the TopMetal1 mesh line over the unit's centre, with TV1.d around it."""
+    reach = HALF - TV1_D
+    for polygon in unit_cell.polygons:
+        if (polygon.layer, polygon.datatype) != tech.VMIM:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if max(abs(x0 - unit / 2), abs(x1 - unit / 2), abs(y0 - unit / 2), abs(y1 - unit / 2)) > reach + 1e-9:
+            raise ArrayError(f"the kit's cmim PCell of {unit} um puts a Vmim at {x0:.2f}, {y0:.2f}, outside the "
+                             f"TopMetal1 line over the unit's centre")
 
 
 def unit_pcell(unit):
@@ -281,6 +289,7 @@ def array(sizes, name=None, unit=2.0, pitch=4.0, rows=None, columns=None, cache=
     pcell = unit_pcell(unit)
     cache.make([pcell])
     unit_cell = cache.cell(pcell)
+    check_vias(unit_cell, unit)
 
     layout = Layout(name, unit, pitch, columns, rows)
     track_offsets = layout.tracks()

@@ -16,7 +16,7 @@ ADC = dict(caps.binary(9), ca=400)
 @pytest.fixture(scope="module")
 def cache(tmp_path_factory):
     cache = PcellCache(folder=str(tmp_path_factory.mktemp("pcells")))
-    cache.make(caps.array_pcells(unit=2.0))
+    cache.make(caps.array_pcells(unit=2.0) + caps.array_pcells(unit=3.0))
     return cache
 
 
@@ -129,6 +129,11 @@ def test_pitch_and_unit_limits(unit, pitch, passed):
     else:
         with pytest.raises(ArrayError):
             caps.check_pitch(unit, pitch)
+
+
+def test_unit_whose_vias_leave_the_mesh_is_refused(cache):
+    with pytest.raises(ArrayError, match="outside the TopMetal1 line"):
+        caps.array(SMALL, unit=3.0, pitch=4.44, cache=cache)
 
 
 def test_tracks_fit_under_one_plate():
