@@ -55,6 +55,7 @@ pair-offset-study: build
 ci-time: venv
 	$(call timed,$(PYTHON) benches/standin/make_standin.py transient && $(PYTHON) benches/standin/make_standin.py layout)
 	$(call timed,$(PYTHON) benches/standin/measure.py transient)
+	$(call timed,$(PYTHON) benches/standin/make_standin.py conversion && $(PYTHON) benches/standin/measure.py conversion)
 	$(call timed,$(PYTHON) benches/standin/measure.py extract)
 	$(call timed,$(PYTHON) benches/standin/measure.py project)
 

@@ -186,3 +186,126 @@ def test_projection_refuses_missing_runs():
 def test_standin_has_the_size_of_the_adc():
     netlist = make_standin.subcircuits() + make_standin.standin()
     assert make_standin.count(netlist) == {"mos": 451, "cap_cmim": 2000}
+
+
+# CONVERSION RUNS
+CONVERSION_MEASURES = measure.MEASURES + measure.PLATES
+
+
+def test_conversion_log_parses_with_its_plates():
+    figures = measure.read_log(log("conversion.log"), "conversion.log", CONVERSION_MEASURES)
+    assert figures["accepted"] == 4000
+    assert figures["tran_s"] == 72.5
+    assert figures["end_top_p"] == pytest.approx(0.707532)
+    assert figures["end_botn9"] == pytest.approx(-1.13319e-07)
+    measure.check_settled(figures)
+
+
+def test_conversion_log_without_a_plate_or_with_a_garbled_one_fails():
+    with pytest.raises(MeasureError, match="expected one 'end_top_n = value', found 0"):
+        measure.read_log(log("conversion_no_plate.log"), "conversion_no_plate.log", CONVERSION_MEASURES)
+    garbled = log("conversion.log").replace("7.075320e-01", "7.075320e-O1")
+    with pytest.raises(MeasureError, match="'end_top_p = 7.075320e-O1' is not a number"):
+        measure.read_log(garbled, measures=CONVERSION_MEASURES)
+
+
+def test_plates_are_read_between_the_last_bit_and_the_reset():
+    figures = measure.read_log(log("conversion.log"), measures=CONVERSION_MEASURES)
+    settled = make_standin.SETTLED * 1e-6
+    assert settled == pytest.approx(52e-6)
+
+    measure.check_settled(dict(figures, tenth_clock=settled - 1e-9))
+    with pytest.raises(MeasureError, match="tenth latch clock at 52 us is not before"):
+        measure.check_settled(dict(figures, tenth_clock=settled))
+
+    measure.check_settled(dict(figures, last_msb=settled + 1e-9))
+    with pytest.raises(MeasureError, match="reset at 52 us, not after"):
+        measure.check_settled(dict(figures, last_msb=settled))
+
+
+def conversion_table():
+    return measure.read_table(CASES / "conversion.csv", measure.CONVERSION_COLUMNS)
+
+
+def test_plate_differences_in_millivolts():
+    table = conversion_table()
+    differences = measure.plate_differences(table["conv_tt_dl40"], table["conv_tt_dl40_reltol1e-3"])
+    assert differences["end_top_p"] == pytest.approx(0.1)
+    assert differences["end_top_n"] == pytest.approx(-0.2)
+    assert differences["end_botp9"] == pytest.approx(0.0)
+    assert measure.largest(differences) == ("end_top_n", pytest.approx(-0.2))
+
+    missing = dict(table["conv_tt_dl40"])
+    del missing["end_top_n"]
+    with pytest.raises(MeasureError, match="no end_top_n in both runs"):
+        measure.plate_differences(missing, table["conv_tt_dl40_reltol1e-3"])
+
+
+def test_largest_difference_in_both_orders():
+    assert measure.largest({"end_top_p": 0.1, "end_top_n": -0.3}) == ("end_top_n", -0.3)
+    assert measure.largest({"end_top_n": -0.3, "end_top_p": 0.1}) == ("end_top_n", -0.3)
+    assert measure.largest({"end_top_p": 0.3, "end_top_n": -0.1}) == ("end_top_p", 0.3)
+    with pytest.raises(MeasureError, match="no differences"):
+        measure.largest({})
+
+
+def test_short_form_by_hand():
+    table = conversion_table()
+
+    # 16 conversions a corner at 70, 45 and 65.01 s: eight of each on either core
+    result = measure.short_form(table, 40)
+    assert result["conversion_s"] == {"tt": 70, "ss_cold": 45, "ff_hot": pytest.approx(65.01)}
+    assert result["runs"] == 48
+    assert result["cpu_s"] == pytest.approx(16 * 180.01)
+    assert result["wall_s"] == pytest.approx(1440.08)
+
+    # 25, 18 and 27 s with four delay stages
+    result = measure.short_form(table, 4)
+    assert result["wall_s"] == pytest.approx(560)
+    assert result["over_ceiling"] == []
+
+
+def test_short_form_limits_just_past(monkeypatch):
+    table = conversion_table()
+
+    # tt sits at the 60 s ceiling and ff_hot 0.01 s above it
+    assert measure.short_form(table, 40)["over_ceiling"] == ["ff_hot"]
+
+    wall = measure.short_form(table, 40)["wall_s"] / 60
+    monkeypatch.setattr(measure, "DYNAMIC_BUDGET_MIN", wall + 0.01)
+    assert not measure.short_form(table, 40)["over_budget"]
+    monkeypatch.setattr(measure, "DYNAMIC_BUDGET_MIN", wall - 0.01)
+    assert measure.short_form(table, 40)["over_budget"]
+
+
+def test_short_form_refuses_missing_runs_and_setup():
+    table = conversion_table()
+    del table["conv_ff_hot_dl4"]
+    with pytest.raises(MeasureError, match="the conversion table has no conv_ff_hot_dl4 run"):
+        measure.short_form(table, 4)
+
+    table = conversion_table()
+    table["conv_ss_cold_dl40"]["cpu_s"] = 40.0
+    with pytest.raises(MeasureError, match="conv_ss_cold_dl40: process CPU 40.0 s is not above transient CPU"):
+        measure.short_form(table, 40)
+    table["conv_ss_cold_dl40"]["cpu_s"] = 40.01
+    assert measure.short_form(table, 40)["conversion_s"]["ss_cold"] == pytest.approx(40.01)
+
+
+def test_conversion_decks(tmp_path):
+    devices = make_standin.write_conversion(tmp_path)
+    assert devices == {40: {"mos": 451, "cap_cmim": 2000}, 4: {"mos": 379, "cap_cmim": 2000}}
+    assert len(list(tmp_path.glob("tran_conv_*.sp"))) == 8
+
+    loose = (tmp_path / "tran_conv_tt_dl4_reltol1e-3.sp").read_text()
+    assert ".include standin_dl4.spice" in loose
+    assert "reltol=1e-3 " in loose
+    assert measure.deck_times(loose) == pytest.approx((56e-6, 1e-6))
+    for plate in measure.PLATES:
+        assert f"meas tran {plate} find" in loose
+
+    # The transient decks keep their four saved nodes and no plate measures.
+    make_standin.write_transient(tmp_path)
+    transient = (tmp_path / "tran_tt_nt1u.sp").read_text()
+    assert "save xdut.clkc xdut.botp9 outp outn\n" in transient
+    assert "end_" not in transient and "reltol=1e-4 " in transient

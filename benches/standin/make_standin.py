@@ -12,6 +12,7 @@ SIDES = ("p", "n")
 GROUPS = (1, 2, 4, 8, 16, 32, 64, 128, 256, 489)  # 1,000 units a side
 BITS = 10
 DELAY_STAGES = 40
+SHORT_DELAY_STAGES = 4
 UNIT = 'w=2u l=2u'
 PITCH = 4.0
 COLUMNS, ROWS = 50, 40
@@ -74,7 +75,7 @@ def driver_width(units):
 
 
 # STAND-IN CIRCUIT
-def standin():
+def standin(stages=DELAY_STAGES):
     lines = [".subckt standin vdd vss cm clock conv top_p top_n inp inn outp outn"]
 
     # clock burst and its buffers
@@ -85,9 +86,9 @@ def standin():
               "xsampleb sample sampleb vdd vss inv"]
 
     # delay line to the latch clock
-    for stage in range(DELAY_STAGES):
+    for stage in range(stages):
         source = "clk" if stage == 0 else f"dl{stage}"
-        target = "clkc" if stage == DELAY_STAGES - 1 else f"dl{stage + 1}"
+        target = "clkc" if stage == stages - 1 else f"dl{stage + 1}"
         lines.append(f"xdl{stage} {source} {target} vdd vss inv")
     lines.append("xlatch inp inn outp outn clkc vdd vss latch")
 
@@ -172,6 +173,8 @@ PERIOD = "1m"
 BIT_PERIOD = 5.0  # us
 EDGE_OFFSET = 0.35  # us, keeps every edge clear of the 1 us and 100 ns trnoise grids
 TMAX = "1u"
+RELTOL = "1e-4"
+SAVED = ("xdut.clkc", "xdut.botp9", "outp", "outn")
 
 
 def burst_clock():
@@ -186,21 +189,24 @@ def burst_clock():
     return f"pwl({' '.join(points)}) r=0"
 
 
-def deck(name, corner, nt, tstop, tmax=TMAX):
+def deck(name, corner, nt, tstop, tmax=TMAX, netlist="standin.spice", reltol=RELTOL, held=()):
     mos, cap, temp = CORNERS[corner]
     noise = f" trnoise(0.2m {nt} 0 0)" if nt else ""
+    saves = [*SAVED, *(node for node in held if node not in SAVED)]
+    plates = "".join(f"meas tran {plate_measure(node)} find v({node}) at={SETTLED:g}u\n" for node in held)
+    loose = "" if reltol == RELTOL else f"* reltol is loosened to {reltol} here, to be compared with the {RELTOL} run.\n"
     return f"""\
 stand-in of the SAR ADC size, {name}
 .lib cornerMOShv.lib {mos}
 .lib cornerCAP.lib {cap}
-.include standin.spice
+.include {netlist}
 .temp {temp}
 .param vdd=0.9
 
 * With the default options, runs with trnoise stop with "timestep too small" at clock edges, most often at
 * ff_hot. Gear integration, reltol at 1e-4, 0.1 fF on every node and edges clear of the trnoise grid avoid it.
 * The operating point needs the 1 Tohm shunt.
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+{loose}.option method=gear reltol={reltol} rshunt=1e12 cshunt=1e-16
 
 * SUPPLIES
 vvdd vdd 0 {{vdd}}
@@ -220,27 +226,70 @@ vnoisen top_n inn dc 0{noise}
 .control
 set num_threads=1
 set rndseed=1
-save xdut.clkc xdut.botp9 outp outn
+save {' '.join(saves)}
 tran 0.1u {tstop} 0 {tmax}
 let decisions = v(outp) + v(outn)
 meas tran tenth_clock when v(xdut.clkc)=0.45 rise=10
 meas tran first_decision when decisions=0.45 rise=1
 meas tran last_msb when v(xdut.botp9)=0.45 fall=last
-rusage all
+{plates}rusage all
 .endc
 .end
 """
 
 
-def write_transient(out):
+def netlist_name(stages):
+    return "standin.spice" if stages == DELAY_STAGES else f"standin_dl{stages}.spice"
+
+
+def write_netlist(out, stages=DELAY_STAGES):
     out.mkdir(parents=True, exist_ok=True)
-    netlist = "* stand-in circuit, written by benches/standin/make_standin.py\n" + subcircuits() + "\n" + standin()
-    (out / "standin.spice").write_text(netlist)
-    for name, (corner, noise, tstop) in RUNS.items():
-        (out / f"tran_{name}.sp").write_text(deck(name, corner, NOISE[noise], tstop))
+    title = "stand-in circuit" if stages == DELAY_STAGES else f"stand-in circuit with a {stages}-stage delay line"
+    netlist = f"* {title}, written by benches/standin/make_standin.py\n" + subcircuits() + "\n" + standin(stages)
+    (out / netlist_name(stages)).write_text(netlist)
     kit_init = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     shutil.copy(kit_init, out / ".spiceinit")
     return count(netlist)
+
+
+def write_transient(out):
+    devices = write_netlist(out)
+    for name, (corner, noise, tstop) in RUNS.items():
+        (out / f"tran_{name}.sp").write_text(deck(name, corner, NOISE[noise], tstop))
+    return devices
+
+
+# CONVERSION DECKS
+# One conversion from the operating point, through the ten bit cycles and the reset at 52.35 us
+CONVERSION = "56u"
+SETTLED = EDGE_OFFSET + BITS * BIT_PERIOD + 1.65  # us, 1.65 us after the last bit edge and 0.35 us ahead of the reset
+HELD = ("xdut.botp9", "xdut.botn9", "xdut.botp0", "xdut.botn0", "top_p", "top_n")
+LOOSE_RELTOL = "1e-3"
+
+
+def plate_measure(node):
+    return "end_" + node.removeprefix("xdut.")
+
+
+def conversion_name(corner, stages, reltol=RELTOL):
+    name = f"conv_{corner}_dl{stages}"
+    return name if reltol == RELTOL else f"{name}_reltol{reltol}"
+
+
+CONVERSION_RUNS = {conversion_name(corner, stages): (corner, stages, RELTOL)
+                   for stages in (DELAY_STAGES, SHORT_DELAY_STAGES) for corner in CORNERS}
+CONVERSION_RUNS.update({conversion_name("tt", stages, LOOSE_RELTOL): ("tt", stages, LOOSE_RELTOL)
+                        for stages in (DELAY_STAGES, SHORT_DELAY_STAGES)})
+RELTOL_PAIRS = tuple((conversion_name("tt", stages), conversion_name("tt", stages, LOOSE_RELTOL))
+                     for stages in (DELAY_STAGES, SHORT_DELAY_STAGES))
+
+
+def write_conversion(out):
+    devices = {stages: write_netlist(out, stages) for stages in (DELAY_STAGES, SHORT_DELAY_STAGES)}
+    for name, (corner, stages, reltol) in CONVERSION_RUNS.items():
+        text = deck(name, corner, NOISE["nt1u"], CONVERSION, netlist=netlist_name(stages), reltol=reltol, held=HELD)
+        (out / f"tran_{name}.sp").write_text(text)
+    return devices
 
 
 # MIM CELL
@@ -296,10 +345,13 @@ def write_layout(out):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["transient", "layout"])
+    parser.add_argument("what", choices=["transient", "conversion", "layout"])
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args()
     if args.what == "transient":
         print("stand-in devices", write_transient(Path(args.out)))
+    elif args.what == "conversion":
+        for stages, devices in write_conversion(Path(args.out)).items():
+            print(f"stand-in devices with {stages} delay stages", devices)
     else:
         print("mim_standin units", write_layout(Path(args.out)))

@@ -10,7 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from make_standin import PERIOD, RUNS, SECOND_LENGTH  # noqa: E402
+from make_standin import (CONVERSION_RUNS, DELAY_STAGES, HELD, PERIOD, RELTOL_PAIRS, RUNS,  # noqa: E402
+                          SECOND_LENGTH, SETTLED, SHORT_DELAY_STAGES, conversion_name, plate_measure)
 
 OUT = Path("build/standin")
 CONFIG = "benches/standin/mim_standin.toml"
@@ -35,6 +36,11 @@ PRIMITIVES_S = 57 / CORES  # 57 s of CPU (user and system) on eight cores, share
 MISMATCH_TEST_RUNS = 200 * 3  # tests/test_mismatch.py, each a small-cell run
 LIMIT_MIN = 60
 
+# DYNAMIC SHORT FORM
+SHORT_FORM = 16  # conversions per corner, each its own transient
+DYNAMIC_BUDGET_MIN = 26  # the plan's wall time for the dynamic bench on two cores
+CONVERSION_CEILING_S = 60  # CPU per conversion that the budget assumes
+
 RUSAGE = {
     "accepted": "Accepted timepoints",
     "rejected": "Rejected timepoints",
@@ -43,12 +49,15 @@ RUSAGE = {
     "total_s": "Total analysis time",
 }
 MEASURES = ("tenth_clock", "first_decision", "last_msb")
+PLATES = tuple(plate_measure(node) for node in HELD)
 ERROR = re.compile(r"^\s*(error|fatal)\b|failed!|solution failed|simulation\(s\) aborted|timestep too small|"
                    r"could not find|unable to open|undefined parameter|no simulations run", re.I | re.M)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TRANSIENT_COLUMNS = ["deck", "tstop_ms", "tmax_us", "accepted", "rejected", "iterations", "tran_s", "total_s", "cpu_s",
                      "ms_per_point", "points_per_ms", *MEASURES]
 EXTRACT_COLUMNS = ["cell", "units", "wall_s", "cpu_s"]
+CONVERSION_COLUMNS = ["deck", "stages", "reltol", "tstop_ms", "tmax_us", "accepted", "rejected", "iterations", "tran_s",
+                      "total_s", "cpu_s", "setup_s", "ms_per_point", *MEASURES, *PLATES]
 
 
 class MeasureError(RuntimeError):
@@ -69,13 +78,13 @@ def number(text, label, source):
     return value
 
 
-def read_log(text, source="log"):
+def read_log(text, source="log", measures=MEASURES):
     error = ERROR.search(text)
     if error:
         line = text[text.rfind("\n", 0, error.start()) + 1:].split("\n", 1)[0]
         raise MeasureError(f"{source}: ngspice reported an error ({line.strip()[:120]})")
     figures = {key: number(text, label, source) for key, label in RUSAGE.items()}
-    figures.update({name: number(text, name, source) for name in MEASURES})
+    figures.update({name: number(text, name, source) for name in measures})
     if figures["accepted"] <= 0 or figures["tran_s"] <= 0:
         raise MeasureError(f"{source}: no accepted timepoints or no transient time")
     figures["ms_per_point"] = 1e3 * figures["tran_s"] / figures["accepted"]
@@ -116,6 +125,26 @@ def check_coverage(figures, tstop, tmax, source="run"):
                            f"before the last period began at {last * 1e3:.4g} ms")
 
 
+def check_settled(figures, settled=SETTLED * 1e-6, source="run"):
+    # The plates are read between the last bit edge and the reset, so the tenth latch clock must come before the
+    # reading and the reset fall of the largest plate after it.
+    if figures["tenth_clock"] >= settled:
+        raise MeasureError(f"{source}: the tenth latch clock at {figures['tenth_clock'] * 1e6:.4g} us is not before "
+                           f"the plates are read at {settled * 1e6:.4g} us")
+    if figures["last_msb"] <= settled:
+        raise MeasureError(f"{source}: the largest plate was reset at {figures['last_msb'] * 1e6:.4g} us, not after "
+                           f"the plates are read at {settled * 1e6:.4g} us")
+
+
+def setup_time(figures, source="run"):
+    # Parse, operating point and exit: the process CPU that ngspice's transient clock leaves out
+    setup = figures["cpu_s"] - figures["tran_s"]
+    if setup <= 0:
+        raise MeasureError(f"{source}: process CPU {figures['cpu_s']:.1f} s is not above transient CPU "
+                           f"{figures['tran_s']:.1f} s")
+    return setup
+
+
 # FIGURES OVER RUNS
 def marginal(short, long, source="second length"):
     points = long["accepted"] - short["accepted"]
@@ -138,6 +167,19 @@ def slowest(results, key="ms_per_point"):
     if not results:
         raise MeasureError("no runs to compare")
     return max(results.items(), key=lambda item: item[1][key])
+
+
+def plate_differences(tight, loose, plates=PLATES, source="reltol"):
+    missing = [plate for plate in plates if plate not in tight or plate not in loose]
+    if missing:
+        raise MeasureError(f"{source}: no {', '.join(missing)} in both runs")
+    return {plate: 1e3 * (loose[plate] - tight[plate]) for plate in plates}  # mV
+
+
+def largest(differences):
+    if not differences:
+        raise MeasureError("no differences to compare")
+    return max(differences.items(), key=lambda item: abs(item[1]))
 
 
 # TABLES
@@ -178,7 +220,7 @@ def read_table(path, columns):
 
 
 # TRANSIENTS
-def run_deck(deck):
+def run_deck(deck, measures=MEASURES):
     log = deck.with_suffix(".log")
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     with open(log, "w") as handle:
@@ -188,7 +230,7 @@ def run_deck(deck):
         process.returncode = os.waitstatus_to_exitcode(status)
     if process.returncode != 0:
         raise MeasureError(f"{log}: ngspice exited with {process.returncode}")
-    figures = read_log(log.read_text(), str(log))
+    figures = read_log(log.read_text(), str(log), measures)
     tstop, tmax = deck_times(deck.read_text(), str(deck))
     check_coverage(figures, tstop, tmax, str(log))
     figures.update(tstop_ms=tstop * 1e3, tmax_us=tmax * 1e6, cpu_s=usage.ru_utime + usage.ru_stime)
@@ -196,11 +238,16 @@ def run_deck(deck):
     return deck.stem.removeprefix("tran_"), figures
 
 
-def transients(names, out):
+def deck_files(names, out, what):
     decks = [out / f"tran_{name}.sp" for name in names]
     missing = [str(deck) for deck in decks if not deck.exists()]
     if missing:
-        raise MeasureError(f"missing decks {missing}; run make_standin.py transient first")
+        raise MeasureError(f"missing decks {missing}; run make_standin.py {what} first")
+    return decks
+
+
+def transients(names, out):
+    decks = deck_files(names, out, "transient")
 
     # Two runs at a time, each on one thread, because the machine is shared.
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -230,19 +277,14 @@ def makespan(durations, cores=CORES):
     return max(loads)
 
 
-def run_figures(transient, name):
+def run_figures(transient, name, table="transient"):
     if name not in transient:
-        raise MeasureError(f"the transient table has no {name} run")
+        raise MeasureError(f"the {table} table has no {name} run")
     return transient[name]
 
 
 def project(transient, extract):
-    # Parse, operating point and exit: the process CPU that ngspice's transient clock leaves out
-    short = run_figures(transient, f"tt_{NOISY}")
-    setup = short["cpu_s"] - short["tran_s"]
-    if setup <= 0:
-        raise MeasureError(f"tt_{NOISY}: process CPU {short['cpu_s']:.1f} s is not above transient CPU "
-                           f"{short['tran_s']:.1f} s")
+    setup = setup_time(run_figures(transient, f"tt_{NOISY}"), f"tt_{NOISY}")
     if CELL not in extract:
         raise MeasureError(f"the extraction table has no {CELL} row")
     extraction_s = extract[CELL]["cpu_s"]
@@ -298,6 +340,70 @@ def projection(out):
         raise MeasureError(f"the projected CI time {total:.1f} min is over the {LIMIT_MIN} min limit")
 
 
+def short_form(conversion, stages):
+    # Every conversion of the short form is its own run, so each pays the setup of its corner.
+    cost, over = {}, []
+    for corner in CORNERS:
+        name = conversion_name(corner, stages)
+        figures = run_figures(conversion, name, "conversion")
+        cost[corner] = setup_time(figures, name) + figures["tran_s"]
+        if figures["tran_s"] > CONVERSION_CEILING_S:
+            over.append(corner)
+    runs = [cost[corner] for corner in CORNERS for _ in range(SHORT_FORM)]
+    wall = makespan(runs)
+    return {"conversion_s": cost, "runs": len(runs), "cpu_s": sum(runs), "wall_s": wall,
+            "over_budget": wall > DYNAMIC_BUDGET_MIN * 60, "over_ceiling": over}
+
+
+# CONVERSIONS
+def run_conversion(deck):
+    name, figures = run_deck(deck, MEASURES + PLATES)
+    check_settled(figures, source=str(deck.with_suffix(".log")))
+    _, stages, reltol = CONVERSION_RUNS[name]
+    figures.update(stages=stages, reltol=float(reltol), setup_s=setup_time(figures, name))
+    return name, figures
+
+
+def conversions(names, out):
+    unknown = [name for name in names if name not in CONVERSION_RUNS]
+    if unknown:
+        raise MeasureError(f"no conversion runs named {unknown}")
+    decks = deck_files(names, out, "conversion")
+
+    # Two runs at a time, each on one thread, as for the transients
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(pool.map(run_conversion, decks))
+    write_table(out / "conversion.csv", CONVERSION_COLUMNS, results)
+
+    print(f"{'run':<26}{'corner':>8}{'stages':>7}{'reltol':>7}{'accepted':>10}{'iterations':>11}"
+          f"{'transient':>11}{'setup':>7}{'process':>9}{'ms/point':>9}")
+    for name, figures in results.items():
+        print(f"{name:<26}{CONVERSION_RUNS[name][0]:>8}{figures['stages']:>7.0f}{figures['reltol']:>7.0e}"
+              f"{figures['accepted']:>10.0f}{figures['iterations']:>11.0f}{figures['tran_s']:>10.1f}s"
+              f"{figures['setup_s']:>6.1f}s{figures['cpu_s']:>8.1f}s{figures['ms_per_point']:>9.2f}")
+
+    for tight, loose in RELTOL_PAIRS:
+        if tight not in results or loose not in results:
+            continue
+        differences = plate_differences(results[tight], results[loose], source=f"{loose} against {tight}")
+        plate, worst = largest(differences)
+        print(f"{loose} against {tight} at {SETTLED:g} us: "
+              + ", ".join(f"{plate} {difference:+.4f} mV" for plate, difference in differences.items())
+              + f"; largest {plate} {worst:+.4f} mV")
+
+    for stages in (DELAY_STAGES, SHORT_DELAY_STAGES):
+        if any(conversion_name(corner, stages) not in results for corner in CORNERS):
+            continue
+        result = short_form(results, stages)
+        each = ", ".join(f"{corner} {cost:.1f} s" for corner, cost in result["conversion_s"].items())
+        verdict = "over" if result["over_budget"] else "within"
+        print(f"short form with {stages} delay stages: {result['runs']} conversions ({each} each), "
+              f"{result['cpu_s'] / 60:.1f} CPU-min, {result['wall_s'] / 60:.1f} min on {CORES} cores, {verdict} "
+              f"the {DYNAMIC_BUDGET_MIN} min budget")
+        if result["over_ceiling"]:
+            print(f"  transient CPU over {CONVERSION_CEILING_S} s per conversion at {', '.join(result['over_ceiling'])}")
+
+
 # EXTRACTION
 def extracted_units(netlist):
     text = netlist.read_text()
@@ -334,13 +440,15 @@ def extraction(out):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["transient", "extract", "project"])
-    parser.add_argument("decks", nargs="*", default=list(RUNS))
+    parser.add_argument("what", choices=["transient", "conversion", "extract", "project"])
+    parser.add_argument("decks", nargs="*")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args()
     try:
         if args.what == "transient":
-            transients(args.decks, Path(args.out))
+            transients(args.decks or list(RUNS), Path(args.out))
+        elif args.what == "conversion":
+            conversions(args.decks or list(CONVERSION_RUNS), Path(args.out))
         elif args.what == "extract":
             extraction(Path(args.out))
         else:
