@@ -11,7 +11,10 @@ tables, and every figure names the run that made it.
 
 As it stands, the projection is 145 minutes on two cores, well over the
 limit. The dynamic bench alone takes 208 CPU-minutes. The sections below
-give the figures behind this and the share of each bench.
+give the figures behind this and the share of each bench. The short form of
+the dynamic bench, which the design review asks for, takes 31 to 35 minutes
+on two cores at the stand-in's cost per conversion, against its 26-minute
+budget (see Conversion-only runs).
 
 Stand-in
 --------
@@ -306,6 +309,264 @@ The choice between a shorter or single-corner dynamic bench in CI and a
 different split between CI and ``make mc`` belongs to the plan, once the
 first transient of the real ADC has replaced the stand-in's figures.
 ``make ci-time`` fails while the projected total is over 60 minutes.
+
+Conversion-only runs
+--------------------
+
+Finding R15 of the design review replaced the 32-conversion record with a
+short form of 16 conversions per corner, each its own transient from the
+operating point. ``make_standin.py conversion`` writes the decks that
+measure one such conversion on the stand-in. Each deck runs 56 us, from the
+operating point through the ten bit cycles and the reset of the plates at
+52.35 us, with trnoise at NT = 1 us and the settings of the decks above.
+Six decks run at reltol 1e-4 at the three corners, once with the stand-in's
+40-stage delay line and once with a second netlist whose line has 4 stages
+(379 devices). Two more decks repeat tt at reltol 1e-3. Every deck saves
+nine nodes and reads four bottom plates (botp0, botn0, botp9 and botn9) and
+both top plates at 52.0 us. That is 1.65 us after the last bit edge, when
+the plates have settled, and 0.35 us ahead of the reset. In a hand-edited
+copy of the tt_nt1u deck cut to 56 us with eleven nodes saved (2026-12-25),
+the top plates reached their final values within 0.1 us of the last bit
+edge and then drifted by at most 0.24 mV per us until the reset.
+
+``measure.py conversion`` runs the eight decks two at a time, prints a table
+and writes build/standin/conversion.csv. It refuses a run under the rules of
+the Stand-in section, and also a run whose tenth latch clock comes after the
+reading or whose largest plate is reset before it. Setup is the process CPU
+less ngspice's transient time, as in the projection.
+
+We made four runs on 2026-12-25 (UTC) with ngspice 45, each ngspice run on
+one thread.
+
+.. list-table:: Conversion runs
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Time (UTC)
+   * - 1
+     - ``measure.py conversion``
+     - 03:35 to 03:39
+   * - 2
+     - ``measure.py conversion --out build/standin_repeat``
+     - 03:39 to 03:43
+   * - 3
+     - ``measure.py conversion``
+     - 03:46 to 03:50
+   * - 4
+     - ``measure.py conversion conv_tt_dl40 conv_tt_dl40_reltol1e-3
+       conv_tt_dl4 conv_tt_dl4_reltol1e-3 --out build/standin_quiet``, on
+       copies of the four tt decks with trnoise removed by hand
+     - 03:43 to 03:45
+
+Other work shared the machine, and its load average rose from 0.4 to 3.7
+over these runs. The transient CPU of one deck moved by up to a factor of
+1.8 between runs (conv_ff_hot_dl4, 19.7 to 36.0 s), while its timepoints and
+iterations agreed within 1 % at reltol 1e-4. The CPU figures are therefore
+given for every run, and the counts of run 1 stand for all three.
+
+.. list-table:: Conversion-only transients at reltol 1e-4 (runs 1 to 3)
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Delay stages
+     - Accepted timepoints (run 1)
+     - Newton iterations (run 1)
+     - Transient CPU, runs 1 / 2 / 3 (s)
+     - Setup, runs 1 / 2 / 3 (s)
+   * - conv_tt_dl40
+     - tt
+     - 40
+     - 4,011
+     - 21,590
+     - 72.9 / 64.7 / 66.4
+     - 8.0 / 8.1 / 11.5
+   * - conv_ss_cold_dl40
+     - ss_cold
+     - 40
+     - 3,874
+     - 22,945
+     - 81.4 / 71.8 / 71.1
+     - 2.4 / 2.3 / 3.1
+   * - conv_ff_hot_dl40
+     - ff_hot
+     - 40
+     - 4,101
+     - 24,267
+     - 85.2 / 76.4 / 97.5
+     - 11.2 / 8.7 / 8.9
+   * - conv_tt_dl4
+     - tt
+     - 4
+     - 1,726
+     - 8,872
+     - 25.2 / 24.2 / 27.7
+     - 7.0 / 7.6 / 8.4
+   * - conv_ss_cold_dl4
+     - ss_cold
+     - 4
+     - 1,603
+     - 7,947
+     - 19.9 / 19.5 / 22.8
+     - 3.6 / 3.9 / 4.9
+   * - conv_ff_hot_dl4
+     - ff_hot
+     - 4
+     - 1,673
+     - 8,408
+     - 25.6 / 19.7 / 36.0
+     - 8.2 / 5.7 / 8.3
+
+Cutting the delay line to 4 stages removes 72 of the 451 devices, but 57 to
+59 % of the timepoints and 59 to 65 % of the iterations. The cost of a
+conversion therefore follows the switching events in sequence per bit
+cycle, not the device count. The setup is mostly the operating point. Gmin
+stepping converges at ss_cold with 40 stages, which keeps its setup at 2.3
+to 3.1 s, while every other deck needs source stepping as well.
+
+Note that at ss_cold the sum of the latch outputs first crosses 0.45 V in
+the tenth bit cycle (50.87 us, against 6.2 us at tt and 5.4 us at ff_hot).
+At -40 C the stand-in's hv latch does not raise either output within the
+2.5 us of the first nine cycles, so the ss_cold runs hold less switching
+than the other corners.
+
+The plan (Verification, CI) quotes 91, 89 and 98 CPU-seconds for such a
+run at tt, ss_cold and ff_hot, 5,200 to 6,000 timepoints, and 33
+CPU-seconds and 2,250 timepoints at tt with 4 stages. Its timepoints are
+ngspice's transient timepoints, which count the rejected ones too (5,237 to
+6,031 and 2,261 in run 1). Its CPU figures are 6 to 25 % above our process
+CPU at tt and ss_cold (72.8 to 83.8 s), inside our spread at ff_hot (85.0 to
+106.3 s), and inside it at tt with 4 stages (31.7 to 36.0 s).
+
+reltol at 1e-3
+~~~~~~~~~~~~~~
+
+.. list-table:: reltol 1e-3 against 1e-4 at tt, top plates at 52.0 us
+   :header-rows: 1
+
+   * - Delay stages
+     - Run
+     - Transient CPU, 1e-4 / 1e-3 (s)
+     - Accepted timepoints, 1e-4 / 1e-3
+     - top_p, 1e-3 less 1e-4 (mV)
+     - top_n, 1e-3 less 1e-4 (mV)
+   * - 40
+     - 1
+     - 72.9 / 30.4
+     - 4,011 / 1,273
+     - +0.080
+     - +0.048
+   * - 40
+     - 2
+     - 64.7 / 31.4
+     - 4,010 / 1,265
+     - +0.028
+     - -0.017
+   * - 40
+     - 3
+     - 66.4 / 33.9
+     - 4,014 / 1,268
+     - -0.045
+     - -0.040
+   * - 40
+     - 4 (no trnoise)
+     - 76.4 / 31.5
+     - 3,821 / 1,074
+     - -0.099
+     - -0.144
+   * - 4
+     - 1
+     - 25.2 / 10.2
+     - 1,726 / 844
+     - +0.074
+     - +0.154
+   * - 4
+     - 2
+     - 24.2 / 10.0
+     - 1,724 / 843
+     - +0.111
+     - +0.184
+   * - 4
+     - 3
+     - 27.7 / 12.4
+     - 1,723 / 853
+     - +0.004
+     - +0.054
+   * - 4
+     - 4 (no trnoise)
+     - 22.8 / 12.3
+     - 1,526 / 631
+     - -0.252
+     - -0.176
+
+reltol at 1e-3 cuts the transient CPU by a factor of 1.8 to 2.5, and the
+accepted timepoints by 3.2 with 40 stages and 2.0 with 4 (3.6 and 2.4
+without trnoise). The four bottom plates move by less than 0.001 mV in
+every pair. The settled top plates move by at most 0.25 mV, about a quarter
+of the 0.9 mV that one unit moves a top plate (0.9 V over 1,000 units,
+before parasitics). With trnoise on, the same deck at the same reltol also
+differs by up to 0.13 mV between runs 1 to 3, because trnoise does not
+repeat exactly, so the noisy pairs cannot resolve the error of reltol below
+that. The quiet pairs of run 4 give 0.10 to 0.25 mV. No run at reltol
+1e-3 was made at ss_cold or ff_hot, where the Convergence section found
+noisy runs at the default reltol stopping.
+
+Short form
+~~~~~~~~~~
+
+``measure.py conversion`` also projects the short form. Every one of the
+16 conversions at each corner is a run of its own, so it costs its corner's
+transient CPU plus its setup. The 48 runs are spread over two cores longest
+first. The plan gives the dynamic bench 26 minutes of wall time on two
+cores and assumes at most 60 CPU-seconds per conversion.
+
+.. list-table:: Dynamic short form on two cores, projected from runs 1 to 3
+   :header-rows: 1
+
+   * - Delay stages
+     - Run
+     - CPU per conversion, tt / ss_cold / ff_hot (s)
+     - CPU-min
+     - Wall (min)
+   * - 40
+     - 1
+     - 81.0 / 83.8 / 96.3
+     - 69.6
+     - 34.8
+   * - 40
+     - 2
+     - 72.8 / 74.1 / 85.0
+     - 61.9
+     - 30.9
+   * - 40
+     - 3
+     - 77.9 / 74.2 / 106.3
+     - 68.9
+     - 34.5
+   * - 4
+     - 1
+     - 32.1 / 23.5 / 33.8
+     - 23.8
+     - 11.9
+   * - 4
+     - 2
+     - 31.7 / 23.4 / 25.5
+     - 21.5
+     - 10.7
+   * - 4
+     - 3
+     - 36.0 / 27.7 / 44.3
+     - 28.8
+     - 14.4
+
+With the 40-stage line the short form takes 31 to 35 minutes, over the
+26-minute budget, and the transient alone is over 60 CPU-seconds at every
+corner in every run. With 4 stages it takes 11 to 14 minutes, within the
+budget. Setup accounts for about 2.3 to 3.1 minutes of the wall time in
+every case. These are the stand-in's figures, and the first conversion of the
+extracted sar_adc replaces them. ``measure.py project`` and the Projection
+section above still model the 33-period record.
 
 Convergence
 -----------
