@@ -337,7 +337,7 @@ are in the reasons of their pending rows.
        count never goes below 12 per corner. The power bench runs one period
        from the reset state.
      - ``sar_adc:spec:enob*``, ``sar_adc:spec:power*``. The CI time note
-       holds no conversion-only run of the stand-in yet.
+       gives the conversion-only runs of the stand-in.
    * - R16
      - A trip-point search at each of the ten decision common modes, for 30
        samples at three corners, makes 900 searches. At 12 steps of
