@@ -13,7 +13,7 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit pair-offset-study ci-time clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit pair-offset-study ci-time cap-array-adc clean
 
 all: build signoff-primitives signoff-sar_adc
 
@@ -58,6 +58,13 @@ ci-time: venv
 	$(call timed,$(PYTHON) benches/standin/make_standin.py conversion && $(PYTHON) benches/standin/measure.py conversion)
 	$(call timed,$(PYTHON) benches/standin/measure.py extract)
 	$(call timed,$(PYTHON) benches/standin/measure.py project)
+
+# FULL-SIZE CAPACITOR ARRAY
+# Both sides of the DAC at full size, built for the extraction time of the CI time note only.
+cap-array-adc: build
+	$(call timed,$(PYTHON) -m mouldkit.build adc-size)
+	$(call timed,$(PYTHON) benches/standin/measure.py extract --config benches/cap_array_adc.toml --cell cap_array_adc --units 2106 --out build/cap_array_adc)
+	$(call timed,$(PYTHON) benches/standin/measure.py extract --config signoff/primitives.toml --cell cap_array_7bit --units 187 --out build/cap_array_7bit)
 
 clean:
 	rm -rf build

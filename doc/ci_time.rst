@@ -96,6 +96,14 @@ corner libraries. A repeat of ff_hot_nt1u ran beside the first two runs.
      - ``measure.py extract``, which runs ``signoff extract -j 1``, 00:32
      - 1.8 s
      - 2.5 s
+   * - Extraction of cap_array_7bit (187 units) with "c"
+     - ``make cap-array-adc``, 2026-12-25 03:54
+     - 1.2 s
+     - 1.9 s
+   * - Extraction of cap_array_adc (2,106 units, both sides of the DAC) with "c"
+     - ``make cap-array-adc``, 2026-12-25 03:54
+     - 2.2 s
+     - 2.9 s
 
 The whole clean-clone CI run took 102 s on this eight-core machine with all its cores.
 The same run held to two cores (``taskset -c 0,1 bash .ci/run`` on a clean
@@ -201,7 +209,11 @@ its latch clock passes through 40 inverters twice in every bit cycle, which
 the ADC's release delay may not. The first transient of the extracted
 sar_adc will settle this, and this table is updated then.
 
-Extraction is not a long pole. ``signoff extract`` took 1.8 s of wall time
+Extraction is not a long pole. The real capacitor array, with its dummy
+ring, TopMetal1 mesh, TopMetal2 shield and Metal4 plane, takes about as long
+as the stand-in's bare array: ``make cap-array-adc`` builds both sides of the
+DAC at full size (2,106 units with rings and spares) and ``signoff extract
+-j 1`` extracts them in 2.2 s of wall time, as the table above gives. ``signoff extract`` took 1.8 s of wall time
 for the 2,000 units with "c" and wrote all 2,000 cap_cmim. One-off runs of
 the same command on copies of the configuration under build/ gave 3.3 s
 with "rc", and 2.0 s ("c") or 2.9 s ("rc") on a copy of the cell with a

@@ -309,3 +309,18 @@ def test_conversion_decks(tmp_path):
     transient = (tmp_path / "tran_tt_nt1u.sp").read_text()
     assert "save xdut.clkc xdut.botp9 outp outn\n" in transient
     assert "end_" not in transient and "reltol=1e-4 " in transient
+
+
+# EXTRACTION
+def test_extraction_of_an_array_is_timed_and_counted(tmp_path):
+    measure.extraction(tmp_path, "signoff/primitives.toml", "cap_array_small", 49)
+    table = measure.read_table(tmp_path / "extract.csv", measure.EXTRACT_COLUMNS)
+    assert table["cap_array_small"]["units"] == 49 and table["cap_array_small"]["cpu_s"] > 0
+
+
+@pytest.mark.parametrize("cell, units, message", [("cap_array_small", 48, "holds 49 cap_cmim, expected 48"),
+                                                  ("cap_array_small", 50, "holds 49 cap_cmim, expected 50"),
+                                                  ("nokit_cell", 49, "exited with")])
+def test_extraction_with_another_count_or_no_cell_fails(tmp_path, cell, units, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.extraction(tmp_path, "signoff/primitives.toml", cell, units)

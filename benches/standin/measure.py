@@ -410,9 +410,9 @@ def extracted_units(netlist):
     return len(re.findall(r"^x\S*\s.*\bcap_cmim\b", text, re.M | re.I))
 
 
-def extraction(out):
+def extraction(out, config=CONFIG, cell=CELL, expected=UNITS):
     reports, netlists = out / "signoff", out / "extracted"
-    command = ["signoff", "extract", "-j", "1", "--out", str(reports), "--to", str(netlists), CONFIG, CELL]
+    command = ["signoff", "extract", "-j", "1", "--out", str(reports), "--to", str(netlists), config, cell]
     start = time.monotonic()
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = process.stdout.read()
@@ -427,14 +427,14 @@ def extraction(out):
     if process.returncode != 0:
         print(output.strip()[-1500:])
         raise MeasureError(f"signoff extract exited with {process.returncode}")
-    netlist = netlists / f"{CELL}.spice"
+    netlist = netlists / f"{cell}.spice"
     if not netlist.exists():
         raise MeasureError(f"signoff extract wrote no {netlist}")
     units = extracted_units(netlist)
-    if units != UNITS:
-        raise MeasureError(f"{netlist} holds {units} cap_cmim, expected {UNITS}")
+    if units != expected:
+        raise MeasureError(f"{netlist} holds {units} cap_cmim, expected {expected}")
     write_table(out / "extract.csv", EXTRACT_COLUMNS,
-                {CELL: {"units": units, "wall_s": wall, "cpu_s": cpu}})
+                {cell: {"units": units, "wall_s": wall, "cpu_s": cpu}})
     print(f"{netlist}: {units} cap_cmim")
 
 
@@ -443,6 +443,9 @@ if __name__ == "__main__":
     parser.add_argument("what", choices=["transient", "conversion", "extract", "project"])
     parser.add_argument("decks", nargs="*")
     parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--config", default=CONFIG, help="extract: configuration that lists the cell")
+    parser.add_argument("--cell", default=CELL, help="extract: the cell")
+    parser.add_argument("--units", type=int, default=UNITS, help="extract: cap_cmim units the netlist must hold")
     args = parser.parse_args()
     try:
         if args.what == "transient":
@@ -450,7 +453,7 @@ if __name__ == "__main__":
         elif args.what == "conversion":
             conversions(args.decks or list(CONVERSION_RUNS), Path(args.out))
         elif args.what == "extract":
-            extraction(Path(args.out))
+            extraction(Path(args.out), args.config, args.cell, args.units)
         else:
             projection(Path(args.out))
     except MeasureError as error:
