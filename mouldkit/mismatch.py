@@ -252,8 +252,8 @@ def id_over_gm(device, w, l, current, process, temp, vdd=0.9, folder=None, ngspi
 
 
 # MONTE CARLO FIGURES
-def read_sigmas(path, samples=None):
-    """{(row, corner): sigma} from a signoff spec/values.csv, for the rows taken as a sigma of samples."""
+def _value_lines(path):
+    """(line number, row, where, value) of every figure in a signoff spec/values.csv."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -262,23 +262,43 @@ def read_sigmas(path, samples=None):
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
         raise MismatchError(f"{path} does not start with the header row,where,value,unit,netlist")
-    found = {}
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != 5:
             raise MismatchError(f"{path} line {number} has {len(line)} fields, not 5")
         row, where, value, _, _ = line
-        match = re.fullmatch(r"([\w.+-]+), sigma of (\d+) samples", where)
-        if not match or (samples is not None and int(match[2]) != samples):
-            continue
         try:
             figure = float(value)
         except ValueError:
             raise MismatchError(f"{path} line {number}: {value!r} is not a number") from None
-        if not math.isfinite(figure) or figure < 0:
-            raise MismatchError(f"{path} line {number}: {value} is no sigma")
+        if not math.isfinite(figure):
+            raise MismatchError(f"{path} line {number}: {value} is not finite")
+        yield number, row, where, figure
+
+
+def read_sigmas(path, samples=None):
+    """{(row, corner): sigma} from a signoff spec/values.csv, for the rows taken as a sigma of samples."""
+    found = {}
+    for number, row, where, figure in _value_lines(path):
+        match = re.fullmatch(r"([\w.+-]+), sigma of (\d+) samples", where)
+        if not match or (samples is not None and int(match[2]) != samples):
+            continue
+        if figure < 0:
+            raise MismatchError(f"{path} line {number}: {figure} is no sigma")
         if (row, match[1]) in found:
             raise MismatchError(f"{path} holds {row} at {match[1]} twice")
         found[row, match[1]] = figure
+    return found
+
+
+def read_values(path):
+    """{(row, corner): value} from a signoff spec/values.csv, for the rows taken without mismatch."""
+    found = {}
+    for number, row, where, figure in _value_lines(path):
+        if not re.fullmatch(r"[\w.+-]+", where):
+            continue
+        if (row, where) in found:
+            raise MismatchError(f"{path} holds {row} at {where} twice")
+        found[row, where] = figure
     return found
 
 

@@ -196,6 +196,17 @@ def test_sigmas_are_read_by_row_and_corner():
     assert mismatch.read_sigmas(CASES / "values.csv", 200) == {("offset_pair_a", "tt"): 2.0}
 
 
+def test_values_without_mismatch_are_read_by_row_and_corner(tmp_path):
+    assert mismatch.read_values(CASES / "values.csv") == {("area_row", "tt"): 51.766}
+    twice = tmp_path / "values.csv"
+    twice.write_text((CASES / "values.csv").read_text() + "area_row,tt,51.7,um2,layout\n")
+    with pytest.raises(MismatchError, match="twice"):
+        mismatch.read_values(twice)
+    for name, message in (("garbled_values.csv", "not a number"), ("headless_values.csv", "header")):
+        with pytest.raises(MismatchError, match=message):
+            mismatch.read_values(CASES / name)
+
+
 @pytest.mark.parametrize("name, message", [
     ("garbled_values.csv", "not a number"), ("short_values.csv", "4 fields"), ("twice_values.csv", "twice"),
     ("headless_values.csv", "header"), ("none.csv", "can't read")])
