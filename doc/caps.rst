@@ -143,7 +143,7 @@ following.
        dummies
    * - shield
      - every TopMetal1 shape of the top plate lies under TopMetal2 on the
-       shield
+       shield (top-plate wiring on any other layer is not judged)
    * - substrate ring
      - the MIM shapes lie inside a hole of a closed p+ tap ring
 
@@ -240,6 +240,11 @@ share of the DNL near 0.1 LSB.
      - 0.0197
      - 0.0181
      - 0.0216
+
+A second calculation checks the systematic rows. ``tests/test_cap_ratio.py``
+adds each group's extracted wiring to the top plate to its units of the kit's
+cap_cmim at tt (1.5 fF/um2 over 4 um2 and 40 aF/um over 8 um, 6.32 fF) and
+requires the row's figure at tt to agree within 0.002 of a unit.
 
 Over 200 samples (``signoff sim signoff/primitives.toml cap_ratio --samples
 200``, 2026-12-25) the sigmas are 0.2456, 0.2470 and 0.2440 % for the small
