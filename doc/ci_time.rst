@@ -105,11 +105,16 @@ corner libraries. A repeat of ff_hot_nt1u ran beside the first two runs.
      - 2.2 s
      - 2.9 s
 
-The whole clean-clone CI run took 102 s on this eight-core machine with all its cores.
-The same run held to two cores (``taskset -c 0,1 bash .ci/run`` on a clean
-clone, 2026-12-25) took 214 s: 16 s for the virtual environment, 3 s for
-the layouts, 29 s for the primitives sign-off and 161 s for the unit tests.
-The projection below takes 0.5 and 2.0 minutes for the last two.
+Held to two cores (``taskset -c 0,1 bash .ci/run`` on a clean clone,
+2026-12-25, before the capacitor arrays), the whole CI run took 214 s: 16 s
+for the virtual environment, 3 s for the layouts, 29 s for the primitives
+sign-off and 161 s for the unit tests. The projection below takes 0.5 and
+2.0 minutes for the last two. With the two capacitor arrays, their ratio
+rows and the 200-sample comparison of their sigma, the same two-core run
+(2026-12-25, 04:05 UTC) took 348 s: 18 s for the virtual environment, 3 s
+for the layouts, 48 s for the primitives sign-off and 273 s for the unit
+tests. The projection has not been rerun with these figures, which add
+about 2.9 minutes to it.
 
 .. list-table:: Stand-in transients (``measure.py transient``)
    :header-rows: 1
