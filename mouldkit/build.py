@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import caps, pairs
+from . import caps, mirrors, pairs
 from .pcells import PcellCache
 
 # TEST CELLS
@@ -17,6 +17,9 @@ CELLS = [
     ("pair_cc_pmos_hv", pairs.common_centroid, dict(device="hv_pmos", width=1.0, length=0.5, rows=("AB", "BA"))),
     ("guard_ring_substrate", pairs.single, dict(device="lv_nmos", width=1.0, length=0.5, rings=("substrate",))),
     ("guard_ring_well", pairs.single, dict(device="lv_pmos", width=1.0, length=0.5, rings=("well",))),
+    ("mirror_nmos_lv", mirrors.current_mirror, dict(device="lv_nmos", width=2.0, length=2.0, ratios=(1, 1, 2))),
+    ("mirror_pmos_hv", mirrors.current_mirror, dict(device="hv_pmos", width=2.0, length=1.0, ratios=(1, 4))),
+    ("mirror_pmos_lv_long", mirrors.current_mirror, dict(device="lv_pmos", width=2.0, length=10.0, ratios=(1, 1))),
     ("cap_array_small", caps.array, dict(sizes=caps.binary(4), unit=2.0)),
     ("cap_array_7bit", caps.array, dict(sizes=caps.binary(7), unit=2.0)),
 ]
@@ -59,7 +62,8 @@ def write(made, root):
 
 # PCells that each generator asks for, so that one klayout run makes all of them
 PLANS = {pairs.interdigitated: pairs.interdigitated_pcells, pairs.common_centroid: pairs.common_centroid_pcells,
-         pairs.single: pairs.single_pcells, caps.array: caps.array_pcells}
+         pairs.single: pairs.single_pcells, caps.array: caps.array_pcells,
+         mirrors.current_mirror: mirrors.mirror_pcells}
 
 
 def main(root="build"):

@@ -12,9 +12,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from mouldkit import build, caps, pairs, tech
+from mouldkit import build, caps, mirrors, pairs, tech
 from mouldkit.pcells import PcellCache
-from mouldkit.rules import caparray, layout, run
+from mouldkit.rules import caparray, layout, mirror, run
 from mouldkit.rules.pair import sizes as pair_sizes
 from mouldkit.rules.pair import symmetry
 
@@ -198,6 +198,8 @@ def test_every_built_cell_passes(made, tmp_path):
         rings = [f"{kind} ring" for kind in pair.groups[0]["rings"]]
         if pair.groups[0]["kind"] == "differential pair":
             assert checks == ["devices", "sizes", "centroid", "symmetry", "ends"] + rings
+        elif pair.groups[0]["kind"] == "current mirror":
+            assert checks == ["devices", "sizes", "centroid", "ends"] + rings
         elif pair.groups[0]["kind"] == "capacitor array":
             assert checks == ["units", "sizes", "grid", "centroid", "dummy ring", "shield"] + rings
         else:
@@ -559,7 +561,7 @@ def edit(change):
     pytest.param(edit(lambda data: data.update(cell="guard_ring_substrate")), "read", id="json of another cell"),
     pytest.param(edit(lambda data: data["groups"][0].pop("rings")), "read", id="no rings"),
     pytest.param(edit(lambda data: data["groups"][0].update(rings=["moat"])), "read", id="unknown ring"),
-    pytest.param(edit(lambda data: data["groups"][0].update(kind="current mirror")), "kind", id="unknown kind"),
+    pytest.param(edit(lambda data: data["groups"][0].update(kind="resistor ladder")), "kind", id="unknown kind"),
     pytest.param(edit(lambda data: data.update(groups=data["groups"][0])), "read", id="groups not a list"),
     pytest.param(edit(lambda data: data["groups"][0].update(name="guarded device")), "read", id="name of two words"),
     pytest.param(edit(lambda data: data["groups"][0].update(name="")), "read", id="empty name"),
@@ -772,3 +774,58 @@ def test_units_off_the_grid_fail():
     members[7] = capacitor(members[7].centre[0] + Fraction(1, 100), members[7].centre[1], "a")
     grid, line = caparray.positions(members)
     assert grid is None and not line.passed
+
+
+# CURRENT MIRRORS
+@pytest.mark.parametrize("dx, passed", [(0.005, True), (0.006, False), (-0.005, True), (-0.010, False)])
+def test_output_centroid_limit_is_one_grid_step(copy, dx, passed):
+    cell = copy("mirror_nmos_lv")
+    cell.move(cell.units("out2"), dx, 0.0)
+    line = cell.judge().only("centroid")
+    assert line.passed is passed, line
+
+
+def test_reference_off_the_centre_fails(cache, tmp_path, monkeypatch):
+    monkeypatch.setattr(mirrors, "pattern", lambda counts: "RABBRBAB")
+    parameters = next(parameters for name, _, parameters in build.CELLS if name == "mirror_nmos_lv")
+    build.write(mirrors.current_mirror(name="mirror_nmos_lv", cache=cache, **parameters), tmp_path)
+    line = assert_fails(rules(tmp_path), "centroid")
+    assert "out1 off by" in line.text
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_output_at_a_row_end_fails(copy, end):
+    cell = copy("mirror_pmos_hv")
+    cell.remove([cell.units("dummy")[end]])
+    assert_fails(cell.judge(), "ends", "not a dummy: out1 at")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda roles: roles["reference"].update(gate="out1"), "diode-connected"),
+    (lambda roles: roles["out1"].update(gate="b2"), "share the reference's gate"),
+    (lambda roles: roles.pop("dummy"), "needs the roles"),
+    (lambda roles: roles["out2"].update(drain="out1"), "drains of their own"),
+    (lambda roles: roles["dummy"].update(gate="in"), "dummies' gate"),
+    (lambda roles: [roles.pop("out1"), roles.pop("out2")], "at least one output"),
+    (lambda roles: roles["out1"].update(drain="out9"), "role nets not in the layout: out9"),
+])
+def test_mirror_role_faults_fail(copy, change, words):
+    cell = copy("mirror_nmos_lv")
+    change(cell.group["roles"])
+    report = cell.judge()
+    assert report.status == 1
+    assert any(words in line.text for line in report.failed()), report.failed()
+
+
+def mirror_unit(x, drain="out1", gate="in"):
+    return layout.Transistor("nmos", gate, frozenset((drain, "s")), None, (Fraction(x), Fraction(0)), (1, 1))
+
+
+@pytest.mark.parametrize("first, second", [(0, Fraction(1, 100)), (Fraction(1, 100), 0)])
+def test_worst_output_centroid_fails_in_either_order(first, second):
+    members = {"reference": [mirror_unit(5, "in"), mirror_unit(6, "in")],
+               "out1": [mirror_unit(4 + first), mirror_unit(7 + first)],
+               "out2": [mirror_unit(3 + second, "out2"), mirror_unit(8 + second, "out2")], "dummy": []}
+    line = mirror.centroid(members, ["out1", "out2"])
+    assert not line.passed
+    assert "0.0100" in line.text

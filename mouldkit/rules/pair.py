@@ -91,7 +91,7 @@ def devices(drawing, group):
 def sizes(members):
     """Every A, B and dummy device must be one and the same unit, or the centroid of the halves says nothing."""
     found = {}
-    for role in ROLES:
+    for role in members:
         for transistor in members[role]:
             found.setdefault(transistor.size, []).append((role, transistor))
     if len(found) == 1:
@@ -157,7 +157,7 @@ def symmetry(members):
 
 # DUMMIES AT THE ENDS
 def rows_of(members):
-    placed = sorted(((t.centre[1], t.centre[0], role, t) for role in ROLES for t in members[role]),
+    placed = sorted(((t.centre[1], t.centre[0], role, t) for role in members for t in members[role]),
                     key=lambda entry: entry[:2])
     rows = []
     for y, x, role, transistor in placed:

@@ -2,7 +2,7 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import caparray, groups, guarded, layout, pair
+from . import caparray, groups, guarded, layout, mirror, pair
 from .result import Result
 
 # Each kind of matched group maps to the function that judges it.
@@ -10,6 +10,7 @@ KINDS = {
     "differential pair": pair.check,
     "guarded device": guarded.check,
     "capacitor array": caparray.check,
+    "current mirror": mirror.check,
 }
 
 
