@@ -120,6 +120,31 @@ def limit_mv(sigmas_v, factor=LIMIT_FACTOR):
     return math.ceil(round(max(sigmas_v) * factor * 1e4, 6)) / 10
 
 
+def mirror_ratio_sigma(mismatch, w, l, reference_units, output_units, id_over_gm):
+    """Relative sigma of I(out) / (ratio * I(ref)) - 1, for units of W x L um at equal gate and drain voltages."""
+    if reference_units < 1 or output_units < 1 or w <= 0 or l <= 0 or id_over_gm <= 0:
+        raise MismatchError(f"no mirror of {reference_units} and {output_units} units of {w} x {l} um at "
+                            f"Id/gm {id_over_gm} V")
+    unit = math.hypot(mismatch.sigma_vt(w, l) / id_over_gm, mismatch.sigma_beta(w, l))
+    return unit * math.sqrt(1 / reference_units + 1 / output_units)
+
+
+def mirror_currents(deck):
+    """{cell: reference current in A} that a mirror bench sets once each as .param iref_CELL in nA."""
+    try:
+        found = re.findall(r"(?m)^\.param\s+iref_(\w+)\s*=\s*(\d+(?:\.\d+)?)n\s*$", Path(deck).read_text())
+    except OSError as error:
+        raise MismatchError(f"can't read {deck}: {error.strerror}") from None
+    currents = {}
+    for cell, value in found:
+        if cell in currents:
+            raise MismatchError(f"{deck} sets iref_{cell} twice")
+        currents[cell] = float(value) * 1e-9
+    if not currents:
+        raise MismatchError(f"{deck} sets no reference current as .param iref_CELL in nA")
+    return currents
+
+
 # CAPACITOR MISMATCH
 # The kit scales each cap_cmim instance by one draw of this form, so the relative sigma of an instance is the draw's
 # sigma over the square root of its area in um2.
@@ -161,11 +186,12 @@ def ratio_sigma(area_sigma, width, length, largest, others):
     return unit * math.sqrt(1 / largest + 1 / others)
 
 
-def limit_percent(sigma, factor=LIMIT_FACTOR):
-    """A ratio row's limit in %: the hand sigma times the factor, rounded up to 0.001 %."""
-    if not sigma > 0:
+def limit_percent(sigmas, factor=LIMIT_FACTOR):
+    """A ratio row's limit in %: the worst corner's hand sigma times the factor, rounded up to 0.001 %."""
+    sigmas = [sigmas] if isinstance(sigmas, (int, float)) else list(sigmas)
+    if not sigmas or not all(sigma > 0 for sigma in sigmas):
         raise MismatchError("no hand sigma to derive a limit from")
-    steps = math.ceil(round(sigma * 100 * factor / CAP_LIMIT_STEP, 6))
+    steps = math.ceil(round(max(sigmas) * 100 * factor / CAP_LIMIT_STEP, 6))
     return round(steps * CAP_LIMIT_STEP, 6)
 
 

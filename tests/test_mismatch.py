@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mouldkit import build, mismatch
+from mouldkit import build, mirrors, mismatch
 from mouldkit.mismatch import MismatchError
 
 CASES = Path(__file__).parent / "cases" / "mismatch"
@@ -159,6 +159,91 @@ def test_cap_monte_carlo_sigma_matches_hand(corner):
 def test_signoff_cap_sigma_of_30_samples_near_hand(name, corner):
     found = mismatch.read_sigmas(SIGNOFF_VALUES, 30)
     mismatch.compare(found[name, corner], cap_hand_sigmas()[name])
+
+
+# CURRENT MIRRORS
+MIRROR_DECK = ROOT / "benches/mirror_ratio.sp"
+
+
+def test_mirror_sigma_by_hand():
+    kit = mismatch.kit_mismatch("lv_nmos", CASES)
+    # one unit each side: hypot(4 mV / 30 mV, 6.708e-3) = 13.35 % of the current, times sqrt(1/1 + 1/1)
+    assert mismatch.mirror_ratio_sigma(kit, 1, 1, 1, 1, 0.03) == pytest.approx(0.13350 * 2 ** 0.5, rel=1e-3)
+    assert mismatch.mirror_ratio_sigma(kit, 1, 1, 2, 4, 0.03) == pytest.approx(0.13350 * 0.75 ** 0.5, rel=1e-3)
+    for arguments in ((0, 1, 1, 1, 0.03), (1, 1, 0, 1, 0.03), (1, 1, 1, 0, 0.03), (1, 1, 1, 1, 0)):
+        with pytest.raises(MismatchError):
+            mismatch.mirror_ratio_sigma(kit, *arguments)
+
+
+def test_mirror_limit_takes_the_worst_corner_in_either_order():
+    assert mismatch.limit_percent([0.050, 0.0718]) == mismatch.limit_percent([0.0718, 0.050]) == 9.334
+    assert mismatch.limit_percent([0.0718, 0.0718 + 1e-7]) == 9.335
+
+
+def test_mirror_currents_are_read_once_each(tmp_path):
+    assert mismatch.mirror_currents(MIRROR_DECK) == pytest.approx(
+        {"mirror_nmos_lv": 200e-9, "mirror_pmos_hv": 100e-9, "mirror_pmos_lv_long": 2e-9})
+    (tmp_path / "twice.sp").write_text("title\n.param iref_a=1n\n.param iref_a=2n\n")
+    with pytest.raises(MismatchError, match="twice"):
+        mismatch.mirror_currents(tmp_path / "twice.sp")
+    (tmp_path / "none.sp").write_text("title\n.param iref_a=1u\n")
+    with pytest.raises(MismatchError, match="no reference current"):
+        mismatch.mirror_currents(tmp_path / "none.sp")
+    with pytest.raises(MismatchError, match="can't read"):
+        mismatch.mirror_currents(tmp_path / "missing.sp")
+
+
+@pytest.fixture(scope="module")
+def mirror_hand_sigmas():
+    """{(row, corner): sigma in %} of every mirror output, with simulated Id/gm at the bench's current."""
+    currents = mismatch.mirror_currents(MIRROR_DECK)
+    found = {}
+    for name, generator, parameters in build.CELLS:
+        if generator is not mirrors.current_mirror:
+            continue
+        counts = mirrors.unit_counts(parameters["ratios"], parameters.get("reference_units", 2))
+        kit = mismatch.kit_mismatch(parameters["device"])
+        for corner, process, temp, vdd in mismatch.corners():
+            id_over_gm = mismatch.id_over_gm(parameters["device"], parameters["width"], parameters["length"],
+                                             currents[name] / counts[0], process, temp, vdd)
+            for output, units in enumerate(counts[1:], start=1):
+                sigma = mismatch.mirror_ratio_sigma(kit, parameters["width"], parameters["length"], counts[0], units,
+                                                    id_over_gm)
+                found[f"ratio_{name}_out{output}", corner] = 100 * sigma
+    return found
+
+
+def test_every_mirror_output_has_its_row_and_the_limit_its_derivation_gives(mirror_hand_sigmas):
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+    names = sorted({name for name, _ in mirror_hand_sigmas})
+    assert names == ["ratio_mirror_nmos_lv_out1", "ratio_mirror_nmos_lv_out2", "ratio_mirror_pmos_hv_out1",
+                     "ratio_mirror_pmos_lv_long_out1"]
+    for name in names:
+        row = rows[name]
+        assert (row["samples"], row["statistic"], row["corners"]) == (30, "sigma", [c[0] for c in mismatch.corners()])
+        sigmas = [mirror_hand_sigmas[name, corner[0]] / 100 for corner in mismatch.corners()]
+        assert row["max"] == mismatch.limit_percent(sigmas)
+
+
+@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+def test_mirror_monte_carlo_sigma_matches_hand(mirror_hand_sigmas, corner):
+    found = mismatch.monte_carlo(CONFIG, "mirror_ratio", MONTE_CARLO_SAMPLES, corner)
+    for (name, where), sigma in mirror_hand_sigmas.items():
+        if where == corner:
+            mismatch.compare(found[name], sigma)
+
+
+def mirror_signoff_cases():
+    for name in ("ratio_mirror_nmos_lv_out1", "ratio_mirror_nmos_lv_out2", "ratio_mirror_pmos_hv_out1",
+                 "ratio_mirror_pmos_lv_long_out1"):
+        for corner in mismatch.corners():
+            yield pytest.param(name, corner[0], id=f"{name}-{corner[0]}")
+
+
+@pytest.mark.parametrize("name, corner", list(mirror_signoff_cases()))
+def test_signoff_mirror_sigma_of_30_samples_near_hand(mirror_hand_sigmas, name, corner):
+    found = mismatch.read_sigmas(SIGNOFF_VALUES, 30)
+    mismatch.compare(found[name, corner], mirror_hand_sigmas[name, corner])
 
 
 # OPERATING POINT
