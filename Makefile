@@ -13,7 +13,7 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit pair-offset-study ci-time cap-array-adc clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit pair-offset-study ci-time cap-array-adc datasheet clean
 
 all: build signoff-primitives signoff-sar_adc
 
@@ -58,6 +58,11 @@ ci-time: venv
 	$(call timed,$(PYTHON) benches/standin/make_standin.py conversion && $(PYTHON) benches/standin/measure.py conversion)
 	$(call timed,$(PYTHON) benches/standin/measure.py extract)
 	$(call timed,$(PYTHON) benches/standin/measure.py project)
+
+# PRIMITIVES DATASHEET
+# Rewrites doc/primitives_datasheet.inc from the last sign-off run of the primitives.
+datasheet: signoff-primitives
+	$(call timed,$(PYTHON) benches/primitives_datasheet.py)
 
 # FULL-SIZE CAPACITOR ARRAY
 # Both sides of the DAC at full size, built for the extraction time of the CI time note only.
