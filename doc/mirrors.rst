@@ -71,7 +71,11 @@ The layout-rule script judges a mirror group from the drawn geometry: the
 devices and their nets (the dummies by their gate, the reference and the
 outputs by their drain), equal W and L for every unit, every output's
 centroid on the reference's within one 5 nm grid step, dummies at both row
-ends, and the closed rings.
+ends, and the closed rings. It does not judge which way each unit faces. The
+generator mirrors the right half of the row, so every role has as many units
+facing each way, but a planted case whose reference units all face one way
+and whose outputs face the other passes the script. It stays in the tests as
+a listed miss.
 
 Test cells
 ----------

@@ -829,3 +829,22 @@ def test_worst_output_centroid_fails_in_either_order(first, second):
     line = mirror.centroid(members, ["out1", "out2"])
     assert not line.passed
     assert "0.0100" in line.text
+
+
+# The script judges where each unit sits, not which way it faces, so a mirror whose reference units all face one way
+# and whose outputs face the other passes. Implant shadowing and the drain side would then differ between them.
+@pytest.mark.xfail(strict=True, reason="listed miss: the script does not judge the units' orientation")
+def test_units_facing_one_way_fail(cache, tmp_path, monkeypatch):
+    row_units = mirrors.row_units
+
+    def one_way(roles, row, y, mirror_y, pitch):
+        units = row_units(roles, row, y, mirror_y, pitch)
+        for unit in units:
+            unit.mirror_x = unit.role != "R"
+        return units
+
+    monkeypatch.setattr(mirrors, "row_units", one_way)
+    parameters = next(parameters for name, _, parameters in build.CELLS if name == "mirror_nmos_lv")
+    build.write(mirrors.current_mirror(name="mirror_nmos_lv", cache=cache, **parameters), tmp_path)
+    report = rules(tmp_path)
+    assert report.status == 1, [line.text for line in report.lines]
