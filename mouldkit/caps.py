@@ -330,7 +330,7 @@ def array(sizes, name=None, unit=2.0, pitch=4.0, rows=None, columns=None, cache=
 
 def draw_ring_plates(layout, dummies, exit_position):
     """Metal5 bridges along the dummy ring and TopVia1 from each bridge to the band, so both plates meet."""
-    pitch, plate = layout.pitch, layout.plate
+    plate = layout.plate
     places = {(cap.column, cap.row) for cap in dummies}
     for cap in dummies:
         for step in ((1, 0), (0, 1)):
@@ -403,7 +403,7 @@ def draw_shield(layout, exit_position):
     right = outer[2] + EXIT_LENGTH
     wall = HALF + TM1_B + BAND
 
-    # band, columns, bar and exit
+    # BAND, MESH AND EXIT
     layout.rect(tech.TOPMETAL2, x0, y0, x1, ty0)
     layout.rect(tech.TOPMETAL2, x0, ty1, x1, y1)
     layout.rect(tech.TOPMETAL2, x0, ty0, tx0, ty1)
