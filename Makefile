@@ -5,7 +5,6 @@ export PDK_ROOT KLAYOUT_PATH
 BASE_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-REQUIREMENTS := gdstk==1.0.3 klayout==0.30.12 numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
 
 # Each stage prints its time on a line of its own, which .ci/run collects.
 timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
@@ -20,8 +19,10 @@ all: build signoff-primitives signoff-sar_adc
 test: all rules unit
 
 # VIRTUAL ENVIRONMENT
-$(VENV)/.installed: Makefile
-	$(call timed,$(BASE_PYTHON) -m venv $(VENV) && $(PYTHON) -m pip install --quiet $(REQUIREMENTS))
+# The checkout is installed editable with its test extra, so the pins come from pyproject.toml.
+# The venv is cleared first, because a pin that was dropped would otherwise leave its package behind.
+$(VENV)/.installed: Makefile pyproject.toml
+	$(call timed,$(BASE_PYTHON) -m venv --clear $(VENV) && $(PYTHON) -m pip install --quiet --editable '.[test]')
 	touch $@
 
 venv: $(VENV)/.installed

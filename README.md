@@ -4,6 +4,36 @@ mouldkit is a Python library of matched layout primitives for IHP SG13G2, writte
 
 The library is proved by a fully differential 10-bit, 1 kS/s asynchronous SAR ADC built only from its cells and from circuits we draw ourselves. The architecture note fixes the topology, the device choices, the budgets and the verification plan, and gives the order in which the primitives and the ADC blocks are built. Whatever is not built or not met yet is listed in signoff/pending.
 
+## Using the library
+
+The library is installed with pip from a checkout (`pip install .`), which brings the versions of gdstk, the klayout Python module and numpy that pyproject.toml pins, and `pip install ".[test]"` adds pytest. The MOS units are drawn by the kit's SG13_dev PCells in the klayout program, so klayout must be on PATH and PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk).
+
+The example below draws a common-centroid lv PMOS pair inside its well and substrate rings and writes its files under the folder named on the command line (input_pair when none is given).
+
+```python
+import sys
+from pathlib import Path
+
+from mouldkit import build, pairs
+from mouldkit.pcells import PcellCache
+
+folder = Path(sys.argv[1] if len(sys.argv) > 1 else "input_pair")
+cache = PcellCache(folder / "pcells")
+
+pair = pairs.common_centroid("lv_pmos", width=1.25, length=0.5, rows=("ABBA", "BAAB"), name="input_pair", cache=cache)
+build.write(pair, folder)
+print(f"{pair.name}: ports {' '.join(pair.ports)}, rings {', '.join(ring.kind for ring in pair.rings)}")
+```
+
+| File under the folder | Contents |
+|---|---|
+| gds/input_pair.gds | the layout, with the kit's device cells it references |
+| spice/input_pair.spice | `.subckt input_pair d1 d2 g1 g2 s b sub`, one instance line per unit and dummy |
+| groups/input_pair.json | the cell name, its matched groups and its pins |
+| pcells/ | the device cells that klayout made, kept so that a second run does not start klayout again |
+
+The port b is the well ring and the body of the pair, and sub is the substrate ring. `python -m mouldkit.rules FOLDER/gds FOLDER/groups` judges the drawn pair against its matched groups, as `make rules` does for the test cells.
+
 ## Sign-off
 
 The sign-off is the command `signoff`, run on two configurations.
@@ -25,7 +55,7 @@ These must be on PATH:
 | klayout | the kit's SG13_dev PCells and DRC deck |
 | ngspice | benches |
 | magic, netgen | extraction and LVS inside signoff |
-| python3 (3.11 or newer, with venv) | build/venv with gdstk, the klayout Python module, numpy, scipy and pytest |
+| python3 (3.11 or newer, with venv) | build/venv, with the library installed from pyproject.toml and its test extra (pytest) |
 | make, git, patch | the Makefile, and the planted faults that signoff applies with patch |
 
 PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH to the kit's klayout folder unless it is already set.
@@ -39,7 +69,7 @@ PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH
     make cap-array-adc  # both sides of the DAC's capacitor array at full size, and the time of their extraction
     make datasheet  # the primitives datasheet from a fresh sign-off run of the primitives
 
-The first run creates the virtual environment build/venv with pinned versions. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss: unit sizes, centroid, symmetry, end dummies and closed guard rings for the pairs, as the guard rings note describes, and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as the unit-capacitor array note describes. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of the pair offset note (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of the CI time note under build/cap_array_adc/ and times its extraction.
+The first run creates the virtual environment build/venv and installs the checkout into it in editable mode, with the versions that pyproject.toml pins. It is made again whenever the Makefile or pyproject.toml changes. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss: unit sizes, centroid, symmetry, end dummies and closed guard rings for the pairs, as the guard rings note describes, and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as the unit-capacitor array note describes. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of the pair offset note (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of the CI time note under build/cap_array_adc/ and times its extraction.
 
 The test command is `make test`. CI (.ci/run) installs missing tools, checks the locked files with `signoff lock`, runs the stages of `make test` one at a time, prints the time of each and prints signoff/pending at the end.
 
@@ -47,6 +77,7 @@ The test command is `make test`. CI (.ci/run) installs missing tools, checks the
 
 | Path | Contents |
 |---|---|
+| pyproject.toml | the package: its version, pinned dependencies and test extra |
 | mouldkit/ | the library: technology data, PCell runner, primitives, guard rings, routing, netlists |
 | mouldkit/rules/ | the layout-rule script |
 | blocks/ | one folder per ADC block with its schematic, layout script and sizing code |
