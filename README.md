@@ -34,6 +34,8 @@ print(f"{pair.name}: ports {' '.join(pair.ports)}, rings {', '.join(ring.kind fo
 
 The port b is the well ring and the body of the pair, and sub is the substrate ring. `python -m mouldkit.rules FOLDER/gds FOLDER/groups` judges the drawn pair against its matched groups, as `make rules` does for the test cells.
 
+Note that mouldkit.mismatch works only from an editable install of a checkout (`pip install -e .`), because it reads the sign-off configuration under signoff/ and runs `signoff sim` there.
+
 ## Sign-off
 
 The sign-off is the command `signoff`, run on two configurations.
