@@ -341,8 +341,8 @@ Six decks run at reltol 1e-4 at the three corners, once with the stand-in's
 (379 devices). Two more decks repeat tt at reltol 1e-3. Every deck saves
 nine nodes and reads four bottom plates (botp0, botn0, botp9 and botn9) and
 both top plates at 52.0 us. That is 1.65 us after the last bit edge, when
-the plates have settled, and 0.35 us ahead of the reset. In a hand-edited
-copy of the tt_nt1u deck cut to 56 us with eleven nodes saved (2026-12-25),
+the plates have settled, and 0.35 us ahead of the reset. In a copy of the
+tt_nt1u deck edited to stop at 56 us and save eleven nodes (2026-12-25),
 the top plates reached their final values within 0.1 us of the last bit
 edge and then drifted by at most 0.24 mV per us until the reset.
 
@@ -373,7 +373,7 @@ one thread.
    * - 4
      - ``measure.py conversion conv_tt_dl40 conv_tt_dl40_reltol1e-3
        conv_tt_dl4 conv_tt_dl4_reltol1e-3 --out build/standin_quiet``, on
-       copies of the four tt decks with trnoise removed by hand
+       copies of the four tt decks edited to drop their trnoise sources
      - 03:43 to 03:45
 
 Other work shared the machine, and its load average rose from 0.4 to 3.7
@@ -589,7 +589,7 @@ Convergence
 -----------
 
 The stand-in did not run with ngspice's defaults. These runs were made on
-2026-12-24 and 2026-12-25 on hand-edited copies of the decks under
+2026-12-24 and 2026-12-25 on edited copies of the decks under
 build/standin/.
 
 - Without the shunt, gmin stepping and source stepping both fail at the

@@ -214,8 +214,8 @@ beyond 25 %. The lv NMOS reads lowest against its hand figure, as the lv
 NMOS pairs did, because a threshold shift reaches the gate voltage of a
 diode-connected lv NMOS unit at only part of its size (see the pair offset
 note). The 30-sample sigma of the 1:2 output reads as high as the 1:1
-output's, against 0.87 times it by hand, which is within the scatter of 30
-samples.
+output's, against 0.87 times it in the hand calculation, which is within the
+scatter of 30 samples.
 
 In the first version of the bench the test cells had 1 x 1 um (lv NMOS) and
 1 x 0.5 um (hv PMOS) units, whose ratio sigma of 9 to 14 % says little about
