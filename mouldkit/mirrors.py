@@ -1,5 +1,5 @@
-from . import pairs, tech
-from .pairs import Builder, Pair, PatternError, ring_plan, row_units, surround, tap_outline_margin, tie_dummies
+from . import tech
+from .pairs import Builder, Pair, PatternError, placed_row, ring_plan, row_buses, row_tap_and_rings
 
 REFERENCE = "R"
 ROLE_LETTERS = "ABCEFGHI"   # outputs in order; D marks a dummy
@@ -73,43 +73,13 @@ def current_mirror(device, width, length, ratios=(1, 1), reference_units=2, dumm
     kinds, nets = ring_plan(device, rings)
     name = name or f"mirror_{device}"
     builder = Builder(device, width, length, cache)
-    row = pattern(counts)
-    roles = "D" * dummies + row + "D" * dummies
+    roles = "D" * dummies + pattern(counts) + "D" * dummies
     role_nets = roles_of(counts)
 
-    drawing = builder.drawing(name, len(roles))
+    drawing, units = placed_row(builder, name, roles)
     shape = drawing.shape
-    pitch = builder.pitch
-    row_left, row_right, _ = builder.span(len(roles))
-
-    # PLACE UNITS
-    units = row_units(roles, 0, 0.0, False, pitch)
-    for unit in units:
-        drawing.place(unit)
-
-    # BUSES ABOVE THE ROW
-    order = ["in", "s"] + output_nets(len(counts) - 1)
-    bus_y = {net: shape.width + pairs.FIRST_BUS + k * pairs.BUS_PITCH for k, net in enumerate(order)}
-    xs = []
-    for unit in units:
-        if unit.role == "D":
-            continue
-        drain, gate = role_nets[unit.role]
-        for terminal, net in (("s", "s"), ("d", drain), ("g", gate)):
-            xs.append(drawing.vertical(unit, terminal, bus_y[net], bus_y[order[-1]]))
-    bus_left, bus_right = min(xs) - 0.30, max(xs) + 0.30
-    for net in order:
-        drawing.bus(bus_y[net], bus_left, bus_right)
-        drawing.pin(net, tech.METAL2, bus_left + 0.15, bus_y[net])
-
-    # BODY TAP AND DUMMY TIES
-    tap_top = shape.outline[1] - pairs.ROW_GAP - tap_outline_margin(builder)
-    tap_height = float(builder.tap_height[:-1])
-    low, high = drawing.tap(row_left, row_right, tap_top - tap_height)
-    tie_dummies(drawing, units, row_left, row_right, low, shape.width + pairs.PAD_HIGH)
-    drawing.pin("b", tech.METAL1, row_left + pairs.RAIL_WIDTH / 2, (low + high) / 2)
-    drawing.implants([(0.0, shape.width)])
-    drawn = surround(drawing, kinds, nets, [(low, high)], row_left, row_right)
+    row_buses(drawing, units, ["in", "s"] + output_nets(len(counts) - 1), lambda unit: role_nets[unit.role])
+    drawn = row_tap_and_rings(builder, drawing, units, kinds, nets)
 
     # NETLIST AND GROUPS
     ports = ("in",) + tuple(output_nets(len(counts) - 1)) + ("s", "b") + tuple(net for net in nets if net != "b")

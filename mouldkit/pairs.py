@@ -391,46 +391,57 @@ def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, 
     kinds, nets = ring_plan(device, rings)
     name = name or f"pair_id_{device}"
     builder = Builder(device, width, length, cache)
-    roles = "D" * dummies + pattern + "D" * dummies
-
-    drawing = builder.drawing(name, len(roles))
-    shape = drawing.shape
-    pitch = builder.pitch
-    row_left, row_right, _ = builder.span(len(roles))
-
-    # PLACE UNITS
-    units = row_units(roles, 0, 0.0, False, pitch)
-    for unit in units:
-        drawing.place(unit)
+    drawing, units = placed_row(builder, name, "D" * dummies + pattern + "D" * dummies)
 
     # BUSES ABOVE THE ROW
     # Every vertical crosses the whole stack and each half's buses have mirrored neighbours, so that both
     # halves carry the same wiring capacitance.
-    order = ("g1", "d1", "s", "d2", "g2")
-    bus_y = {net: shape.width + FIRST_BUS + k * BUS_PITCH for k, net in enumerate(order)}
-    xs = []
-    for unit in units:
-        if unit.role == "D":
-            continue
-        xs.extend(rise(drawing, unit, bus_y, bus_y[order[-1]]))
-    bus_left, bus_right = min(xs) - 0.30, max(xs) + 0.30
-    for net in order:
-        drawing.bus(bus_y[net], bus_left, bus_right)
-        drawing.pin(net, tech.METAL2, bus_left + 0.15, bus_y[net])
-
-    # BODY TAP AND DUMMY TIES
-    tap_top = -(-shape.outline[1]) - ROW_GAP - tap_outline_margin(builder)
-    tap_height = float(builder.tap_height[:-1])
-    low, high = drawing.tap(row_left, row_right, tap_top - tap_height)
-    tie_dummies(drawing, units, row_left, row_right, low, shape.width + PAD_HIGH)
-    drawing.pin("b", tech.METAL1, row_left + RAIL_WIDTH / 2, (low + high) / 2)
-    drawing.implants([(0.0, shape.width)])
-    drawn = surround(drawing, kinds, nets, [(low, high)], row_left, row_right)
+    row_buses(drawing, units, ("g1", "d1", "s", "d2", "g2"), lambda unit: NETS[unit.role])
+    drawn = row_tap_and_rings(builder, drawing, units, kinds, nets)
 
     ports = PORTS + tuple(net for net in nets if net != "b")
     spice = builder.subcircuit(name, units, "interdigitated", ports)
     return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice,
                 builder.groups(drawing, units, kinds), units, ports, drawn)
+
+
+# ONE ROW
+def placed_row(builder, name, roles):
+    """The drawing and its units placed in one row, the right half mirrored."""
+    drawing = builder.drawing(name, len(roles))
+    units = row_units(roles, 0, 0.0, False, builder.pitch)
+    for unit in units:
+        drawing.place(unit)
+    return drawing, units
+
+
+def row_buses(drawing, units, order, drain_and_gate):
+    """Metal2 buses above the row, bottom to top in order, and every unit's verticals onto its nets."""
+    bus_y = {net: drawing.shape.width + FIRST_BUS + k * BUS_PITCH for k, net in enumerate(order)}
+    xs = []
+    for unit in units:
+        if unit.role == "D":
+            continue
+        drain, gate = drain_and_gate(unit)
+        for terminal, net in (("s", "s"), ("d", drain), ("g", gate)):
+            xs.append(drawing.vertical(unit, terminal, bus_y[net], bus_y[order[-1]]))
+    bus_left, bus_right = min(xs) - 0.30, max(xs) + 0.30
+    for net in order:
+        drawing.bus(bus_y[net], bus_left, bus_right)
+        drawing.pin(net, tech.METAL2, bus_left + 0.15, bus_y[net])
+
+
+def row_tap_and_rings(builder, drawing, units, kinds, nets):
+    """The body tap below the row, the dummy ties, the implants and the rings; returns the rings."""
+    shape = drawing.shape
+    row_left, row_right, _ = builder.span(len(units))
+    tap_top = shape.outline[1] - ROW_GAP - tap_outline_margin(builder)
+    tap_height = float(builder.tap_height[:-1])
+    low, high = drawing.tap(row_left, row_right, tap_top - tap_height)
+    tie_dummies(drawing, units, row_left, row_right, low, shape.width + PAD_HIGH)
+    drawing.pin("b", tech.METAL1, row_left + RAIL_WIDTH / 2, (low + high) / 2)
+    drawing.implants([(0.0, shape.width)])
+    return surround(drawing, kinds, nets, [(low, high)], row_left, row_right)
 
 
 def tap_outline_margin(builder):

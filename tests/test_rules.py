@@ -835,7 +835,7 @@ def test_worst_output_centroid_fails_in_either_order(first, second):
 # and whose outputs face the other passes. Implant shadowing and the drain side would then differ between them.
 @pytest.mark.xfail(strict=True, reason="listed miss: the script does not judge the units' orientation")
 def test_units_facing_one_way_fail(cache, tmp_path, monkeypatch):
-    row_units = mirrors.row_units
+    row_units = pairs.row_units
 
     def one_way(roles, row, y, mirror_y, pitch):
         units = row_units(roles, row, y, mirror_y, pitch)
@@ -843,7 +843,7 @@ def test_units_facing_one_way_fail(cache, tmp_path, monkeypatch):
             unit.mirror_x = unit.role != "R"
         return units
 
-    monkeypatch.setattr(mirrors, "row_units", one_way)
+    monkeypatch.setattr(pairs, "row_units", one_way)
     parameters = next(parameters for name, _, parameters in build.CELLS if name == "mirror_nmos_lv")
     build.write(mirrors.current_mirror(name="mirror_nmos_lv", cache=cache, **parameters), tmp_path)
     report = rules(tmp_path)

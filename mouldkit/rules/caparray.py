@@ -3,7 +3,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from .pair import TOLERANCE, point, rings_around, um
+from .pair import TOLERANCE, net_faults, point, rings_around, um
 from .result import Result
 
 TERMINALS = ("bottom", "top")
@@ -83,12 +83,7 @@ def units(drawing, group, nets):
     for net, size in sizes.items():
         if counts[net] != size:
             faults.append(f"group {net} has {counts[net]} units, not {size}")
-    missing = [net for net in [top, shield_net, *sizes] if drawing.pieces[net] == 0]
-    if missing:
-        faults.insert(0, f"nets not in the layout: {', '.join(missing)}")
-    split = [f"{net} ({drawing.pieces[net]} pieces)" for net in [top, shield_net, *sizes] if drawing.pieces[net] > 1]
-    if split:
-        faults.insert(0, f"nets drawn in separate pieces: {', '.join(split)}")
+    faults[:0] = net_faults(drawing, {top, shield_net, *sizes}, "nets")
     dummies = counts[shield_net]
     summary = (f"{len(members)} units, {sum(counts[net] for net in sizes)} in {len(sizes)} groups, {dummies} with the "
                f"bottom plate on {shield_net}")

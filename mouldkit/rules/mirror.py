@@ -1,4 +1,4 @@
-from .pair import TOLERANCE, ends, mean, point, rings, sizes, um
+from .pair import TOLERANCE, ends, mean, net_faults, point, rings, sizes, um
 from .result import Result
 
 TERMINALS = ("drain", "gate", "source")
@@ -75,13 +75,7 @@ def devices(drawing, group):
             continue
         members[role].append(transistor)
 
-    nets = sorted({net for nets in group.roles.values() for net in nets.values()})
-    missing = [net for net in nets if drawing.pieces[net] == 0]
-    if missing:
-        faults.insert(0, f"role nets not in the layout: {', '.join(missing)}")
-    split = [f"{net} ({drawing.pieces[net]} pieces)" for net in nets if drawing.pieces[net] > 1]
-    if split:
-        faults.insert(0, f"role nets drawn in separate pieces: {', '.join(split)}")
+    faults[:0] = net_faults(drawing, {net for nets in group.roles.values() for net in nets.values()}, "role nets")
     for role in roles:
         if not members[role]:
             faults.insert(0, f"no {role} device found")

@@ -66,13 +66,7 @@ def devices(drawing, group):
             faults.append(f"{role} device at {transistor.where()} has source and drain on {found}, "
                           f"not {', '.join(sorted(wanted))}")
 
-    nets = sorted({net for role in ROLES for net in group.roles[role].values()})
-    missing = [net for net in nets if drawing.pieces[net] == 0]
-    if missing:
-        faults.insert(0, f"role nets not in the layout: {', '.join(missing)}")
-    split = [f"{net} ({drawing.pieces[net]} pieces)" for net in nets if drawing.pieces[net] > 1]
-    if split:
-        faults.insert(0, f"role nets drawn in separate pieces: {', '.join(split)}")
+    faults[:0] = net_faults(drawing, {net for role in ROLES for net in group.roles[role].values()}, "role nets")
     for role in ("A", "B"):
         if not members[role]:
             faults.insert(0, f"no {role} device found (no gate on net {group.roles[role]['gate']})")
@@ -85,6 +79,19 @@ def devices(drawing, group):
         shown = "; ".join(faults[:4]) + (f"; and {len(faults) - 4} more" if len(faults) > 4 else "")
         return members, Result("devices", False, f"{counts}: {shown}")
     return members, Result("devices", True, f"{counts} {polarities.pop()} devices on their role nets")
+
+
+def net_faults(drawing, nets, what):
+    """Faults of the nets that the layout lacks or draws in separate pieces."""
+    nets = sorted(nets)
+    faults = []
+    split = [f"{net} ({drawing.pieces[net]} pieces)" for net in nets if drawing.pieces[net] > 1]
+    if split:
+        faults.append(f"{what} drawn in separate pieces: {', '.join(split)}")
+    missing = [net for net in nets if drawing.pieces[net] == 0]
+    if missing:
+        faults.append(f"{what} not in the layout: {', '.join(missing)}")
+    return faults
 
 
 # UNIT SIZES
