@@ -33,8 +33,13 @@ build: venv
 
 # LAYOUT RULES
 # Judges every layout under build/gds that the build left, so a planted fault's copy is judged as it was built.
+# The wide-line spacing and LU.b measures run on every layout the sign-off configurations list, even when the
+# layout-rule script has failed.
 rules: venv
-	$(call timed,$(PYTHON) -m mouldkit.rules build/gds build/groups)
+	$(call timed,( status=0; \
+	  $(PYTHON) -m mouldkit.rules build/gds build/groups || status=1; \
+	  $(PYTHON) -m mouldkit.rules.measures signoff/primitives.toml signoff/sar_adc.toml || status=1; \
+	  exit $$status ))
 
 # SIGN-OFF
 signoff-primitives:

@@ -112,9 +112,9 @@ not check that a ring has contacts or a given width, nor which supply a ring
 is tied to, which LVS judges. It knows nothing of currents or wiring
 parasitics (the wiring balance test in the differential pairs note covers
 the drains and gates), and it checks no distance between a ring and the
-devices. The kit's LU.b rule and the wide-line spacing rules are not
-measured yet and stay listed in ``signoff/pending``. Capacitor groups (MIM
-units) are judged only once the capacitor array exists.
+devices. The kit's LU.b rule and the wide-line spacing rules are measured
+apart from the groups, as described under Rule measurements. Capacitor
+groups (MIM units) are judged only once the capacitor array exists.
 
 Tests
 -----
@@ -199,3 +199,171 @@ copy failed the substrate ring of all seven cells that have one, with
 ``rules FAIL: 8 cells, 43 checks, 7 failed``. The ``[[fault]]`` entry in
 ``signoff/primitives.toml`` has signoff plant the patch, rebuild and expect
 that text from ``make rules``.
+
+Rule measurements
+-----------------
+
+Two of the kit's layout rules are measured by our own code, because the
+kit's deck only flags a violation and gives no margin. ``python -m
+mouldkit.rules.measures signoff/primitives.toml signoff/sar_adc.toml`` reads
+the cells of each sign-off configuration and takes each layout from the
+``[library]`` pattern, or from the cell's own ``[[cell]]`` entry where it
+has one. It prints one line per layout and measure in the format of the
+layout-rule script, with group "-", and a last line with the count of cells,
+checks and failures. ``make rules`` runs it after the layout-rule script,
+and the target fails if either of them fails.
+
+A cell whose layout is ``""`` gets one passing line, "no layout yet", and so
+does a configuration that lists no cells, as ``signoff/sar_adc.toml`` does
+for now. A missing or unreadable configuration or layout, a layout without
+the cell as a top cell, a cell with no layout path and a crash are failures.
+
+The wide-line spacing rules are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Rule
+     - Line wider than (um)
+     - Parallel run over (um)
+     - Space (um)
+   * - Metal1
+     - M1.e
+     - 0.30
+     - 1
+     - 0.22
+   * - Metal1
+     - M1.f
+     - 10
+     - 10
+     - 0.60
+   * - Metal2 to Metal5
+     - Mn.e
+     - 0.39
+     - 1
+     - 0.24
+   * - Metal2 to Metal5
+     - Mn.f
+     - 10
+     - 10
+     - 0.60
+   * - TopMetal2
+     - TM2.bR
+     - 5
+     - 50
+     - 5.00
+
+As in the kit's deck, the wide part of a layer is what is left after it is
+shrunk and grown again by half the width, so a line exactly as wide as the
+threshold has none. Every edge of the layer that faces a wide part within
+10 um, with a parallel run at least one database unit over the threshold,
+forms a pair with it in KLayout's separation check, and the pair's margin
+is its Euclidean space less the rule's space. The other line may be narrow,
+the wide part may lie on either side, and a notch within one polygon counts
+too. Each layer's line gives the smallest margin and its place, or says that
+no pair applies and why. A negative margin fails, and up to four spaces are
+named with their places.
+
+We run the separation check without shielding. With shielding, as in the
+deck, the edge of a wide line lies on the metal that would shield it, so a
+wide line hides a wide line facing it. The kit's ``run_drc.py`` with the
+tables metal1 and metaln (KLayout 0.30.8, on 2026-12-25) flagged M1.e on a
+test layout only for a wide Metal1 line 0.20 um from a narrow one, and
+neither two 1 um Metal1 lines 0.20 um apart nor two 1 um Metal2 lines
+0.22 um apart. The deck leaves inductor areas out of TM2.bR, and we do
+not, since no cell holds an inductor.
+
+LU.b requires every part of N+ Activ outside NWell (Activ under neither pSD
+nor NWell) to lie within 20 um of a substrate tie, which we take as p+ Activ
+under pSD outside NWell that overlaps a contact. We report the largest
+Euclidean distance from a point of the N+ area to the nearest tie. Both
+areas are cut into boxes, and a branch and bound search keeps the farthest
+corner seen so far as its lower bound. The upper bound of a box is, for each
+tie, the largest distance from its corners, and then the smallest of these
+over the ties. The search splits the box of the largest upper bound, across
+the direction in which its halves' bounds drop most, until every bound is
+within 1e-5 um of the lower bound. Corners lie on a grid 1024 times finer
+than the database unit, so every squared distance is an integer and the
+comparison with 20 um is exact. A box that straddles the limit and can be
+split no further fails as undecided. N+ outside NWell with no tie fails, a
+polygon that is not Manhattan fails, and a layout without N+ outside NWell
+passes with "no N+ Activ outside NWell".
+
+Measured figures
+~~~~~~~~~~~~~~~~
+
+``make build && make rules`` on 2026-12-25 (04:35 UTC) printed ``measures
+PASS: 10 cells, 71 checks, 0 failed`` and ``rules PASS: 10 cells, 57
+checks, 0 failed``. No pair applies on Metal2, Metal3, Metal4 and TopMetal2
+in any cell, nor on Metal1 and Metal5 where the table shows none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Metal1 smallest margin (um)
+     - Metal5 smallest margin (um)
+     - LU.b largest distance (um)
+   * - pair_id_pmos_lv
+     - 0.22 (M1.e)
+     - none
+     - no N+ outside NWell
+   * - pair_id_nmos_lv
+     - 0.24 (M1.e)
+     - none
+     - 1.51
+   * - pair_cc_nmos_lv
+     - 0.22 (M1.e)
+     - none
+     - 3.42
+   * - pair_cc_pmos_lv
+     - 0.22 (M1.e)
+     - none
+     - no N+ outside NWell
+   * - pair_id_nmos_hv
+     - 0.64 (M1.e)
+     - none
+     - 1.85
+   * - pair_cc_pmos_hv
+     - 0.22 (M1.e)
+     - none
+     - no N+ outside NWell
+   * - guard_ring_substrate
+     - none
+     - none
+     - 1.17
+   * - guard_ring_well
+     - none
+     - none
+     - no N+ outside NWell
+   * - cap_array_small
+     - none
+     - 0.56 (Mn.e)
+     - no N+ outside NWell
+   * - cap_array_7bit
+     - none
+     - 0.56 (Mn.e)
+     - no N+ outside NWell
+
+The Metal4 planes of both arrays and the 0.4 um squares in their holes are
+wider than 0.39 um, but no edge they face runs over 1 um, so Mn.e does not
+apply. Nor does TM2.bR apply to the TopMetal2 shields, which face no edge
+over a run of more than 50 um within 10 um.
+
+``tests/test_rule_measures.py`` draws its layouts with gdstk. For every rule
+it holds a space one database unit under the limit (fails) and at it
+(passes), a line exactly as wide as the threshold and one unit wider, and a
+run exactly at the threshold and one unit over, each with the wide line on
+the left and on the right. Further cases are the smallest of several
+margins in both orders, two wide lines facing each other, a notch, and a
+case of three neighbours that matches a hand figure of 0.02 um. For LU.b
+they are N+ 19.9 and 20.1 um straight out from a tie, N+ on a diagonal at
+(14, 14) um (19.80 um, passes, though Manhattan distance would fail it) and
+at (15, 15) um (21.21 um, fails, though Chebyshev distance would pass it),
+N+ exactly 20 um away by the hand sum sqrt(12^2 + 16^2), a ridge between two
+ties that matches a hand figure of 15 um and ridges half a database unit
+either side of 20 um, the largest of two distances in both orders, no tie,
+a tie without a contact, a polygon that is not Manhattan and an undecided
+case. The search is also compared with a dense sample of random boxes, and
+missing, garbled and truncated layouts and configurations must fail.

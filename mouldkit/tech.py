@@ -55,6 +55,11 @@ CNT_B = 0.18    # Cnt.b   Cont space
 CNT_C = 0.07    # Cnt.c   Activ enclosure of Cont
 M1_A = 0.16     # M1.a    Metal1 width
 M1_E = 0.22     # M1.e    Metal1 space beside a line wider than 0.3 um
+M1_F = 0.60     # M1.f    Metal1 space beside a line wider than 10 um
+MN_E = 0.24     # Mn.e    Metal2 to Metal5 space beside a line wider than 0.39 um
+MN_F = 0.60     # Mn.f    Metal2 to Metal5 space beside a line wider than 10 um
+TM2_BR = 5.00   # TM2.bR  TopMetal2 space beside a line wider than 5 um
+LU_B = 20.00    # LU.b    distance from any part of N+ Activ in PWell to a substrate tie
 PSD_A = 0.31    # pSD.a   pSD width
 PSD_C1 = 0.03   # pSD.c1  pSD enclosure of P+ Activ in PWell
 PSD_D = 0.18    # pSD.d   pSD space to unrelated N+ Activ in PWell
@@ -62,6 +67,17 @@ PSD_J1 = 0.40   # pSD.j1  pSD space to an NFET gate inside ThickGateOx
 NW_E = 0.24     # NW.e    NWell enclosure of an N+ NWell tie outside ThickGateOx
 NW_F = 0.24     # NW.f    NWell space to a P+ substrate tie outside ThickGateOx
 TGO_B = 0.27    # TGO.b   ThickGateOx space to Activ outside it
+
+
+# WIDE-LINE SPACING (um): rule, line width and parallel run that must be exceeded, space
+WIDE_SPACING = {
+    "Metal1": (METAL1, (("M1.e", 0.30, 1.0, M1_E), ("M1.f", 10.0, 10.0, M1_F))),
+    "Metal2": (METAL2, (("Mn.e", 0.39, 1.0, MN_E), ("Mn.f", 10.0, 10.0, MN_F))),
+    "Metal3": (METAL3, (("Mn.e", 0.39, 1.0, MN_E), ("Mn.f", 10.0, 10.0, MN_F))),
+    "Metal4": (METAL4, (("Mn.e", 0.39, 1.0, MN_E), ("Mn.f", 10.0, 10.0, MN_F))),
+    "Metal5": (METAL5, (("Mn.e", 0.39, 1.0, MN_E), ("Mn.f", 10.0, 10.0, MN_F))),
+    "TopMetal2": (TOPMETAL2, (("TM2.bR", 5.0, 50.0, TM2_BR),)),
+}
 
 
 @dataclass(frozen=True)

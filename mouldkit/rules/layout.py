@@ -55,6 +55,12 @@ class Drawing:
 
 
 def read(path, cell_name):
+    layout, top = top_cell(path, cell_name)
+    top.flatten(-1, True)
+    return extract(layout, top)
+
+
+def top_cell(path, cell_name):
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -64,9 +70,7 @@ def read(path, cell_name):
     if not tops:
         names = ", ".join(cell.name for cell in layout.top_cells()) or "none"
         raise LayoutError(f"{path} has no top cell {cell_name} (top cells: {names})")
-    top = tops[0]
-    top.flatten(-1, True)
-    return extract(layout, top)
+    return layout, tops[0]
 
 
 def index(layout, layer):

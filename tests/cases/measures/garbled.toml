@@ -1,0 +1,3 @@
+[library]
+cells = ["spaced", "tied"
+layout = "build/gds/{cell}.gds"

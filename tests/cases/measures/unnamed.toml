@@ -1,0 +1,6 @@
+[library]
+cells = ["spaced"]
+layout = "build/gds/{cell}.gds"
+
+[[cell]]
+layout = "build/gds/other.gds"

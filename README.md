@@ -65,13 +65,13 @@ PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH
 ## Building and testing
 
     make        # build every layout and netlist, then signoff run on both configurations
-    make rules  # the layout-rule script on every built layout
+    make rules  # the layout-rule script and the rule measurements on every built layout
     make test   # make, then make rules, then the unit tests
     make pair-offset-study JOBS=4  # pair offsets over 300 sign-off samples and 2000 own draws a corner
     make cap-array-adc  # both sides of the DAC's capacitor array at full size, and the time of their extraction
     make datasheet  # the primitives datasheet from a fresh sign-off run of the primitives
 
-The first run creates the virtual environment build/venv and installs the checkout into it in editable mode, with the versions that pyproject.toml pins. It is made again whenever the Makefile or pyproject.toml changes. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss: unit sizes, centroid, symmetry, end dummies and closed guard rings for the pairs, as the guard rings note describes, the same for the current mirrors with each output's centroid on the reference's, and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as the unit-capacitor array note describes. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of the pair offset note (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of the CI time note under build/cap_array_adc/ and times its extraction.
+The first run creates the virtual environment build/venv and installs the checkout into it in editable mode, with the versions that pyproject.toml pins. It is made again whenever the Makefile or pyproject.toml changes. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss: unit sizes, centroid, symmetry, end dummies and closed guard rings for the pairs, as the guard rings note describes, the same for the current mirrors with each output's centroid on the reference's, and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as the unit-capacitor array note describes. It then measures the wide-line spacing rules and LU.b on every layout that the two sign-off configurations list, as the guard rings note describes. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of the pair offset note (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of the CI time note under build/cap_array_adc/ and times its extraction.
 
 The test command is `make test`. CI (.ci/run) installs missing tools, checks the locked files with `signoff lock`, runs the stages of `make test` one at a time, prints the time of each and prints signoff/pending at the end.
 
@@ -81,7 +81,7 @@ The test command is `make test`. CI (.ci/run) installs missing tools, checks the
 |---|---|
 | pyproject.toml | the package: its version, pinned dependencies and test extra |
 | mouldkit/ | the library: technology data, PCell runner, primitives, guard rings, routing, netlists |
-| mouldkit/rules/ | the layout-rule script |
+| mouldkit/rules/ | the layout-rule script and the rule measurements |
 | blocks/ | one folder per ADC block with its schematic, layout script and sizing code |
 | benches/ | ngspice decks and post scripts |
 | signoff/ | configurations, locked limits and the pending list |
