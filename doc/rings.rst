@@ -271,8 +271,13 @@ wide line hides a wide line facing it. The kit's ``run_drc.py`` with the
 tables metal1 and metaln (KLayout 0.30.8, on 2026-12-25) flagged M1.e on a
 test layout only for a wide Metal1 line 0.20 um from a narrow one, and
 neither two 1 um Metal1 lines 0.20 um apart nor two 1 um Metal2 lines
-0.22 um apart. The deck leaves inductor areas out of TM2.bR, and we do
-not, since no cell holds an inductor.
+0.22 um apart. ``signoff run --only drc`` on cells of those two pairs of
+lines and a third 0.22 um apart (a probe configuration under build/, on
+2026-12-25) passed all three, while our measurement failed the first two and
+passed the third at a margin of 0. That is a fault of the sign-off command,
+so it stands in signoff/pending as a 'tool:' row, and our measurement stands
+in for the sign-off on these rules. The deck leaves inductor areas out of
+TM2.bR, and we do not, since no cell holds an inductor.
 
 LU.b requires every part of N+ Activ outside NWell (Activ under neither pSD
 nor NWell) to lie within 20 um of a substrate tie, which we take as p+ Activ
@@ -293,8 +298,8 @@ passes with "no N+ Activ outside NWell".
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-``make build && make rules`` on 2026-12-25 (04:35 UTC) printed ``measures
-PASS: 10 cells, 71 checks, 0 failed`` and ``rules PASS: 10 cells, 57
+``make build && make rules`` on 2026-12-25 (04:37 UTC) printed ``measures
+PASS: 13 cells, 92 checks, 0 failed`` and ``rules PASS: 13 cells, 74
 checks, 0 failed``. No pair applies on Metal2, Metal3, Metal4 and TopMetal2
 in any cell, nor on Metal1 and Metal5 where the table shows none.
 
@@ -333,6 +338,18 @@ in any cell, nor on Metal1 and Metal5 where the table shows none.
      - none
      - none
      - 1.17
+   * - mirror_nmos_lv
+     - 0.22 (M1.e)
+     - none
+     - 2.51
+   * - mirror_pmos_hv
+     - 0.22 (M1.e)
+     - none
+     - no N+ outside NWell
+   * - mirror_pmos_lv_long
+     - 0.22 (M1.e)
+     - none
+     - no N+ outside NWell
    * - guard_ring_well
      - none
      - none
