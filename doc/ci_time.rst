@@ -113,8 +113,12 @@ sign-off and 161 s for the unit tests. The projection below takes 0.5 and
 rows and the 200-sample comparison of their sigma, the same two-core run
 (2026-12-25, 04:05 UTC) took 348 s: 18 s for the virtual environment, 3 s
 for the layouts, 48 s for the primitives sign-off and 273 s for the unit
-tests. The projection has not been rerun with these figures, which add
-about 2.9 minutes to it.
+tests. With the current mirrors, their rows and 200-sample comparison, and
+the rule measurements added as well, it took 475 s (2026-12-25, 04:52 UTC):
+16 s for the virtual environment, 3 s for the layouts, 81 s for the
+primitives sign-off, 2 s for the layout rules and their measurements, and
+369 s for the unit tests. The projection has not been rerun with these
+figures, which add about 4.6 minutes to it.
 
 .. list-table:: Stand-in transients (``measure.py transient``)
    :header-rows: 1
