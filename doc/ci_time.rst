@@ -118,7 +118,7 @@ the rule measurements added as well, it took 475 s (2026-12-25, 04:52 UTC):
 16 s for the virtual environment, 3 s for the layouts, 81 s for the
 primitives sign-off, 2 s for the layout rules and their measurements, and
 369 s for the unit tests. The projection has not been rerun with these
-figures, which add about 4.6 minutes to it.
+figures, which add about 5 minutes to it.
 
 .. list-table:: Stand-in transients (``measure.py transient``)
    :header-rows: 1
