@@ -83,15 +83,7 @@ def current_mirror(device, width, length, ratios=(1, 1), reference_units=2, dumm
 
     # NETLIST AND GROUPS
     ports = ("in",) + tuple(output_nets(len(counts) - 1)) + ("s", "b") + tuple(net for net in nets if net != "b")
-    lines = [f"* {name}: written by mouldkit.mirrors.current_mirror from its parameters",
-             f".subckt {name} {' '.join(ports)}"]
-    for unit in units:
-        if unit.role == "D":
-            lines.append(builder.instance_line(unit, ("b", "b", "b", "b")))
-        else:
-            drain, gate = role_nets[unit.role]
-            lines.append(builder.instance_line(unit, (drain, gate, "s", "b")))
-    lines.append(".ends")
+    spice = builder.subcircuit(name, units, "mouldkit.mirrors.current_mirror", ports, role_nets)
 
     def gate_centre(unit):
         x = drawing.to_x(unit, (shape.gate[0] + shape.gate[1]) / 2)
@@ -105,5 +97,5 @@ def current_mirror(device, width, length, ratios=(1, 1), reference_units=2, dumm
                "ratios": list(ratios), "rings": list(kinds),
                "units": {role_names.get(letter, "dummy"): [gate_centre(u) for u in units if u.role == letter]
                          for letter in [REFERENCE, *ROLE_LETTERS[:len(counts) - 1], "D"]}}]
-    return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, "\n".join(lines) + "\n",
-                groups, units, ports, drawn)
+    return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice, groups, units, ports,
+                drawn)

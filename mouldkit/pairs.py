@@ -307,14 +307,14 @@ class Builder:
         model = self.kind.model
         return f"x{unit.name} {' '.join(nets)} {model} w={tech.microns(self.width)} l={tech.microns(self.length)} ng=1"
 
-    def subcircuit(self, name, units, generator, ports=PORTS):
-        lines = [f"* {name}: written by mouldkit.pairs.{generator} from its parameters",
-                 f".subckt {name} {' '.join(ports)}"]
+    def subcircuit(self, name, units, generator, ports=PORTS, nets=NETS):
+        """One kit instance per unit; nets maps each role to its drain and gate, and dummies sit on b."""
+        lines = [f"* {name}: written by {generator} from its parameters", f".subckt {name} {' '.join(ports)}"]
         for unit in units:
             if unit.role == "D":
                 lines.append(self.instance_line(unit, ("b", "b", "b", "b")))
             else:
-                drain, gate = NETS[unit.role]
+                drain, gate = nets[unit.role]
                 lines.append(self.instance_line(unit, (drain, gate, "s", "b")))
         lines.append(".ends")
         return "\n".join(lines) + "\n"
@@ -400,7 +400,7 @@ def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, 
     drawn = row_tap_and_rings(builder, drawing, units, kinds, nets)
 
     ports = PORTS + tuple(net for net in nets if net != "b")
-    spice = builder.subcircuit(name, units, "interdigitated", ports)
+    spice = builder.subcircuit(name, units, "mouldkit.pairs.interdigitated", ports)
     return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice,
                 builder.groups(drawing, units, kinds), units, ports, drawn)
 
@@ -541,7 +541,7 @@ def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cac
     drawn = surround(drawing, kinds, nets, [(bottom_low, bottom_high), (top_low, top_high)], row_left, row_right)
 
     ports = PORTS + tuple(net for net in nets if net != "b")
-    spice = builder.subcircuit(name, units, "common_centroid", ports)
+    spice = builder.subcircuit(name, units, "mouldkit.pairs.common_centroid", ports)
     return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice,
                 builder.groups(drawing, units, kinds), units, ports, drawn)
 
