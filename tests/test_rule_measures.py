@@ -5,7 +5,6 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -14,10 +13,10 @@ import pytest
 
 from mouldkit import tech
 from mouldkit.rules import latchup, measures
+from report_lines import parse_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "measures"
-LINE = re.compile(r"(\S+) (\S+) (.+?) (PASS|FAIL) (.*)")
 TOTAL = re.compile(r"measures (PASS|FAIL): (\d+) cells, (\d+) checks, (\d+) failed")
 LAYERS = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
           "Metal5": tech.METAL5, "TopMetal2": tech.TOPMETAL2}
@@ -53,29 +52,8 @@ def mirrored(shapes, side):
 
 
 # REPORT
-@dataclass
-class Line:
-    cell: str
-    group: str
-    check: str
-    passed: bool
-    text: str
-
-
 def parse(status, text):
-    *body, last = text.splitlines()
-    total = TOTAL.fullmatch(last)
-    assert total, last
-    lines = []
-    for line in body:
-        match = LINE.fullmatch(line)
-        assert match, line
-        cell, group, check, verdict, words = match.groups()
-        lines.append(Line(cell, group, check, verdict == "PASS", words))
-    assert int(total[3]) == len(lines)
-    assert int(total[4]) == sum(not line.passed for line in lines)
-    assert (total[1] == "PASS") == (status == 0) == (int(total[4]) == 0)
-    return total, lines
+    return parse_lines(status, text, TOTAL)
 
 
 def run(capsys, *configs):

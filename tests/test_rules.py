@@ -17,9 +17,9 @@ from mouldkit.pcells import PcellCache
 from mouldkit.rules import caparray, layout, mirror, run
 from mouldkit.rules.pair import sizes as pair_sizes
 from mouldkit.rules.pair import symmetry
+from report_lines import parse_lines
 
 ROOT = Path(__file__).resolve().parents[1]
-LINE = re.compile(r"(\S+) (\S+) (.+?) (PASS|FAIL) (.*)")
 TOTAL = re.compile(r"rules (PASS|FAIL): (\d+) cells, (\d+) checks, (\d+) failed")
 UNIT_LABEL = (51, 0)   # the kit's device label at each unit's gate centre
 
@@ -39,15 +39,6 @@ def made(cache):
 
 # REPORT
 @dataclass
-class Line:
-    cell: str
-    group: str
-    check: str
-    passed: bool
-    text: str
-
-
-@dataclass
 class Report:
     status: int
     lines: list
@@ -63,18 +54,7 @@ class Report:
 
 
 def parse(status, text):
-    *body, last = text.splitlines()
-    total = TOTAL.fullmatch(last)
-    assert total, last
-    lines = []
-    for line in body:
-        match = LINE.fullmatch(line)
-        assert match, line
-        cell, group, check, verdict, words = match.groups()
-        lines.append(Line(cell, group, check, verdict == "PASS", words))
-    assert int(total[3]) == len(lines)
-    assert int(total[4]) == sum(not line.passed for line in lines)
-    assert (total[1] == "PASS") == (status == 0) == (int(total[4]) == 0)
+    total, lines = parse_lines(status, text, TOTAL)
     return Report(status, lines, total[1])
 
 
