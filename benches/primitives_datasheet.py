@@ -1,16 +1,17 @@
 import argparse
-import csv
 import json
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from mouldkit.mismatch import MismatchError, value_lines  # noqa: E402
+
 CONFIG = ROOT / "signoff/primitives.toml"
 LIMITS = ROOT / "signoff/primitives.limits.toml"
 REPORT = ROOT / "build/signoff/primitives"
 OUT = ROOT / "doc/primitives_datasheet.inc"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 class DatasheetError(RuntimeError):
@@ -26,25 +27,15 @@ def read_toml(path):
 
 def read_values(path):
     """{(row, corner): value} of a signoff spec/values.csv; a sample row's corner is the part before the comma."""
-    try:
-        lines = list(csv.reader(Path(path).read_text().splitlines()))
-    except OSError as error:
-        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
-    if not lines or lines[0] != HEADER:
-        raise DatasheetError(f"{path} does not start with the header {','.join(HEADER)}")
     found = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != len(HEADER):
-            raise DatasheetError(f"{path} line {number} has {len(line)} fields, not {len(HEADER)}")
-        row, where, value = line[:3]
-        try:
-            figure = float(value)
-        except ValueError:
-            raise DatasheetError(f"{path} line {number}: {value!r} is not a number") from None
-        corner = where.split(",")[0].strip()
-        if (row, corner) in found:
-            raise DatasheetError(f"{path} holds {row} at {corner} twice")
-        found[row, corner] = figure
+    try:
+        for _, row, where, figure in value_lines(path):
+            corner = where.split(",")[0].strip()
+            if (row, corner) in found:
+                raise DatasheetError(f"{path} holds {row} at {corner} twice")
+            found[row, corner] = figure
+    except MismatchError as error:
+        raise DatasheetError(str(error)) from None
     return found
 
 

@@ -278,7 +278,7 @@ def id_over_gm(device, w, l, current, process, temp, vdd=0.9, folder=None, ngspi
 
 
 # MONTE CARLO FIGURES
-def _value_lines(path):
+def value_lines(path):
     """(line number, row, where, value) of every figure in a signoff spec/values.csv."""
     path = Path(path)
     try:
@@ -304,7 +304,7 @@ def _value_lines(path):
 def read_sigmas(path, samples=None):
     """{(row, corner): sigma} from a signoff spec/values.csv, for the rows taken as a sigma of samples."""
     found = {}
-    for number, row, where, figure in _value_lines(path):
+    for number, row, where, figure in value_lines(path):
         match = re.fullmatch(r"([\w.+-]+), sigma of (\d+) samples", where)
         if not match or (samples is not None and int(match[2]) != samples):
             continue
@@ -319,7 +319,7 @@ def read_sigmas(path, samples=None):
 def read_values(path):
     """{(row, corner): value} from a signoff spec/values.csv, for the rows taken without mismatch."""
     found = {}
-    for number, row, where, figure in _value_lines(path):
+    for number, row, where, figure in value_lines(path):
         if not re.fullmatch(r"[\w.+-]+", where):
             continue
         if (row, where) in found:
