@@ -174,7 +174,8 @@ Test cells
      - 2,106
      - 339.7 x 109.7 um (0.037 mm2)
 
-Both test cells pass DRC, LVS and extraction with "c" in ``signoff run
+The sizes are the cells' bounding boxes after ``make build`` and ``make
+cap-array-adc`` on 2026-12-25. Both test cells pass DRC, LVS and extraction with "c" in ``signoff run
 signoff/primitives.toml`` and the layout-rule script in ``make rules``
 (2026-12-25).
 
