@@ -1,10 +1,9 @@
-import json
 import sys
 from pathlib import Path
 
 import gdstk
 
-from . import caps, mirrors, pairs
+from . import caps, groups as matched, mirrors, pairs
 from .pcells import PcellCache
 
 # TEST CELLS
@@ -57,7 +56,7 @@ def write(made, root):
     library.add(made.cell, *made.cell.dependencies(True))
     library.write_gds(str(gds))
     spice.write_text(made.spice)
-    groups.write_text(json.dumps({"cell": made.name, "groups": made.groups, "pins": made.pins}, indent=1) + "\n")
+    groups.write_text(matched.dumps(made.name, made.groups, made.pins))
 
 
 # PCells that each generator asks for, so that one klayout run makes all of them

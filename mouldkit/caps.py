@@ -1,10 +1,11 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import gdstk
 
 from . import rings as guard_rings
 from . import tech
+from .groups import MatchedGroup
 from .pcells import Pcell, PcellCache
 
 SHIELD = "shield"
@@ -322,8 +323,7 @@ def array(sizes, name=None, unit=2.0, pitch=4.0, rows=None, columns=None, cache=
     roles = {net: {"top": TOP, "bottom": net} for net in sizes}
     roles[DUMMY] = {"top": SHIELD, "bottom": SHIELD}
     roles[SPARE] = {"top": TOP, "bottom": SHIELD}
-    groups = [{"name": "array", "kind": "capacitor array", "device": "cap_cmim", "roles": roles,
-               "sizes": dict(sizes), "rings": list(kinds)}]
+    groups = [MatchedGroup("array", "capacitor array", "cap_cmim", roles, tuple(kinds), sizes=dict(sizes))]
     return CapArray(name, unit, pitch, sizes, rows, columns, layout.cell, layout.pins, "\n".join(lines) + "\n",
                     groups, units, ports, drawn)
 
@@ -527,10 +527,10 @@ def side_by_side(made, name, sides=("p", "n"), gap=10.0):
                 ports.append(net)
         instances.append(f"x{side} {' '.join(nets)} {made.name}")
     lines += [f".subckt {name} {' '.join(ports)}", *instances, ".ends"]
-    groups = [dict(group, name=f"{group['name']}_{side}",
-                   roles={role: {terminal: net if net in guard_rings.NETS.values() else f"{net}_{side}"
-                                 for terminal, net in nets.items()} for role, nets in group["roles"].items()},
-                   sizes={f"{net}_{side}": size for net, size in group["sizes"].items()})
+    groups = [replace(group, name=f"{group.name}_{side}",
+                      roles={role: {terminal: net if net in guard_rings.NETS.values() else f"{net}_{side}"
+                                    for terminal, net in nets.items()} for role, nets in group.roles.items()},
+                      sizes={f"{net}_{side}": size for net, size in group.sizes.items()})
               for side in sides for group in made.groups]
     return CapArray(name, made.unit, made.pitch, made.sizes, made.rows, made.columns, cell, pins,
                     "\n".join(lines) + "\n", groups, made.units * len(sides), tuple(ports), made.rings)

@@ -1,4 +1,5 @@
 from . import tech
+from .groups import MatchedGroup
 from .pairs import Builder, Pair, PatternError, placed_row, ring_plan, row_buses, row_tap_and_rings
 
 REFERENCE = "R"
@@ -93,9 +94,9 @@ def current_mirror(device, width, length, ratios=(1, 1), reference_units=2, dumm
     group_roles = {role_names[letter]: {"drain": drain, "gate": gate, "source": "s"}
                    for letter, (drain, gate) in role_nets.items()}
     group_roles["dummy"] = {"drain": "b", "gate": "b", "source": "b"}
-    groups = [{"name": "mirror", "kind": "current mirror", "device": builder.kind.model, "roles": group_roles,
-               "ratios": list(ratios), "rings": list(kinds),
-               "units": {role_names.get(letter, "dummy"): [gate_centre(u) for u in units if u.role == letter]
-                         for letter in [REFERENCE, *ROLE_LETTERS[:len(counts) - 1], "D"]}}]
+    groups = [MatchedGroup("mirror", "current mirror", builder.kind.model, group_roles, tuple(kinds),
+                           units={role_names.get(letter, "dummy"): tuple(gate_centre(u) for u in units if u.role == letter)
+                                  for letter in [REFERENCE, *ROLE_LETTERS[:len(counts) - 1], "D"]},
+                           ratios=tuple(ratios))]
     return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice, groups, units, ports,
                 drawn)

@@ -4,6 +4,7 @@ import gdstk
 
 from . import rings as guard_rings
 from . import tech
+from .groups import MatchedGroup
 from .pcells import Pcell, PcellCache
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
@@ -326,13 +327,13 @@ class Builder:
             y = drawing.to_y(unit, shape.width / 2)
             return (tech.snap(x), tech.snap(y))
 
-        return [{"name": "pair", "kind": "differential pair", "device": self.kind.model,
-                 "roles": {"A": {"drain": "d1", "gate": "g1", "source": "s"},
-                           "B": {"drain": "d2", "gate": "g2", "source": "s"},
-                           "dummy": {"drain": "b", "gate": "b", "source": "b"}},
-                 "rings": list(kinds),
-                 "units": {role: [gate_centre(u) for u in units if u.role == key]
-                           for role, key in (("A", "A"), ("B", "B"), ("dummy", "D"))}}]
+        return [MatchedGroup("pair", "differential pair", self.kind.model,
+                             {"A": {"drain": "d1", "gate": "g1", "source": "s"},
+                              "B": {"drain": "d2", "gate": "g2", "source": "s"},
+                              "dummy": {"drain": "b", "gate": "b", "source": "b"}},
+                             tuple(kinds),
+                             units={role: tuple(gate_centre(u) for u in units if u.role == key)
+                                    for role, key in (("A", "A"), ("B", "B"), ("dummy", "D"))})]
 
 
 def unit_name(role, row, column):
@@ -581,8 +582,7 @@ def single(device, width, length, name=None, cache=None, rings=None):
                        f".subckt {name} {' '.join(ports)}",
                        builder.instance_line(unit, ("d", "g", "s", "b")), ".ends"]) + "\n"
     centre = (tech.snap(drawing.to_x(unit, (shape.gate[0] + shape.gate[1]) / 2)), tech.snap(shape.width / 2))
-    groups = [{"name": "device", "kind": "guarded device", "device": builder.kind.model,
-               "roles": {"M": {"drain": "d", "gate": "g", "source": "s"}}, "rings": list(kinds),
-               "units": {"M": [centre]}}]
+    groups = [MatchedGroup("device", "guarded device", builder.kind.model, {"M": {"drain": "d", "gate": "g", "source": "s"}},
+                           tuple(kinds), units={"M": (centre,)})]
     return Pair(name, device, builder.width, builder.length, drawing.cell, drawing.pins, spice, groups, [unit],
                 ports, drawn)

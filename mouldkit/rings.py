@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from . import tech
+from .groups import MatchedGroup
 
 KINDS = ("substrate", "well")
 NETS = {"substrate": "sub", "well": "well"}
@@ -169,4 +170,5 @@ def guard_ring(kind, width, height, contacts=1, name=None, net=None):
     ring = draw(cell, kind, (0.0, 0.0, width, height), net, contacts)
     pins = {net: {"layer": tech.METAL1, "point": ring.pin_point}}
     spice = f"* {name}: written by mouldkit.rings.guard_ring from its parameters\n.subckt {name} {net}\n.ends\n"
-    return RingCell(name, kind, cell, pins, spice, (net,), ring)
+    groups = [MatchedGroup("ring", "ring", "", {"ring": {"tap": net}}, (kind,), hole=ring.hole)]
+    return RingCell(name, kind, cell, pins, spice, (net,), ring, groups)

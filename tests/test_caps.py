@@ -166,11 +166,11 @@ def test_ring_dummies_tie_both_plates_to_the_shield_but_one_under_the_exit(small
 
 def test_groups_name_every_role_and_size(small):
     group, = small.groups
-    assert group["kind"] == "capacitor array" and group["sizes"] == SMALL
-    assert group["roles"]["dummy"] == {"top": "shield", "bottom": "shield"}
-    assert group["roles"]["spare"] == {"top": "top", "bottom": "shield"}
-    assert group["roles"]["c3"] == {"top": "top", "bottom": "c3"}
-    json.dumps(small.groups)
+    assert group.kind == "capacitor array" and group.sizes == SMALL
+    assert group.roles["dummy"] == {"top": "shield", "bottom": "shield"}
+    assert group.roles["spare"] == {"top": "top", "bottom": "shield"}
+    assert group.roles["c3"] == {"top": "top", "bottom": "c3"}
+    json.dumps([group.to_json() for group in small.groups])
 
 
 def test_pins_sit_on_their_layers(small):
@@ -188,8 +188,8 @@ def test_both_sides_in_one_cell_rename_each_port(small):
     both = caps.side_by_side(small, "pair_of_arrays")
     assert both.ports[:2] == ("top_p", "c0_p") and "sub" in both.ports and "top_n" in both.ports
     assert both.ports.count("sub") == 1
-    assert [group["name"] for group in both.groups] == ["array_p", "array_n"]
-    assert both.groups[1]["sizes"]["c4_n"] == 8
+    assert [group.name for group in both.groups] == ["array_p", "array_n"]
+    assert both.groups[1].sizes["c4_n"] == 8
     assert both.spice.count(" cap_cmim ") == len(small.units)
 
 

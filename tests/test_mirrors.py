@@ -68,11 +68,11 @@ def test_ports_and_groups(made):
     mirror = made["mirror_nmos_lv"]
     assert mirror.ports == ("in", "out1", "out2", "s", "b")
     group, = mirror.groups
-    assert group["kind"] == "current mirror" and group["ratios"] == [1, 1, 2]
-    assert group["roles"]["out2"] == {"drain": "out2", "gate": "in", "source": "s"}
-    assert group["roles"]["reference"] == {"drain": "in", "gate": "in", "source": "s"}
+    assert group.kind == "current mirror" and group.ratios == (1, 1, 2)
+    assert group.roles["out2"] == {"drain": "out2", "gate": "in", "source": "s"}
+    assert group.roles["reference"] == {"drain": "in", "gate": "in", "source": "s"}
     assert made["mirror_pmos_hv"].ports == ("in", "out1", "s", "b", "sub")
-    units = made["mirror_pmos_hv"].groups[0]["units"]
+    units = made["mirror_pmos_hv"].groups[0].units
     assert [len(units[role]) for role in ("reference", "out1", "dummy")] == [2, 8, 2]
 
 

@@ -105,7 +105,7 @@ def test_dummies_sit_at_both_ends(built):
 
 @pytest.mark.parametrize("key", ["id_nmos", "id_pmos", "cc_nmos", "cc_pmos_hv"])
 def test_halves_share_one_centroid(built, key):
-    units = built[key].groups[0]["units"]
+    units = built[key].groups[0].units
     assert len(units["A"]) == len(units["B"])
     for axis in (0, 1):
         a = sum(p[axis] for p in units["A"]) / len(units["A"])
@@ -114,7 +114,7 @@ def test_halves_share_one_centroid(built, key):
 
 
 def test_interdigitated_row_is_mirror_symmetric(built):
-    units = built["id_pmos"].groups[0]["units"]
+    units = built["id_pmos"].groups[0].units
     everything = units["A"] + units["B"] + units["dummy"]
     centre = (min(p[0] for p in everything) + max(p[0] for p in everything)) / 2
     for role in ("A", "B", "dummy"):

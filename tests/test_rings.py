@@ -370,8 +370,8 @@ def test_body_ring_is_bridged_to_both_rails(built, device):
 def test_single_device_in_its_rings(cache, device, nets):
     made = pairs.single(device, WIDTH, LENGTH, name=f"single_{device}", cache=cache)
     assert made.ports == ("d", "g", "s") + nets
-    assert [group["kind"] for group in made.groups] == ["guarded device"]
-    assert made.groups[0]["rings"] == list(pairs.ring_plan(device)[0])
+    assert [group.kind for group in made.groups] == ["guarded device"]
+    assert made.groups[0].rings == tuple(pairs.ring_plan(device)[0])
     assert f".subckt single_{device} {' '.join(made.ports)}" in made.spice
     labels = {label.text: label for label in made.cell.labels}
     assert set(labels) == set(made.ports)

@@ -175,12 +175,12 @@ def test_every_built_cell_passes(made, tmp_path):
     assert sorted({line.cell for line in report.lines}) == sorted(made)
     for name, pair in made.items():
         checks = [line.check for line in report.lines if line.cell == name]
-        rings = [f"{kind} ring" for kind in pair.groups[0]["rings"]]
-        if pair.groups[0]["kind"] == "differential pair":
+        rings = [f"{kind} ring" for kind in pair.groups[0].rings]
+        if pair.groups[0].kind == "differential pair":
             assert checks == ["devices", "sizes", "centroid", "symmetry", "ends"] + rings
-        elif pair.groups[0]["kind"] == "current mirror":
+        elif pair.groups[0].kind == "current mirror":
             assert checks == ["devices", "sizes", "centroid", "ends"] + rings
-        elif pair.groups[0]["kind"] == "capacitor array":
+        elif pair.groups[0].kind == "capacitor array":
             assert checks == ["units", "sizes", "grid", "centroid", "dummy ring", "shield"] + rings
         else:
             assert checks == ["devices"] + rings
@@ -285,7 +285,7 @@ def test_halves_swapped_in_one_unit_move_the_centroid(cache, tmp_path, monkeypat
     monkeypatch.setattr(pairs, "check_interdigitated", lambda pattern, dummies: pattern)
     monkeypatch.setattr(pairs, "check_common_centroid", lambda rows: tuple(rows))
     pair = getattr(pairs, generator)("lv_nmos", 1.0, 0.5, pattern, name="pair_swapped", cache=cache)
-    xs = sorted({x for role in pair.groups[0]["units"].values() for x, _ in role})
+    xs = sorted({x for role in pair.groups[0].units.values() for x, _ in role})
     shift = (xs[1] - xs[0]) * sense / (2 if generator == "common_centroid" else 1)
     line = assert_fails(Copy(pair, tmp_path).judge(), "centroid", "difference")
     assert f"difference ({shift:.4f}, 0.0000) um" in line.text, line

@@ -2,7 +2,8 @@ import sys
 import traceback
 from pathlib import Path
 
-from . import caparray, groups, guarded, layout, mirror, pair
+from .. import groups
+from . import caparray, guarded, layout, mirror, pair
 from .result import Result
 
 # Each kind of matched group maps to the function that judges it.
