@@ -1,8 +1,14 @@
+"""Common-centroid arrays of the kit's cap_cmim units, one group per bottom-plate net, inside a dummy ring and under a
+TopMetal2 shield.
+"""
+import hashlib
 import math
+import numbers
 from dataclasses import dataclass, field, replace
 
 import gdstk
 
+from . import arguments
 from . import rings as guard_rings
 from . import tech
 from .groups import MatchedGroup
@@ -40,12 +46,13 @@ EXIT_LENGTH = 3.0      # top-plate wire beyond the ring band
 PIN_DROP = 1.0         # bus ends below the ring's Metal5
 
 
-class ArrayError(ValueError):
-    pass
+class ArrayError(arguments.ArgumentError):
+    """Group sizes, a shape or a pitch that no array can take."""
 
 
 @dataclass
 class CapUnit:
+    """One placed cap_cmim unit: its role, position and the nets of its bottom and top plates."""
     role: str      # group net, "dummy" or "spare"
     column: int    # position, the dummy ring at 0 and columns + 1
     row: int
@@ -54,12 +61,19 @@ class CapUnit:
 
     @property
     def name(self):
+        """Instance name, such as xu_r3c4 for a group unit, xd_ for a dummy and xs_ for a spare."""
         prefix = {DUMMY: "d", SPARE: "s"}.get(self.role, "u")
         return f"x{prefix}_r{self.row}c{self.column}"
 
 
 @dataclass
 class CapArray:
+    """A drawn capacitor array with its pins, netlist, matched group, units and rings.
+
+    name: the cell and subcircuit name. unit: side of one cap_cmim in um. pitch: unit pitch in um. sizes:
+    {group net: unit count}. rows and columns: the core, dummy ring not counted. cell, pins, spice, groups,
+    units, ports and rings as for a MOS primitive. source: the call that made it.
+    """
     name: str
     unit: float
     pitch: float
@@ -73,24 +87,39 @@ class CapArray:
     units: list = field(default_factory=list)
     ports: tuple = ()
     rings: list = field(default_factory=list)
+    source: str = ""
 
 
 # SIZES
 def binary(bits):
-    """Groups c0 to c{bits} of 1, 1, 2 ... 2**(bits - 1) units, the first being the fixed unit."""
-    if not isinstance(bits, int) or bits < 1:
-        raise ArrayError(f"a binary array needs at least one bit, not {bits!r}")
+    """Groups c0 to c{bits} of 1, 1, 2 ... 2**(bits - 1) units, the first being the fixed unit.
+
+    bits: a whole number of at least 1.
+
+    Returns the sizes dict. Refuses (ArrayError) any other value.
+    """
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        raise ArrayError(f"bits = {bits!r}: a binary array needs at least one bit")
     return {f"c{k}": 1 if k == 0 else 2 ** (k - 1) for k in range(bits + 1)}
 
 
 def check_sizes(sizes):
-    sizes = dict(sizes)
+    """The group sizes as a dict, once every group has a name and a unit count that an array can take.
+
+    sizes: {group net: unit count}, each net one word that is a SPICE identifier and not top, shield, sub, dummy
+    or spare, each count a whole number of at least 1.
+
+    Returns a dict in the given order. Refuses (ArrayError) anything else, a list among it.
+    """
+    sizes = arguments.mapping("sizes", sizes, ArrayError)
     if not sizes:
-        raise ArrayError("an array needs at least one group")
+        raise ArrayError("sizes {} hold no group, and an array needs at least one group")
     for net, count in sizes.items():
-        if not isinstance(net, str) or not net or net.split() != [net] or net in (TOP, SHIELD, "sub", DUMMY, SPARE):
-            raise ArrayError(f"group name {net!r} must be one word and not {TOP}, {SHIELD}, sub, {DUMMY} or {SPARE}")
-        if not isinstance(count, int) or count < 1:
+        if (not isinstance(net, str) or not arguments.IDENTIFIER.fullmatch(net)
+                or net in (TOP, SHIELD, "sub", DUMMY, SPARE)):
+            raise ArrayError(f"group name {net!r} must be one word, a SPICE identifier, and not {TOP}, {SHIELD}, "
+                             f"sub, {DUMMY} or {SPARE}")
+        if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 1:
             raise ArrayError(f"group {net} needs a whole number of units, not {count!r}")
     return sizes
 
@@ -99,8 +128,15 @@ def core_shape(sizes, aspect=2.0):
     """Odd rows and columns that hold the groups, with the fewest spares and then the squarest shape.
 
     Each odd group but the first leaves the partner of its odd unit spare, and with no odd group the centre is spare.
+
+    sizes: as check_sizes takes them.
+    aspect: the largest ratio of the longer side to the shorter, a number above 0, default 2.
+
+    Returns (rows, columns). Refuses (ArrayError) sizes that check_sizes refuses, and an aspect that no odd shape
+    meets.
     """
     sizes = check_sizes(sizes)
+    aspect = arguments.number("aspect", aspect, above=0, error=ArrayError)
     odd = sum(size % 2 for size in sizes.values())
     needed = sum(sizes.values()) + (odd - 1 if odd else 1)
     best = None
@@ -142,8 +178,18 @@ def assign(sizes, rows, columns, tracks):
     and leaves the other half spare. Pairs are then dealt out nearest first to the group furthest behind its
     share, so that every group spreads over the array like the array itself. A row holds at most `tracks`
     bottom-plate nets, spares counting as one.
+
+    sizes: as check_sizes takes them.
+    rows, columns: the core, both odd whole numbers.
+    tracks: bottom-plate tracks under a row, a whole number of at least 1.
+
+    Refuses (ArrayError) a core without a centre, one too small for the groups and one whose rows can't hold
+    their groups' tracks.
     """
     sizes = check_sizes(sizes)
+    rows = arguments.whole("rows", rows, 1, error=ArrayError)
+    columns = arguments.whole("columns", columns, 1, error=ArrayError)
+    tracks = arguments.whole("tracks", tracks, 1, error=ArrayError)
     if rows % 2 == 0 or columns % 2 == 0:
         raise ArrayError(f"a {rows} x {columns} core has no centre position; both must be odd")
     if sum(sizes.values()) > rows * columns:
@@ -197,6 +243,8 @@ def assign(sizes, rows, columns, tracks):
 
 # GEOMETRY
 class Layout:
+    """The cell that array() draws into, with the position centres of its core and dummy ring."""
+
     def __init__(self, name, unit, pitch, columns, rows):
         self.cell = gdstk.Cell(name)
         self.unit = unit
@@ -236,6 +284,15 @@ class Layout:
 
 
 def check_pitch(unit, pitch):
+    """Refuses (ArrayError) a unit below the kit's smallest MIM and a pitch that the plates and the top metals
+    can't keep.
+
+    unit: side of one cap_cmim in um, at least 1.145 (MIM.a 1.14 um and MIM.f 1.3 um2).
+    pitch: unit pitch in um, at least the larger of the Metal5 plate width plus M5.e and the TopMetal1 and
+    TopMetal2 width plus space (4.0 um for a 2 um unit).
+    """
+    unit = arguments.number("unit", unit, error=ArrayError)
+    pitch = arguments.number("pitch", pitch, error=ArrayError)
     if unit < 1.14 or unit * unit < 1.3:
         raise ArrayError(f"a {unit} um unit is below the kit's smallest MIM (MIM.a 1.14 um, MIM.f 1.3 um2)")
     plate = unit + 2 * MIM_C
@@ -258,16 +315,24 @@ def check_vias(unit_cell, unit):
 
 
 def unit_pcell(unit):
+    """The cmim PCell of one unit of the given side in um."""
     size = tech.microns(unit)
     return Pcell.of("cmim", w=size, l=size)
 
 
 def array_pcells(unit=2.0, **_):
-    return [unit_pcell(unit)]
+    """The PCells that array() asks for with this unit; the other arguments of array() are taken and ignored.
+
+    unit: side of one cap_cmim in um, a finite number. Returns a list of Pcell. Refuses (ArrayError) any other
+    unit.
+    """
+    return [unit_pcell(arguments.number("unit", unit, above=0, unit=" um", error=ArrayError))]
 
 
 def ring_positions(columns, rows):
     """Dummy ring positions in order around the array, counter-clockwise from the lower left corner."""
+    columns = arguments.whole("columns", columns, 1, error=ArrayError)
+    rows = arguments.whole("rows", rows, 1, error=ArrayError)
     last_x, last_y = columns + 1, rows + 1
     path = [(x, 0) for x in range(last_x + 1)]
     path += [(last_x, y) for y in range(1, last_y + 1)]
@@ -276,25 +341,61 @@ def ring_positions(columns, rows):
     return path
 
 
+def array_name(sizes, unit, pitch, rows, columns, kinds):
+    """Default name of an array: its group count, unit count, unit and pitch, and a digest of every parameter,
+    such as cap_array_g5_n16_u2_p4_5d41c2."""
+    text = repr((list(sizes.items()), tech.snap(unit), tech.snap(pitch), rows, columns, tuple(kinds)))
+    digest = hashlib.sha256(text.encode()).hexdigest()[:6]
+    return f"cap_array_g{len(sizes)}_n{sum(sizes.values())}_u{tech.tag(unit)}_p{tech.tag(pitch)}_{digest}"
+
+
 def array(sizes, name=None, unit=2.0, pitch=4.0, rows=None, columns=None, cache=None, rings=("substrate",)):
-    """Common-centroid array of cap_cmim units, one group per bottom-plate net, with a dummy ring and a shield."""
+    """Common-centroid array of cap_cmim units, one group per bottom-plate net, with a dummy ring and a shield.
+
+    sizes: {group net: unit count} in port order, such as binary(4); each net a SPICE identifier other than top,
+    shield, sub, dummy and spare, each count at least 1.
+    name: the cell and subcircuit name, a SPICE and GDS identifier; by default one that carries the group and
+    unit counts, the unit and the pitch and a digest of all parameters, such as cap_array_g5_n16_u2_p4_5d41c2.
+    unit: side of one cap_cmim in um, at least 1.14 with an area of at least 1.3 um2, default 2.
+    pitch: unit pitch in um, default 4; see check_pitch for its least value.
+    rows, columns: the core, dummy ring not counted, both odd; both None (the default) for the shape that
+    core_shape picks.
+    cache: the PcellCache that makes the kit's cells, default a new one under build/pcells.
+    rings: ring kinds from the inside out, substrate only, default ("substrate",).
+
+    Each group's centroid is the centre of the core. Returns a CapArray with ports top, the group nets in order,
+    shield and sub. Every argument is checked before anything is drawn or klayout runs. Refuses (ArrayError or
+    RingError, both ValueError) sizes that check_sizes refuses, a unit or pitch that check_pitch refuses, only
+    one of rows and columns, a core that assign refuses, a name that is not an identifier, a cache of another
+    type and a well ring.
+    """
+    if name is not None:
+        arguments.cell_name(name)
     sizes = check_sizes(sizes)
+    unit = arguments.number("unit", unit, unit=" um", error=ArrayError)
+    pitch = arguments.number("pitch", pitch, unit=" um", error=ArrayError)
     check_pitch(unit, pitch)
     kinds = guard_rings.check_order(rings)
     if "well" in kinds:
-        raise ArrayError("a capacitor array sits on the substrate, so it takes no well ring")
-    name = name or "cap_array"
-    if rows is None or columns is None:
+        raise ArrayError(f"rings {kinds} hold a well ring, but a capacitor array sits on the substrate, so it "
+                         f"takes no well ring")
+    arguments.instance("cache", cache, PcellCache, optional=True)
+    if (rows is None) != (columns is None):
+        raise ArrayError(f"rows {rows!r} and columns {columns!r} must be given together, or both left None")
+    if rows is None:
         rows, columns = core_shape(sizes)
+    source = arguments.call("mouldkit.caps.array", sizes=sizes, unit=unit, pitch=pitch, rows=rows,
+                            columns=columns, rings=kinds)
+    name = name or array_name(sizes, unit, pitch, rows, columns, kinds)
+    layout = Layout(name, unit, pitch, columns, rows)
+    track_offsets = layout.tracks()
+    placed = assign(sizes, rows, columns, len(track_offsets))
+
     cache = PcellCache() if cache is None else cache
     pcell = unit_pcell(unit)
     cache.make([pcell])
     unit_cell = cache.cell(pcell)
     check_vias(unit_cell, unit)
-
-    layout = Layout(name, unit, pitch, columns, rows)
-    track_offsets = layout.tracks()
-    placed = assign(sizes, rows, columns, len(track_offsets))
     middle = (rows + 1) // 2
     exit_position = (columns + 1, middle)
 
@@ -325,7 +426,7 @@ def array(sizes, name=None, unit=2.0, pitch=4.0, rows=None, columns=None, cache=
     roles[SPARE] = {"top": TOP, "bottom": SHIELD}
     groups = [MatchedGroup("array", "capacitor array", "cap_cmim", roles, tuple(kinds), sizes=dict(sizes))]
     return CapArray(name, unit, pitch, sizes, rows, columns, layout.cell, layout.pins, "\n".join(lines) + "\n",
-                    groups, units, ports, drawn)
+                    groups, units, ports, drawn, source)
 
 
 def draw_ring_plates(layout, dummies, exit_position):
@@ -479,6 +580,7 @@ def draw_bottom_plates(layout, units, sizes, offsets):
 
 
 def tie_height(layout):
+    """Height of the shield tie, on the centre line of the band's top side."""
     return layout.y(layout.rows + 1) + (BAND / 2 - HALF)
 
 
@@ -500,7 +602,30 @@ def side_by_side(made, name, sides=("p", "n"), gap=10.0):
     """Copies of one array placed side by side in a cell of their own, each pin labelled with its side.
 
     The substrate rings of the copies are one net through the substrate, so their pin keeps its name.
+
+    made: the CapArray to copy.
+    name: the new cell's name, a SPICE and GDS identifier other than the array's own.
+    sides: one suffix for each copy, left to right, default ("p", "n"); each port becomes PORT_SIDE.
+    gap: space between the copies' outlines in um, above 0, default 10.
+
+    Returns a CapArray whose subcircuit holds the array's and one instance of it for each side. Refuses
+    (ArgumentError) each argument that is not as above, and two sides that are the same.
     """
+    arguments.instance("made", made, CapArray)
+    arguments.cell_name(name)
+    if name == made.name:
+        raise arguments.ArgumentError(f"name {name!r} is the array's own, and one library can't hold two cells "
+                                      f"of one name")
+    sides = arguments.sequence("sides", sides)
+    if not sides or len(set(sides)) != len(sides):
+        raise arguments.ArgumentError(f"sides {sides!r} must name each copy once")
+    for side in sides:
+        if not isinstance(side, str):
+            raise arguments.ArgumentError(f"sides must be texts such as 'p', not {side!r}")
+        arguments.identifier("sides", f"{TOP}_{side}")
+    gap = arguments.number("gap", gap, above=0, unit=" um")
+    source = arguments.call("mouldkit.caps.side_by_side", made=made.source or made.name, name=name, sides=sides,
+                            gap=gap)
     cell = gdstk.Cell(name)
     (x0, y0), (x1, y1) = made.cell.bounding_box()
     pins = {}
@@ -533,4 +658,4 @@ def side_by_side(made, name, sides=("p", "n"), gap=10.0):
                       sizes={f"{net}_{side}": size for net, size in group.sizes.items()})
               for side in sides for group in made.groups]
     return CapArray(name, made.unit, made.pitch, made.sizes, made.rows, made.columns, cell, pins,
-                    "\n".join(lines) + "\n", groups, made.units * len(sides), tuple(ports), made.rings)
+                    "\n".join(lines) + "\n", groups, made.units * len(sides), tuple(ports), made.rings, source)

@@ -106,3 +106,9 @@ def snap(value):
 def microns(value):
     """Parameter string as the kit's PCells and netlists take it (1.25 -> '1.25u')."""
     return f"{snap(value):g}u"
+
+
+def tag(value):
+    """Number as a cell name carries it, on the grid and without a point (1.25 -> '1p25', 10.0 -> '10')."""
+    text = f"{snap(value):.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p").replace("-", "m")

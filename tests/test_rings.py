@@ -4,7 +4,7 @@ import math
 import gdstk
 import pytest
 
-from mouldkit import pairs, rings, tech
+from mouldkit import pairs, rings, rows, tech
 from mouldkit.pcells import PcellCache
 from mouldkit.rings import RingError
 
@@ -221,18 +221,18 @@ def test_orders_that_are_refused(kinds):
 
 
 def test_ring_plan_of_each_device():
-    assert pairs.ring_plan("lv_nmos") == (("substrate",), ["b"])
-    assert pairs.ring_plan("hv_nmos") == (("substrate",), ["b"])
-    assert pairs.ring_plan("lv_pmos") == (("well", "substrate"), ["b", "sub"])
-    assert pairs.ring_plan("lv_pmos", ("well",)) == (("well",), ["b"])
+    assert rows.ring_plan("lv_nmos") == (("substrate",), ["b"])
+    assert rows.ring_plan("hv_nmos") == (("substrate",), ["b"])
+    assert rows.ring_plan("lv_pmos") == (("well", "substrate"), ["b", "sub"])
+    assert rows.ring_plan("lv_pmos", ("well",)) == (("well",), ["b"])
     with pytest.raises(ValueError):
-        pairs.ring_plan("lv_nmos", ("well", "substrate"))
+        rows.ring_plan("lv_nmos", ("well", "substrate"))
     with pytest.raises(ValueError):
-        pairs.ring_plan("nokit_nmos")
+        rows.ring_plan("nokit_nmos")
     with pytest.raises(RingError):
-        pairs.ring_plan("lv_pmos", ("substrate", "well"))
+        rows.ring_plan("lv_pmos", ("substrate", "well"))
     with pytest.raises(ValueError):
-        pairs.ring_plan("lv_nmos", ())
+        rows.ring_plan("lv_nmos", ())
 
 
 # NESTED RINGS
@@ -287,7 +287,8 @@ def test_guard_ring_cell():
     made = rings.guard_ring("well", 2.0, 1.5)
     assert made.ports == ("well",)
     assert made.pins["well"] == {"layer": tech.METAL1, "point": made.ring.pin_point}
-    assert ".subckt guard_ring_well well\n.ends" in made.spice
+    assert made.name == "guard_ring_well_w2_h1p5"
+    assert ".subckt guard_ring_well_w2_h1p5 well\n.ends" in made.spice
     assert [label.text for label in made.cell.labels] == ["well"]
     with pytest.raises(RingError):
         rings.guard_ring("nokit", 2.0, 1.5)
@@ -346,9 +347,9 @@ def test_nmos_pair_has_no_substrate_port(built):
 def test_body_ring_is_bridged_to_both_rails(built, device):
     pair = built[device]
     body = ring_of(pair, "b")
-    rail_left, rail_right, _ = pairs.Builder(device, WIDTH, LENGTH, cache=False).span(len(PATTERN) + 2)
+    rail_left, rail_right, _ = rows.Builder(device, WIDTH, LENGTH, cache=False).span(len(PATTERN) + 2)
     rail_y = pair.pins["b"]["point"][1]
-    points = [body.pin_point, (rail_left + pairs.RAIL_WIDTH / 2, rail_y), (rail_right - pairs.RAIL_WIDTH / 2, rail_y)]
+    points = [body.pin_point, (rail_left + rows.RAIL_WIDTH / 2, rail_y), (rail_right - rows.RAIL_WIDTH / 2, rail_y)]
     metal = shapes(pair.cell, tech.METAL1)
     pieces = gdstk.boolean(metal, [], "or")
     assert len({piece_at(pieces, point) for point in points}) == 1
@@ -371,7 +372,7 @@ def test_single_device_in_its_rings(cache, device, nets):
     made = pairs.single(device, WIDTH, LENGTH, name=f"single_{device}", cache=cache)
     assert made.ports == ("d", "g", "s") + nets
     assert [group.kind for group in made.groups] == ["guarded device"]
-    assert made.groups[0].rings == tuple(pairs.ring_plan(device)[0])
+    assert made.groups[0].rings == tuple(rows.ring_plan(device)[0])
     assert f".subckt single_{device} {' '.join(made.ports)}" in made.spice
     labels = {label.text: label for label in made.cell.labels}
     assert set(labels) == set(made.ports)

@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from mouldkit import build, caps, mirrors, pairs, tech
+from mouldkit import build, caps, mirrors, pairs, rows, tech
 from mouldkit.pcells import PcellCache
 from mouldkit.rules import caparray, layout, mirror, run
 from mouldkit.rules.pair import sizes as pair_sizes
@@ -815,7 +815,7 @@ def test_worst_output_centroid_fails_in_either_order(first, second):
 # and whose outputs face the other passes. Implant shadowing and the drain side would then differ between them.
 @pytest.mark.xfail(strict=True, reason="listed miss: the script does not judge the units' orientation")
 def test_units_facing_one_way_fail(cache, tmp_path, monkeypatch):
-    row_units = pairs.row_units
+    row_units = rows.row_units
 
     def one_way(roles, row, y, mirror_y, pitch):
         units = row_units(roles, row, y, mirror_y, pitch)
@@ -823,7 +823,7 @@ def test_units_facing_one_way_fail(cache, tmp_path, monkeypatch):
             unit.mirror_x = unit.role != "R"
         return units
 
-    monkeypatch.setattr(pairs, "row_units", one_way)
+    monkeypatch.setattr(rows, "row_units", one_way)
     parameters = next(parameters for name, _, parameters in build.CELLS if name == "mirror_nmos_lv")
     build.write(mirrors.current_mirror(name="mirror_nmos_lv", cache=cache, **parameters), tmp_path)
     report = rules(tmp_path)
