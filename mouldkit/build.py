@@ -1,9 +1,16 @@
+"""The test cells of the library and the writer that puts a made cell's GDS, SPICE and matched groups on disk."""
+import hashlib
+import json
+import os
+import re
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
 
-from . import caps, groups as matched, mirrors, pairs
+from . import arguments, caps, groups as matched, mirrors, pairs
+from .groups import MatchedGroup
 from .pcells import PcellCache
 
 # TEST CELLS
@@ -38,6 +45,7 @@ ADC_SIDE = dict(caps.binary(9), ca=400)
 
 
 def adc_size(root="build/cap_array_adc"):
+    """Builds and writes both sides of the converter's DAC array at full size under root; returns the CapArray."""
     cache = PcellCache(folder=str(Path("build", "pcells")))
     side = caps.array(ADC_SIDE, name="cap_array_adc_side", cache=cache)
     made = caps.side_by_side(side, "cap_array_adc")
@@ -46,17 +54,143 @@ def adc_size(root="build/cap_array_adc"):
     return made
 
 
+# WRITING
+# Cells this process wrote, by folder and name: (fingerprint, source). SPICE does not tell case apart, so
+# names are kept in lower case.
+WRITTEN = {}
+
+
+class NameClash(arguments.ArgumentError):
+    """A different cell under a name that this process already wrote into the folder."""
+
+
+def describe(made):
+    return getattr(made, "source", "") or f"a {type(made).__name__} named {made.name}"
+
+
+def check_made(made):
+    """The made object's name, once it has the parts that write() puts on disk."""
+    name = arguments.cell_name(getattr(made, "name", None), "made.name")
+    cell = arguments.instance("made.cell", getattr(made, "cell", None), gdstk.Cell)
+    if cell.name != name:
+        raise arguments.ArgumentError(f"made.cell is named {cell.name!r}, not {name!r} as made.name")
+    spice = getattr(made, "spice", None)
+    if not isinstance(spice, str) or not re.search(rf"(?m)^\.subckt {re.escape(name)}( |$)", spice):
+        raise arguments.ArgumentError(f"made.spice holds no .subckt {name} line")
+    groups = getattr(made, "groups", None)
+    if not isinstance(groups, list) or not all(isinstance(group, MatchedGroup) for group in groups):
+        raise arguments.ArgumentError(f"made.groups of {name} must be a list of MatchedGroup, not {groups!r}")
+    arguments.instance("made.pins", getattr(made, "pins", None), dict)
+    return name
+
+
+def group_text(made):
+    """The group file's text; JSON that the layout-rule script would read back differently is refused."""
+    try:
+        json.dumps(matched.document(made.name, made.groups, made.pins), allow_nan=False)
+    except (TypeError, ValueError) as error:
+        raise arguments.ArgumentError(f"the groups and pins of {made.name} can't be written as JSON: {error}") \
+            from None
+    return matched.dumps(made.name, made.groups, made.pins)
+
+
+def spare_path(target, suffix):
+    handle, path = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.", suffix=suffix)
+    os.close(handle)
+    return Path(path)
+
+
+def replace_all(temporaries, targets):
+    """Renames every temporary file onto its target. When a rename fails, every target is put back as it was
+    before and the error is raised again."""
+    moved = []     # target, its earlier file's backup or None, renamed
+    try:
+        for temporary, target in zip(temporaries, targets):
+            backup = None
+            if os.path.lexists(target):
+                backup = spare_path(target, ".old")
+                os.replace(target, backup)
+            moved.append([target, backup, False])
+            os.replace(temporary, target)
+            moved[-1][2] = True
+    except BaseException:
+        for target, backup, renamed in reversed(moved):
+            if renamed:
+                target.unlink()
+            if backup is not None:
+                os.replace(backup, target)
+        raise
+    for _, backup, _ in moved:
+        if backup is not None:
+            backup.unlink()
+
+
 def write(made, root):
-    gds = Path(root, "gds", f"{made.name}.gds")
-    spice = Path(root, "spice", f"{made.name}.spice")
-    groups = Path(root, "groups", f"{made.name}.json")
-    for path in (gds, spice, groups):
-        path.parent.mkdir(parents=True, exist_ok=True)
+    """Writes gds/NAME.gds, spice/NAME.spice and groups/NAME.json of a made cell under root, all three or none.
+
+    made: a Pair, Mirror, CapArray or RingCell, or any object with the same name, cell, spice, groups, pins and
+    source.
+    root: the folder, text or a path; it and its gds, spice and groups folders are made when missing.
+
+    Each file is written to a temporary name in its own folder, and the three are renamed only after all three
+    were written. If a rename fails, the files that were there before are put back, so the folder never holds a
+    mixed set, and the error is raised again. The process remembers which cell it wrote under each name into
+    each folder. Writing the same cell again is allowed, but a different cell under a name that it already
+    wrote there, or one that differs from a file there only in case, raises NameClash naming both. A later
+    process overwrites the files, because that is a rebuild.
+
+    Returns nothing. Refuses (ArgumentError) a made object that lacks one of its parts, whose cell name is not
+    an identifier or differs from its name, whose groups and pins are not plain JSON (NaN included), or whose
+    library would hold two cells of one name, and raises IsADirectoryError for a target that is a folder.
+    """
+    name = check_made(made)
+    root = arguments.folder("root", root)
+    targets = [root / "gds" / f"{name}.gds", root / "spice" / f"{name}.spice", root / "groups" / f"{name}.json"]
+    groups = group_text(made)
+    source = describe(made)
+    key = (str(root.resolve()), name.casefold())
+    fingerprint = hashlib.sha256("\0".join([source, made.spice, groups]).encode()).hexdigest()
+
+    # NAME CHECKS
+    earlier = WRITTEN.get(key)
+    if earlier is not None and earlier[0] != fingerprint:
+        raise NameClash(f"cell name {name} in {root} is taken: this process wrote {earlier[1]} there, and "
+                        f"{source} is a different cell")
+    for target in targets:
+        if target.is_dir():
+            raise IsADirectoryError(f"{target} is a folder, so {name} is not written")
+        if target.parent.is_dir():
+            for other in target.parent.iterdir():
+                if other.name != target.name and other.name.casefold() == target.name.casefold():
+                    raise NameClash(f"{other} differs from {name} only in case, which SPICE does not tell apart")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(made.cell, *made.cell.dependencies(True))
-    library.write_gds(str(gds))
-    spice.write_text(made.spice)
-    groups.write_text(matched.dumps(made.name, made.groups, made.pins))
+    names = [cell.name for cell in library.cells]
+    if len(set(names)) != len(names):
+        twice = sorted({cell for cell in names if names.count(cell) > 1})
+        raise arguments.ArgumentError(f"the library of {name} holds two cells named {', '.join(twice)}")
+
+    # TEMPORARY FILES, THEN RENAMES
+    created = [folder for folder in (root, *(target.parent for target in targets)) if not folder.exists()]
+    temporaries = []
+    try:
+        for target in targets:
+            target.parent.mkdir(parents=True, exist_ok=True)
+            temporaries.append(spare_path(target, ".tmp"))
+        library.write_gds(str(temporaries[0]))
+        temporaries[1].write_text(made.spice)
+        temporaries[2].write_text(groups)
+        replace_all(temporaries, targets)
+    except BaseException:
+        for temporary in temporaries:
+            temporary.unlink(missing_ok=True)
+        for folder in reversed(created):
+            try:
+                folder.rmdir()
+            except OSError:
+                pass
+        raise
+    WRITTEN[key] = (fingerprint, source)
 
 
 # PCells that each generator asks for, so that one klayout run makes all of them
@@ -66,6 +200,8 @@ PLANS = {pairs.interdigitated: pairs.interdigitated_pcells, pairs.common_centroi
 
 
 def main(root="build"):
+    """Makes every PCell of the test cells in one klayout run, then builds and writes each cell under root."""
+    root = arguments.folder("root", root)
     cache = PcellCache(folder=str(Path(root, "pcells")))
     cache.make([pcell for _, generator, parameters in CELLS
                 for pcell in PLANS[generator](**{k: v for k, v in parameters.items() if k != "rings"})])
