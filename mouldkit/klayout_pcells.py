@@ -1,5 +1,6 @@
 # Runs inside `klayout -zz -r`, with the job file passed as -rd job=PATH.
 import json
+import os
 import sys
 
 import pya
@@ -18,8 +19,9 @@ status_path = job["status"]
 
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
-    finish({"error": "the SG13_dev PCell library is not loaded; KLAYOUT_PATH must name "
-                     "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout"}, 3)
+    seen = os.environ.get("KLAYOUT_PATH", "")
+    finish({"error": f"the SG13_dev PCell library is not loaded from KLAYOUT_PATH={seen or '(unset)'}; it must "
+                     f"name the kit's ihp-sg13g2/libs.tech/klayout folder"}, 3)
 
 made = []
 for entry in job["devices"]:

@@ -1,3 +1,6 @@
+"""The kit's SG13_dev PCells, made by one klayout run for every parameter set that is missing and kept on disk by
+digest.
+"""
 import hashlib
 import json
 import os
@@ -9,11 +12,15 @@ from pathlib import Path
 
 import gdstk
 
+from . import arguments
+
 SCRIPT = Path(__file__).with_name("klayout_pcells.py")
+LIBRARY = Path("python", "sg13g2_pycell_lib")   # the kit's PCell code under its klayout folder
+DEFAULT_PDK_ROOT = "/opt/pdk"
 
 
 class PcellError(RuntimeError):
-    pass
+    """A PCell that klayout could not make, or a kit or klayout that is not there."""
 
 
 @dataclass(frozen=True)
@@ -24,15 +31,18 @@ class Pcell:
 
     @classmethod
     def of(cls, name, **params):
+        """The parameter set of PCell name, such as Pcell.of("nmos", w="1u", l="0.5u", ng="1")."""
         return cls(name, tuple(sorted((key, str(value)) for key, value in params.items())))
 
     @property
     def digest(self):
+        """Twelve hex digits of the name and parameters, the same in every order of the parameters."""
         text = json.dumps([self.name, list(self.params)])
         return hashlib.sha256(text.encode()).hexdigest()[:12]
 
     @property
     def cell_name(self):
+        """The name of the made cell, such as nmos_0123456789ab."""
         return f"{self.name}_{self.digest}"
 
 
@@ -56,9 +66,26 @@ def check_drawn(pcell, path):
 
 
 def klayout_path():
+    """The kit's klayout folder: KLAYOUT_PATH when it is set, else PDK_ROOT/ihp-sg13g2/libs.tech/klayout."""
     if os.environ.get("KLAYOUT_PATH"):
         return os.environ["KLAYOUT_PATH"]
-    return str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout"))
+    return str(Path(os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT), "ihp-sg13g2/libs.tech/klayout"))
+
+
+def check_kit():
+    """Raises PcellError unless the klayout folder holds the kit's PCell library, naming the folder it tried
+    and where that came from."""
+    if os.environ.get("KLAYOUT_PATH"):
+        folders = os.environ["KLAYOUT_PATH"].split(os.pathsep)
+        origin = f"KLAYOUT_PATH={os.environ['KLAYOUT_PATH']}"
+    else:
+        folders = [klayout_path()]
+        origin = (f"PDK_ROOT={os.environ['PDK_ROOT']}" if os.environ.get("PDK_ROOT")
+                  else f"the default PDK_ROOT {DEFAULT_PDK_ROOT}, PDK_ROOT being unset")
+    if not any(Path(folder, LIBRARY).is_dir() for folder in folders if folder):
+        raise PcellError(f"the kit's SG13_dev PCell library ({LIBRARY}) is not in {', '.join(folders)}, the "
+                         f"klayout folder taken from {origin}; KLAYOUT_PATH or PDK_ROOT must lead to "
+                         f"ihp-sg13g2/libs.tech/klayout")
 
 
 def source_digest(pcell_name):
@@ -71,24 +98,42 @@ def source_digest(pcell_name):
 
 
 class PcellCache:
-    """Device cells made by one klayout run for all missing parameter sets, kept under build/ by digest."""
+    """Device cells made by one klayout run for all missing parameter sets, kept under build/ by digest.
+
+    folder: where the made cells are kept, default build/pcells.
+    klayout: the klayout program, a name on PATH or a path, default klayout.
+    timeout: the longest a klayout run may take in s, above 0, default 600.
+
+    Refuses (ArgumentError) a folder or program that is not text or a path and a timeout that is not a
+    positive number.
+    """
 
     def __init__(self, folder="build/pcells", klayout="klayout", timeout=600):
-        self.folder = Path(folder)
-        self.klayout = klayout
+        self.folder = arguments.folder("folder", folder)
+        arguments.folder("klayout", klayout)
+        self.klayout = os.fspath(klayout)
+        arguments.number("timeout", timeout, above=0, unit=" s")
         self.timeout = timeout
         self.runs = 0
 
     def path(self, pcell):
+        """The file that holds the made cell of one Pcell."""
         return self.folder / f"{pcell.cell_name}_{source_digest(pcell.name)}.gds"
 
     def make(self, pcells):
+        """Makes every Pcell of pcells that is not kept yet, in one klayout run, and returns the list of those made.
+
+        Raises PcellError, before klayout runs, when klayout is not on PATH or the kit's PCell library is not in
+        the klayout folder, and after it when klayout fails, times out or leaves a cell that is missing, empty
+        or has a shape of no area.
+        """
         missing = sorted({pcell for pcell in pcells if not self.path(pcell).exists()}, key=lambda p: p.cell_name)
         if not missing:
             return []
         program = shutil.which(self.klayout)
         if program is None:
             raise PcellError(f"klayout ({self.klayout}) is not on PATH; the SG13_dev PCells can't be made")
+        check_kit()
         self.folder.mkdir(parents=True, exist_ok=True)
 
         with tempfile.TemporaryDirectory(dir=self.folder) as scratch:
@@ -125,6 +170,7 @@ class PcellCache:
         return missing
 
     def cell(self, pcell):
+        """The made cell of one Pcell, read from its file; raises PcellError when it was not made."""
         path = self.path(pcell)
         if not path.exists():
             raise PcellError(f"{pcell.name} {dict(pcell.params)} was not made; call make() with every device first")
