@@ -55,8 +55,8 @@ def adc_size(root="build/cap_array_adc"):
 
 
 # WRITING
-# Cells this process wrote, by folder and name: (fingerprint, source). SPICE does not tell case apart, so
-# names are kept in lower case.
+# Cells this process wrote, by folder and name: (fingerprint, name, source). SPICE does not tell case apart,
+# so the keys hold names in lower case.
 WRITTEN = {}
 
 
@@ -65,6 +65,7 @@ class NameClash(arguments.ArgumentError):
 
 
 def describe(made):
+    """The call that made a cell, or its type and name when it does not say."""
     return getattr(made, "source", "") or f"a {type(made).__name__} named {made.name}"
 
 
@@ -94,10 +95,38 @@ def group_text(made):
     return matched.dumps(made.name, made.groups, made.pins)
 
 
+def library_digest(library):
+    """Digest of the polygons, labels and references of every cell in the library, in the order of their names."""
+    digest = hashlib.sha256()
+    for cell in sorted(library.cells, key=lambda cell: cell.name):
+        digest.update(cell.name.encode())
+        for polygon in cell.polygons + [shape for path in cell.paths for shape in path.to_polygons()]:
+            digest.update(f"{polygon.layer}/{polygon.datatype}".encode() + polygon.points.tobytes())
+        for label in cell.labels:
+            digest.update(repr((label.text, label.layer, label.texttype, tuple(label.origin))).encode())
+        for reference in cell.references:
+            target = reference.cell.name if isinstance(reference.cell, gdstk.Cell) else str(reference.cell)
+            digest.update(repr((target, tuple(reference.origin), reference.rotation, reference.magnification,
+                                reference.x_reflection)).encode())
+    return digest.hexdigest()
+
+
 def spare_path(target, suffix):
+    """A new empty file with a hidden name beside target, ending in suffix."""
     handle, path = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.", suffix=suffix)
     os.close(handle)
     return Path(path)
+
+
+def move_aside(target):
+    """Renames target to a hidden name beside it ending in .old and returns that name."""
+    backup = spare_path(target, ".old")
+    try:
+        os.replace(target, backup)
+    except BaseException:
+        backup.unlink()
+        raise
+    return backup
 
 
 def replace_all(temporaries, targets):
@@ -106,19 +135,31 @@ def replace_all(temporaries, targets):
     moved = []     # target, its earlier file's backup or None, renamed
     try:
         for temporary, target in zip(temporaries, targets):
-            backup = None
-            if os.path.lexists(target):
-                backup = spare_path(target, ".old")
-                os.replace(target, backup)
+            backup = move_aside(target) if os.path.lexists(target) else None
             moved.append([target, backup, False])
             os.replace(temporary, target)
             moved[-1][2] = True
-    except BaseException:
+    except BaseException as error:
+        stranded = False
         for target, backup, renamed in reversed(moved):
-            if renamed:
-                target.unlink()
-            if backup is not None:
-                os.replace(backup, target)
+            try:
+                if renamed:
+                    target.unlink()
+                if backup is not None:
+                    os.replace(backup, target)
+            except OSError:
+                stranded = True
+
+        # A set with one file missing would still be read as a cell, so the rest is moved aside as well.
+        if stranded:
+            for target in targets:
+                if os.path.lexists(target):
+                    try:
+                        move_aside(target)
+                    except OSError:
+                        target.unlink(missing_ok=True)
+            error.add_note(f"the earlier files of {targets[0].stem} could not all be put back, so none of the "
+                           f"three is left; the earlier ones are kept beside them under names ending in .old")
         raise
     for _, backup, _ in moved:
         if backup is not None:
@@ -134,7 +175,8 @@ def write(made, root):
 
     Each file is written to a temporary name in its own folder, and the three are renamed only after all three
     were written. If a rename fails, the files that were there before are put back, so the folder never holds a
-    mixed set, and the error is raised again. The process remembers which cell it wrote under each name into
+    mixed set, and the error is raised again. When they can't all be put back, none of the three is left, and
+    the earlier files that were moved aside stay under hidden names ending in .old. The process remembers which cell it wrote under each name into
     each folder. Writing the same cell again is allowed, but a different cell under a name that it already
     wrote there, or one that differs from a file there only in case, raises NameClash naming both. A later
     process overwrites the files, because that is a rebuild.
@@ -144,18 +186,24 @@ def write(made, root):
     library would hold two cells of one name, and raises IsADirectoryError for a target that is a folder.
     """
     name = check_made(made)
-    root = arguments.folder("root", root)
+    root = arguments.path("root", root)
     targets = [root / "gds" / f"{name}.gds", root / "spice" / f"{name}.spice", root / "groups" / f"{name}.json"]
     groups = group_text(made)
     source = describe(made)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(made.cell, *made.cell.dependencies(True))
+    names = [cell.name for cell in library.cells]
+    if len(set(names)) != len(names):
+        twice = sorted({cell for cell in names if names.count(cell) > 1})
+        raise arguments.ArgumentError(f"the library of {name} holds two cells named {', '.join(twice)}")
     key = (str(root.resolve()), name.casefold())
-    fingerprint = hashlib.sha256("\0".join([source, made.spice, groups]).encode()).hexdigest()
+    fingerprint = hashlib.sha256("\0".join([source, made.spice, groups, library_digest(library)]).encode()).hexdigest()
 
     # NAME CHECKS
     earlier = WRITTEN.get(key)
     if earlier is not None and earlier[0] != fingerprint:
-        raise NameClash(f"cell name {name} in {root} is taken: this process wrote {earlier[1]} there, and "
-                        f"{source} is a different cell")
+        raise NameClash(f"cell name {name} in {root} is taken: this process wrote {earlier[1]} there from "
+                        f"{earlier[2]}, and {source} is a different cell")
     for target in targets:
         if target.is_dir():
             raise IsADirectoryError(f"{target} is a folder, so {name} is not written")
@@ -163,12 +211,6 @@ def write(made, root):
             for other in target.parent.iterdir():
                 if other.name != target.name and other.name.casefold() == target.name.casefold():
                     raise NameClash(f"{other} differs from {name} only in case, which SPICE does not tell apart")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(made.cell, *made.cell.dependencies(True))
-    names = [cell.name for cell in library.cells]
-    if len(set(names)) != len(names):
-        twice = sorted({cell for cell in names if names.count(cell) > 1})
-        raise arguments.ArgumentError(f"the library of {name} holds two cells named {', '.join(twice)}")
 
     # TEMPORARY FILES, THEN RENAMES
     created = [folder for folder in (root, *(target.parent for target in targets)) if not folder.exists()]
@@ -190,7 +232,7 @@ def write(made, root):
             except OSError:
                 pass
         raise
-    WRITTEN[key] = (fingerprint, source)
+    WRITTEN[key] = (fingerprint, name, source)
 
 
 # PCells that each generator asks for, so that one klayout run makes all of them
@@ -201,7 +243,7 @@ PLANS = {pairs.interdigitated: pairs.interdigitated_pcells, pairs.common_centroi
 
 def main(root="build"):
     """Makes every PCell of the test cells in one klayout run, then builds and writes each cell under root."""
-    root = arguments.folder("root", root)
+    root = arguments.path("root", root)
     cache = PcellCache(folder=str(Path(root, "pcells")))
     cache.make([pcell for _, generator, parameters in CELLS
                 for pcell in PLANS[generator](**{k: v for k, v in parameters.items() if k != "rings"})])
