@@ -70,9 +70,13 @@ class CapUnit:
 class CapArray:
     """A drawn capacitor array with its pins, netlist, matched group, units and rings.
 
-    name: the cell and subcircuit name. unit: side of one cap_cmim in um. pitch: unit pitch in um. sizes:
-    {group net: unit count}. rows and columns: the core, dummy ring not counted. cell, pins, spice, groups,
-    units, ports and rings as for a MOS primitive. source: the call that made it.
+    name: the cell and subcircuit name.
+    unit: side of one cap_cmim in um.
+    pitch: unit pitch in um.
+    sizes: {group net: unit count}.
+    rows, columns: the core, dummy ring not counted.
+    cell, pins, spice, groups, units, ports, rings: as for a MOS primitive (mouldkit.rows.MosCell).
+    source: the call that made it.
     """
     name: str
     unit: float
@@ -121,6 +125,7 @@ def check_sizes(sizes):
                              f"sub, {DUMMY} or {SPARE}")
         if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 1:
             raise ArrayError(f"group {net} needs a whole number of units, not {count!r}")
+        sizes[net] = int(count)
     return sizes
 
 
@@ -254,26 +259,31 @@ class Layout:
         self.pins = {}
 
     def rect(self, layer, x0, y0, x1, y1):
+        """A rectangle on layer, its corners on the grid."""
         x0, x1 = sorted((tech.snap(x0), tech.snap(x1)))
         y0, y1 = sorted((tech.snap(y0), tech.snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, size):
+        """A square of side size centred on x, y."""
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def pin(self, net, layer, x, y):
+        """The pin label of net on layer, also listed in pins."""
         self.cell.add(gdstk.Label(net, (tech.snap(x), tech.snap(y)), layer=layer[0], texttype=tech.TEXT))
         self.pins[net] = {"layer": layer, "point": (tech.snap(x), tech.snap(y))}
 
-    # position centres; the dummy ring is column 0 and columns + 1, row 0 and rows + 1
     def x(self, column):
+        """Centre of a position's column; the dummy ring is column 0 and columns + 1."""
         return column * self.pitch + self.unit / 2
 
     def y(self, row):
+        """Centre of a position's row; the dummy ring is row 0 and rows + 1."""
         return row * self.pitch + self.unit / 2
 
     @property
     def plate(self):
+        """Half the Metal5 bottom plate, the unit's half side plus MIM.c."""
         return self.unit / 2 + MIM_C
 
     def tracks(self):
@@ -287,7 +297,8 @@ def check_pitch(unit, pitch):
     """Refuses (ArrayError) a unit below the kit's smallest MIM and a pitch that the plates and the top metals
     can't keep.
 
-    unit: side of one cap_cmim in um, at least 1.145 (MIM.a 1.14 um and MIM.f 1.3 um2).
+    unit: side of one cap_cmim in um, at least 1.14 with an area of at least 1.3 um2 (MIM.a, MIM.f), so 1.145 on
+    the grid.
     pitch: unit pitch in um, at least the larger of the Metal5 plate width plus M5.e and the TopMetal1 and
     TopMetal2 width plus space (4.0 um for a 2 um unit).
     """
@@ -372,8 +383,8 @@ def array(sizes, name=None, unit=2.0, pitch=4.0, rows=None, columns=None, cache=
     if name is not None:
         arguments.cell_name(name)
     sizes = check_sizes(sizes)
-    unit = arguments.number("unit", unit, unit=" um", error=ArrayError)
-    pitch = arguments.number("pitch", pitch, unit=" um", error=ArrayError)
+    unit = tech.snap(arguments.number("unit", unit, unit=" um", error=ArrayError))
+    pitch = tech.snap(arguments.number("pitch", pitch, unit=" um", error=ArrayError))
     check_pitch(unit, pitch)
     kinds = guard_rings.check_order(rings)
     if "well" in kinds:
@@ -623,6 +634,10 @@ def side_by_side(made, name, sides=("p", "n"), gap=10.0):
         if not isinstance(side, str):
             raise arguments.ArgumentError(f"sides must be texts such as 'p', not {side!r}")
         arguments.identifier("sides", f"{TOP}_{side}")
+    renamed = [f"{port}_{side}" for side in sides for port in made.ports if port not in guard_rings.NETS.values()]
+    if len(set(renamed)) != len(renamed):
+        raise arguments.ArgumentError(f"sides {sides!r} give two ports of {made.name} one name, which would join "
+                                      f"their nets")
     gap = arguments.number("gap", gap, above=0, unit=" um")
     source = arguments.call("mouldkit.caps.side_by_side", made=made.source or made.name, name=name, sides=sides,
                             gap=gap)

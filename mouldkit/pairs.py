@@ -103,6 +103,7 @@ def pair_groups(builder, drawing, units, kinds):
 
 
 def made_pair(builder, name, drawing, spice, groups, units, ports, rings, source):
+    """The Pair of a finished drawing."""
     return Pair(name=name, device=builder.device, width=builder.width, length=builder.length, cell=drawing.cell,
                 pins=drawing.pins, spice=spice, groups=groups, units=units, ports=ports, rings=rings, source=source)
 
@@ -147,6 +148,7 @@ def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, 
         arguments.cell_name(name)
     builder = engine.Builder(device, width, length, arguments.instance("cache", cache, PcellCache, optional=True))
     pattern = check_interdigitated(pattern, dummies)
+    dummies = int(dummies)
     kinds, nets = engine.ring_plan(device, rings)
     source = arguments.call("mouldkit.pairs.interdigitated", device=device, width=builder.width,
                             length=builder.length, pattern=pattern, dummies=dummies, rings=kinds)
