@@ -53,8 +53,11 @@ def length(name, value, least, reason="", error=ArgumentError):
 def whole(name, value, least=None, reason="", error=ArgumentError):
     """The value as an int.
 
-    name: the argument's name. value: a whole number; bool, float and text are refused. least: the smallest
-    value taken, or None. reason: why the limit holds. error: the class raised.
+    name: the argument's name, as the error gives it.
+    value: a whole number; bool, float and text are refused.
+    least: the smallest value taken, or None.
+    reason: why the limit holds, added to the error.
+    error: the class raised, ArgumentError or a subclass of it.
 
     Returns the value as an int. Refuses every other type and a value below least.
     """
@@ -69,8 +72,11 @@ def whole(name, value, least=None, reason="", error=ArgumentError):
 def choice(name, value, options, what=None, error=ArgumentError):
     """The value, which must be one of the strings in options.
 
-    name: the argument's name. value: the string given. options: the strings taken. what: the word the error
-    uses for the value (device, ring kind), the argument's name by default. error: the class raised.
+    name: the argument's name, as the error gives it.
+    value: the string given.
+    options: the strings taken.
+    what: the word the error uses for the value (device, ring kind), the argument's name by default.
+    error: the class raised.
 
     Returns the value. Refuses anything that is not one of options.
     """
@@ -82,10 +88,12 @@ def choice(name, value, options, what=None, error=ArgumentError):
 
 
 def identifier(name, value, error=ArgumentError):
-    """The value, which must be a SPICE and GDS identifier: letters, digits and underscores, not starting with a
+    """The value, which must be a SPICE and GDS identifier of letters, digits and underscores, not starting with a
     digit.
 
-    name: the argument's name. value: the string given. error: the class raised.
+    name: the argument's name, as the error gives it.
+    value: the string given.
+    error: the class raised.
 
     Returns the value. Refuses any other string, such as one with a space, a slash or a leading digit, and
     every other type.
@@ -104,7 +112,9 @@ def cell_name(value, name="name"):
 def sequence(name, value, error=ArgumentError):
     """The value as a tuple.
 
-    name: the argument's name. value: a list or a tuple. error: the class raised.
+    name: the argument's name, as the error gives it.
+    value: a list or a tuple.
+    error: the class raised.
 
     Returns a tuple of the same items. Refuses text, which would be taken one letter at a time, and every other
     type, a set or a dict among them.
@@ -117,7 +127,9 @@ def sequence(name, value, error=ArgumentError):
 def mapping(name, value, error=ArgumentError):
     """The value as a dict, in its own order.
 
-    name: the argument's name. value: a dict or another mapping. error: the class raised.
+    name: the argument's name, as the error gives it.
+    value: a dict or another mapping.
+    error: the class raised.
 
     Returns a dict of the same items. Refuses a list, even one of pairs, and every other type.
     """
@@ -154,10 +166,10 @@ def box(name, value, error=ArgumentError):
     return (x0, y0, x1, y1)
 
 
-def folder(name, value, error=ArgumentError):
+def path(name, value, error=ArgumentError):
     """The value as a Path; text or a path object, not empty."""
-    if not isinstance(value, (str, os.PathLike)) or str(value) == "":
-        raise error(f"{name} must name a folder, not {value!r}")
+    if not isinstance(value, (str, os.PathLike)) or os.fspath(value) == "":
+        raise error(f"{name} must be a path, not {value!r}")
     return Path(value)
 
 

@@ -13,7 +13,7 @@ RINGS = ("well", "substrate")
 
 
 class GroupError(ValueError):
-    pass
+    """A group file or group entry that can't be read as a matched group."""
 
 
 @dataclass(frozen=True)
@@ -41,6 +41,7 @@ class MatchedGroup:
         return {role: len(points) for role, points in (self.units or {}).items()}
 
     def to_json(self):
+        """The JSON object of the group, as the group file holds it."""
         entry = {"name": self.name, "kind": self.kind, "device": self.device,
                  "roles": {role: dict(nets) for role, nets in self.roles.items()}}
         if self.ratios is not None:
@@ -142,6 +143,7 @@ def document(cell, groups, pins):
 
 
 def dumps(cell, groups, pins):
+    """The text of a cell's group file."""
     return json.dumps(document(cell, groups, pins), indent=1) + "\n"
 
 

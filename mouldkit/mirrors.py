@@ -17,7 +17,8 @@ ROLE_LETTERS = "ABCEFGHI"   # outputs in order; D marks a dummy
 class Mirror(engine.MosCell):
     """A current mirror; see mouldkit.rows.MosCell for the fields it shares with a pair.
 
-    ratios: the current ratios, the reference's 1 first. reference_units: units of the reference.
+    ratios: the current ratios, the reference's 1 first.
+    reference_units: units of the reference.
     dummies: dummy units at each end of the row.
     """
     ratios: tuple
@@ -87,6 +88,7 @@ def roles_of(counts):
 
 
 def check_dummies(dummies):
+    """The dummy count as an int, at least 1; refuses (PatternError) anything else."""
     return arguments.whole("dummies", dummies, 1, "a mirror needs at least one dummy at each end",
                            error=PatternError)
 

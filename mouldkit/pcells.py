@@ -56,6 +56,7 @@ def drawn_cell(pcell, path):
 # The kit clamps some parameters instead of refusing them (nmos with w = 0 comes back with a flat Activ), so a
 # shape without area marks a device that was not drawn as asked.
 def check_drawn(pcell, path):
+    """Raises PcellError unless the file at path holds the PCell's cell with every shape of some area."""
     cell = drawn_cell(pcell, path) if path.exists() else None
     if cell is None:
         raise PcellError(f"klayout left no cell for {pcell.name} {dict(pcell.params)}")
@@ -109,8 +110,8 @@ class PcellCache:
     """
 
     def __init__(self, folder="build/pcells", klayout="klayout", timeout=600):
-        self.folder = arguments.folder("folder", folder)
-        arguments.folder("klayout", klayout)
+        self.folder = arguments.path("folder", folder)
+        arguments.path("klayout", klayout)
         self.klayout = os.fspath(klayout)
         arguments.number("timeout", timeout, above=0, unit=" s")
         self.timeout = timeout

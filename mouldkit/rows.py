@@ -29,11 +29,17 @@ ROW_GAP = 0.30       # beyond the PCell outlines of two facing rows
 class MosCell:
     """A drawn MOS primitive with its pins, netlist, matched groups, units and rings.
 
-    name: the cell name, also the subcircuit's. device: one of tech.DEVICES. width and length: W and L of one
-    unit in um, on the grid. cell: the gdstk cell. pins: {net: {"layer": (layer, datatype), "point": (x, y)}}.
-    spice: the subcircuit text. groups: its MatchedGroup list. units: the Unit list, dummies included. ports:
-    the subcircuit's ports in order. rings: the Ring list, innermost first. source: the generator call that made
-    it, which build.write names when two cells meet under one name.
+    name: the cell name, also the subcircuit's.
+    device: one of tech.DEVICES.
+    width, length: W and L of one unit in um, on the grid.
+    cell: the gdstk cell.
+    pins: {net: {"layer": (layer, datatype), "point": (x, y)}}.
+    spice: the subcircuit text.
+    groups: the list of MatchedGroup.
+    units: the list of Unit, dummies included.
+    ports: the subcircuit's ports in order.
+    rings: the list of Ring, innermost first.
+    source: the generator call that made it, which build.write names when two cells meet under one name.
     """
     name: str
     device: str
@@ -101,22 +107,26 @@ class Drawing:
         self.outlines = []
 
     def rect(self, layer, x0, y0, x1, y1):
+        """A rectangle on layer, its corners on the grid."""
         x0, x1 = sorted((tech.snap(x0), tech.snap(x1)))
         y0, y1 = sorted((tech.snap(y0), tech.snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def pin(self, net, layer, x, y):
+        """The pin label of net on layer, also listed in pins."""
         self.cell.add(gdstk.Label(net, (tech.snap(x), tech.snap(y)), layer=layer[0], texttype=tech.TEXT))
         self.pins[net] = {"layer": layer, "point": (tech.snap(x), tech.snap(y))}
 
-    # unit-local coordinates to the cell's
     def to_x(self, unit, x):
+        """The cell's x of a point at x in the unit's own coordinates, mirroring included."""
         return unit.x + (self.shape.activ_width - x if unit.mirror_x else x)
 
     def to_y(self, unit, y):
+        """The cell's y of a point at y in the unit's own coordinates, mirroring included."""
         return unit.y + (self.shape.width - y if unit.mirror_y else y)
 
     def local_rect(self, unit, layer, x0, y0, x1, y1):
+        """A rectangle given in the unit's own coordinates."""
         self.rect(layer, self.to_x(unit, x0), self.to_y(unit, y0), self.to_x(unit, x1), self.to_y(unit, y1))
 
     def gate_centre(self, unit):
@@ -159,6 +169,7 @@ class Drawing:
                             shape_width + PAD_HIGH)
 
     def terminal_x(self, unit, terminal):
+        """The cell's x of the middle of a unit's source (s), drain (d) or gate (g)."""
         strip = {"s": self.shape.source, "d": self.shape.drain, "g": self.shape.gate}[terminal]
         return self.to_x(unit, (strip[0] + strip[1]) / 2)
 
@@ -179,10 +190,12 @@ class Drawing:
                   x + half + tech.VIA_SIDE_ENCLOSURE, y + half + tech.VIA_ENDCAP)
 
     def via2(self, x, y):
+        """Via2 centred on x, y."""
         half = tech.VIA_SIZE / 2
         self.rect(tech.VIA2, x - half, y - half, x + half, y + half)
 
     def bus(self, y, x0, x1):
+        """A Metal2 bus centred on y from x0 to x1."""
         self.rect(tech.METAL2, x0, y - BUS_WIDTH / 2, x1, y + BUS_WIDTH / 2)
 
     def tap(self, x0, x1, y0):
@@ -254,10 +267,12 @@ class Builder:
     # The pitch and tap length are worked out before klayout runs, so that one run makes every cell of a build.
     @property
     def activ_width(self):
+        """Activ length of one unit along the row in um."""
         return tech.snap(2 * tech.SOURCE_DRAIN + self.length)
 
     @property
     def pitch(self):
+        """Unit pitch along the row in um, with Activ space and the PCell outlines kept apart."""
         return tech.snap(max(self.activ_width + tech.ACTIV_SPACE, self.activ_width + 2 * self.kind.outline)
                          + tech.GRID)
 

@@ -1,3 +1,4 @@
+"""The kit's layers, the rules that the router and the rings draw to, and the MOS devices the generators take."""
 from dataclasses import dataclass
 
 # LAYERS (GDS layer, datatype)
@@ -82,6 +83,7 @@ WIDE_SPACING = {
 
 @dataclass(frozen=True)
 class Device:
+    """What the generators need of one kit MOS device: its PCells, model, well and oxide, and its limits."""
     pcell: str
     model: str
     tap: str          # PCell of the body tap
@@ -100,6 +102,7 @@ DEVICES = {
 
 
 def snap(value):
+    """Value in um on the 0.005 um grid."""
     return round(round(value / GRID) * GRID, 6)
 
 

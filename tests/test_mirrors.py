@@ -1,9 +1,10 @@
+import dataclasses
 import re
 
 import pytest
 
 from mouldkit import build, mirrors
-from mouldkit.pairs import PatternError
+from mouldkit.pairs import Pair, PatternError
 from mouldkit.pcells import PcellCache
 
 
@@ -85,3 +86,14 @@ def test_dummies_sit_at_both_ends(made):
 def test_long_mirror_keeps_its_length(made):
     assert made["mirror_pmos_lv_long"].length == 10.0
     assert "l=10u" in made["mirror_pmos_lv_long"].spice
+
+
+# MIRROR TYPE
+def test_mirror_is_a_type_of_its_own(made):
+    mirror = made["mirror_nmos_lv"]
+    assert isinstance(mirror, mirrors.Mirror) and not isinstance(mirror, Pair)
+    assert (mirror.ratios, mirror.reference_units, mirror.dummies) == ((1, 1, 2), 2, 1)
+    shared = {field.name for field in dataclasses.fields(Pair)}
+    assert shared <= {field.name for field in dataclasses.fields(mirrors.Mirror)}
+    assert mirror.source == ("mouldkit.mirrors.current_mirror(device='lv_nmos', width=2.0, length=2.0, "
+                             "ratios=(1, 1, 2), reference_units=2, dummies=1, rings=('substrate',))")

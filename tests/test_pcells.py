@@ -48,7 +48,6 @@ def test_cell_before_make(tmp_path):
         PcellCache(tmp_path).cell(NMOS)
 
 
-# ERRORS FROM KLAYOUT
 def test_missing_kit_library(tmp_path, monkeypatch):
     empty = tmp_path / "klayout"
     empty.mkdir()
@@ -58,7 +57,45 @@ def test_missing_kit_library(tmp_path, monkeypatch):
     with pytest.raises(PcellError) as error:
         cache.make([NMOS])
     assert "SG13_dev" in str(error.value) and "KLAYOUT_PATH" in str(error.value)
+    assert f"not in {empty}," in str(error.value)
     assert not cache.path(NMOS).exists()
+    assert cache.runs == 0
+
+
+def test_pdk_root_at_an_empty_folder_is_named(tmp_path, monkeypatch):
+    monkeypatch.delenv("KLAYOUT_PATH", raising=False)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cache = PcellCache(tmp_path / "pcells")
+    with pytest.raises(PcellError) as error:
+        cache.make([NMOS])
+    tried = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout"
+    assert f"not in {tried}," in str(error.value) and f"PDK_ROOT={tmp_path}" in str(error.value)
+    assert "$PDK_ROOT" not in str(error.value)
+    assert cache.runs == 0
+
+
+def test_klayout_path_list_is_searched(monkeypatch, tmp_path):
+    kit = pcells.klayout_path()
+    monkeypatch.setenv("KLAYOUT_PATH", f"{tmp_path}:{kit}")
+    pcells.check_kit()
+    monkeypatch.setenv("KLAYOUT_PATH", f"{tmp_path}:{tmp_path / 'other'}")
+    with pytest.raises(PcellError, match="other"):
+        pcells.check_kit()
+
+
+# ERRORS FROM KLAYOUT
+def test_library_that_klayout_does_not_load_names_the_path(tmp_path, monkeypatch):
+    """A folder that looks like the kit's passes the check, so klayout runs and its own error must name it."""
+    lookalike = tmp_path / "klayout"
+    (lookalike / "python" / "sg13g2_pycell_lib").mkdir(parents=True)
+    monkeypatch.setenv("KLAYOUT_PATH", str(lookalike))
+    monkeypatch.setenv("KLAYOUT_HOME", str(tmp_path))
+    cache = PcellCache(tmp_path / "pcells")
+    with pytest.raises(PcellError) as error:
+        cache.make([NMOS])
+    assert f"SG13_dev PCell library is not loaded from KLAYOUT_PATH={lookalike};" in str(error.value)
+    assert "$PDK_ROOT" not in str(error.value)
+    assert cache.runs == 1
 
 
 def test_unknown_pcell(tmp_path):
