@@ -10,6 +10,8 @@ import re
 from collections.abc import Mapping
 from pathlib import Path
 
+from .tech import GDS_EXTENT
+
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -17,13 +19,14 @@ class ArgumentError(ValueError):
     """An argument that a function refuses, for its type as well as for its value."""
 
 
-def number(name, value, least=None, above=None, unit="", reason="", error=ArgumentError):
+def number(name, value, least=None, above=None, most=None, unit="", reason="", error=ArgumentError):
     """The value as a float.
 
     name: the argument's name, as the error gives it.
     value: a real number, finite; bool and text are refused.
     least: the smallest value taken, or None.
     above: a value that must be exceeded, or None.
+    most: the largest value taken, or None.
     unit: the unit that the error prints after each number, for example " um".
     reason: why the limit holds, added to the error.
     error: the class raised, ArgumentError or a subclass of it.
@@ -40,14 +43,18 @@ def number(name, value, least=None, above=None, unit="", reason="", error=Argume
         limit = f"is below {least:g}{unit}"
     elif above is not None and value <= above:
         limit = f"must be above {above:g}{unit}"
+    elif most is not None and value > most:
+        limit = f"is above {most:g}{unit}"
     if limit:
         raise error(f"{name} = {value:g}{unit} {limit}" + (f", {reason}" if reason else ""))
     return value
 
 
-def length(name, value, least, reason="", error=ArgumentError):
-    """A length in um of at least least; see number."""
-    return number(name, value, least=least, unit=" um", reason=reason, error=error)
+def length(name, value, least=None, reason="", error=ArgumentError):
+    """A length in um of at least least and at most GDS_EXTENT, which a GDS file can still hold; see number."""
+    value = number(name, value, least=least, unit=" um", reason=reason, error=error)
+    return number(name, value, most=GDS_EXTENT, unit=" um", reason="the largest coordinate a GDS file holds",
+                  error=error)
 
 
 def whole(name, value, least=None, reason="", error=ArgumentError):

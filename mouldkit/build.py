@@ -176,10 +176,12 @@ def write(made, root):
     Each file is written to a temporary name in its own folder, and the three are renamed only after all three
     were written. If a rename fails, the files that were there before are put back, so the folder never holds a
     mixed set, and the error is raised again. When they can't all be put back, none of the three is left, and
-    the earlier files that were moved aside stay under hidden names ending in .old. The process remembers which cell it wrote under each name into
-    each folder. Writing the same cell again is allowed, but a different cell under a name that it already
-    wrote there, or one that differs from a file there only in case, raises NameClash naming both. A later
-    process overwrites the files, because that is a rebuild.
+    the earlier files that were moved aside stay under hidden names ending in .old.
+
+    The process remembers which cell it wrote under each name into each folder. Writing the same cell again is
+    allowed, but a different cell under a name that it already wrote there, or one that differs from a file
+    there only in case, raises NameClash naming both. A later process overwrites the files, because that is a
+    rebuild.
 
     Returns nothing. Refuses (ArgumentError) a made object that lacks one of its parts, whose cell name is not
     an identifier or differs from its name, whose groups and pins are not plain JSON (NaN included), or whose

@@ -293,19 +293,30 @@ class Layout:
         return [tech.snap(-usable / 2 + k * TRACK_PITCH) for k in range(count)]
 
 
-def check_pitch(unit, pitch):
-    """Refuses (ArrayError) a unit below the kit's smallest MIM and a pitch that the plates and the top metals
-    can't keep.
+def check_unit(unit):
+    """The unit as a float, once the kit can draw a cap_cmim of that side.
 
-    unit: side of one cap_cmim in um, at least 1.14 with an area of at least 1.3 um2 (MIM.a, MIM.f), so 1.145 on
-    the grid.
+    unit: side of one cap_cmim in um, at least 1.14 with an area of at least 1.3 um2 (MIM.a, MIM.f), so 1.145
+    on the grid.
+
+    Refuses (ArrayError) any other value.
+    """
+    unit = arguments.length("unit", unit, error=ArrayError)
+    if unit < 1.14 or unit * unit < 1.3:
+        raise ArrayError(f"a {unit} um unit is below the kit's smallest MIM (MIM.a 1.14 um, MIM.f 1.3 um2)")
+    return unit
+
+
+def check_pitch(unit, pitch):
+    """Refuses (ArrayError) a unit that check_unit refuses and a pitch that the plates and the top metals can't
+    keep.
+
+    unit: side of one cap_cmim in um, as check_unit takes it.
     pitch: unit pitch in um, at least the larger of the Metal5 plate width plus M5.e and the TopMetal1 and
     TopMetal2 width plus space (4.0 um for a 2 um unit).
     """
-    unit = arguments.number("unit", unit, error=ArrayError)
-    pitch = arguments.number("pitch", pitch, error=ArrayError)
-    if unit < 1.14 or unit * unit < 1.3:
-        raise ArrayError(f"a {unit} um unit is below the kit's smallest MIM (MIM.a 1.14 um, MIM.f 1.3 um2)")
+    unit = check_unit(unit)
+    pitch = arguments.length("pitch", pitch, error=ArrayError)
     plate = unit + 2 * MIM_C
     least = max(plate + M5_E, TM1_A + TM1_B, TM2_A + TM2_B)
     if pitch < least - 1e-9:
@@ -334,10 +345,11 @@ def unit_pcell(unit):
 def array_pcells(unit=2.0, **_):
     """The PCells that array() asks for with this unit; the other arguments of array() are taken and ignored.
 
-    unit: side of one cap_cmim in um, a finite number. Returns a list of Pcell. Refuses (ArrayError) any other
-    unit.
+    unit: side of one cap_cmim in um, default 2.
+
+    Returns a list of Pcell. Refuses (ArrayError) what check_unit refuses.
     """
-    return [unit_pcell(arguments.number("unit", unit, above=0, unit=" um", error=ArrayError))]
+    return [unit_pcell(check_unit(unit))]
 
 
 def ring_positions(columns, rows):
@@ -383,8 +395,8 @@ def array(sizes, name=None, unit=2.0, pitch=4.0, rows=None, columns=None, cache=
     if name is not None:
         arguments.cell_name(name)
     sizes = check_sizes(sizes)
-    unit = tech.snap(arguments.number("unit", unit, unit=" um", error=ArrayError))
-    pitch = tech.snap(arguments.number("pitch", pitch, unit=" um", error=ArrayError))
+    unit = tech.snap(arguments.length("unit", unit, error=ArrayError))
+    pitch = tech.snap(arguments.length("pitch", pitch, error=ArrayError))
     check_pitch(unit, pitch)
     kinds = guard_rings.check_order(rings)
     if "well" in kinds:
@@ -638,7 +650,7 @@ def side_by_side(made, name, sides=("p", "n"), gap=10.0):
     if len(set(renamed)) != len(renamed):
         raise arguments.ArgumentError(f"sides {sides!r} give two ports of {made.name} one name, which would join "
                                       f"their nets")
-    gap = arguments.number("gap", gap, above=0, unit=" um")
+    gap = arguments.number("gap", gap, above=0, most=tech.GDS_EXTENT, unit=" um")
     source = arguments.call("mouldkit.caps.side_by_side", made=made.source or made.name, name=name, sides=sides,
                             gap=gap)
     cell = gdstk.Cell(name)

@@ -71,9 +71,10 @@ def check_common_centroid(rows):
 
     Returns the rows as a tuple in capitals. Refuses (PatternError) anything else, a single text among them.
     """
-    if isinstance(rows, (list, tuple)) and not all(isinstance(text, str) for text in rows):
+    rows = arguments.sequence("rows", rows, PatternError)
+    if not all(isinstance(text, str) for text in rows):
         raise PatternError(f"rows must be texts such as ('ABBA', 'BAAB'), not {rows!r}")
-    rows = tuple(text.upper() for text in arguments.sequence("rows", rows, PatternError))
+    rows = tuple(text.upper() for text in rows)
     if len(rows) != 2:
         raise PatternError(f"a common-centroid pair has two rows, not {len(rows)}")
     if len({len(text) for text in rows}) != 1 or not rows[0]:

@@ -126,8 +126,7 @@ def draw(cell, kind, hole, net, contacts=1, width=None, label=True):
     arguments.identifier("net", net, RingError)
     arguments.flag("label", label, RingError)
     least = tap_width(contacts)
-    width = least if width is None else tech.snap(arguments.number("width", width, above=0, unit=" um",
-                                                                   error=RingError))
+    width = least if width is None else tech.snap(arguments.length("width", width, error=RingError))
     if width < least - 1e-9:
         raise RingError(f"a ring {width} um wide can't hold {contacts} rows of contacts; it needs {least} um")
     x0, y0, x1, y1 = _floor(hole[0]), _floor(hole[1]), _ceil(hole[2]), _ceil(hole[3])
@@ -184,7 +183,7 @@ def check_order(kinds):
 def enclose(cell, kinds, nets, contacts=1, labels=None, width=None):
     """Draws each ring around all that the cell holds so far, innermost first.
 
-    cell: the gdstk.Cell drawn into, which must hold something already.
+    cell: the gdstk.Cell drawn into, which must hold shapes already; labels alone do not count.
     kinds: ring kinds from the inside out, as check_order takes them.
     nets: one net for each ring, SPICE identifiers.
     contacts: rows of contacts across each tap, at least 1, default 1.
@@ -195,8 +194,8 @@ def enclose(cell, kinds, nets, contacts=1, labels=None, width=None):
     Refuses (RingError) an empty cell, which has nothing to enclose, and each argument that is not as above.
     """
     arguments.instance("cell", cell, gdstk.Cell, error=RingError)
-    if cell.bounding_box() is None:
-        raise RingError(f"cell {cell.name} holds nothing, so enclose has nothing to draw its rings around")
+    if not (cell.polygons or cell.paths or any(reference.bounding_box() for reference in cell.references)):
+        raise RingError(f"cell {cell.name} holds no shapes, so enclose has nothing to draw its rings around")
     kinds = check_order(kinds)
     nets = list(arguments.sequence("nets", nets, RingError))
     for net in nets:

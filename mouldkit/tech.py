@@ -33,6 +33,7 @@ METAL_STACK = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
 VIA_STACK = (VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2)
 
 GRID = 0.005
+GDS_EXTENT = (2 ** 31 - 1) / 1000   # um, the largest coordinate of a GDS file at 1 nm
 SOURCE_DRAIN = 0.34  # Activ beyond the gate of a one-finger PCell
 
 # RULES USED BY THE ROUTER (um)

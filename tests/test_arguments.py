@@ -191,6 +191,7 @@ CASES = {
     "tracks zero": (lambda: caps.assign(caps.binary(2), 3, 3, 0), "tracks = 0 is below 1"),
     "pitch text": (lambda: caps.check_pitch(2.0, "4"), "pitch must be a number"),
     "plan unit NaN": (lambda: caps.array_pcells(unit=NAN), "unit must be a finite number"),
+    "plan unit just below": (lambda: caps.array_pcells(unit=1.135), "1.135 um unit is below the kit's smallest MIM"),
     "ring positions zero": (lambda: caps.ring_positions(0, 1), "columns = 0 is below 1"),
     "copies of no array": (lambda: caps.side_by_side(object(), "both"), "made must be a CapArray"),
     "copy under its own name": (lambda: caps.side_by_side(tiny_array("both"), "both"), "is the array's own"),
@@ -203,7 +204,7 @@ CASES = {
     "gap zero": (lambda: caps.side_by_side(tiny_array(), "both", gap=0), "gap = 0 um must be above 0"),
     # rings
     "enclose an empty cell": (lambda: rings.enclose(gdstk.Cell("empty"), ("substrate",), ["sub"]),
-                              "cell empty holds nothing"),
+                              "cell empty holds no shapes"),
     "enclose no cell": (lambda: rings.enclose("content", ("substrate",), ["sub"]), "cell must be a Cell"),
     "enclose nets text": (lambda: rings.enclose(filled_cell(), ("substrate",), "sub"), "nets must be a list"),
     "enclose net with a space": (lambda: rings.enclose(filled_cell(), ("substrate",), ["s b"]), "identifier"),
@@ -267,3 +268,29 @@ def test_garbled_capacitor_value_names_its_line(tmp_path):
 def test_every_error_is_an_argument_error():
     for module_error in (pairs.PatternError, caps.ArrayError, rings.RingError, build.NameClash):
         assert issubclass(module_error, ArgumentError) and issubclass(module_error, ValueError)
+
+
+@pytest.mark.parametrize("value, passed", [(2147483.0, True), (2147483.648, False), (1e308, False)])
+def test_length_that_no_gds_file_holds_is_refused(value, passed):
+    if passed:
+        assert arguments.length("width", value, 0.5) == value
+    else:
+        with pytest.raises(ArgumentError, match="width = .* um is above 2.14748e\\+06 um, the largest coordinate"):
+            arguments.length("width", value, 0.5)
+
+
+@pytest.mark.parametrize("call", [pair(width=1e308), pair(length=1e308), array(unit=1e308), array(pitch=1e308),
+                                  lambda: rings.guard_ring("well", 1e308, 1.0)],
+                         ids=["W", "L", "unit", "pitch", "ring width"])
+def test_huge_sizes_are_refused_by_name(call):
+    with pytest.raises(ArgumentError, match="is above"):
+        call()
+
+
+def test_cell_with_labels_only_is_not_enclosed():
+    cell = gdstk.Cell("labelled")
+    cell.add(gdstk.Label("x", (0, 0)))
+    with pytest.raises(rings.RingError, match="holds no shapes"):
+        rings.enclose(cell, ("substrate",), ["sub"])
+    cell.add(gdstk.Reference(filled_cell()))
+    assert rings.enclose(cell, ("substrate",), ["sub"])

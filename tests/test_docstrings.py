@@ -11,8 +11,8 @@ MODULES = [arguments, build, caps, groups, mirrors, pairs, pcells, rings, rows, 
 DOCUMENTED = [pairs.interdigitated, pairs.common_centroid, pairs.single, mirrors.current_mirror, caps.array,
               caps.side_by_side, rings.guard_ring, rings.enclose, rings.draw, build.write, pcells.PcellCache,
               rows.Builder, rows.ring_plan, rings.tap_width, rings.check_order, caps.binary, caps.check_sizes,
-              caps.core_shape, caps.assign, caps.check_pitch, mirrors.unit_counts, pairs.check_interdigitated,
-              pairs.check_common_centroid, wiring.capacitors, wiring.imbalance]
+              caps.core_shape, caps.assign, caps.check_unit, caps.check_pitch, mirrors.unit_counts,
+              pairs.check_interdigitated, pairs.check_common_centroid, wiring.capacitors, wiring.imbalance]
 
 
 def public(module):
