@@ -46,6 +46,7 @@ ADC_SIDE = dict(caps.binary(9), ca=400)
 
 def adc_size(root="build/cap_array_adc"):
     """Builds and writes both sides of the converter's DAC array at full size under root; returns the CapArray."""
+    root = arguments.path("root", root)
     cache = PcellCache(folder=str(Path("build", "pcells")))
     side = caps.array(ADC_SIDE, name="cap_array_adc_side", cache=cache)
     made = caps.side_by_side(side, "cap_array_adc")

@@ -118,9 +118,12 @@ def check_sizes(sizes):
     sizes = arguments.mapping("sizes", sizes, ArrayError)
     if not sizes:
         raise ArrayError("sizes {} hold no group, and an array needs at least one group")
+    folded = [str(net).casefold() for net in sizes]
+    if len(set(folded)) != len(folded):
+        raise ArrayError(f"sizes {sizes} name groups that differ only in case, which SPICE takes for one net")
     for net, count in sizes.items():
         if (not isinstance(net, str) or not arguments.IDENTIFIER.fullmatch(net)
-                or net in (TOP, SHIELD, "sub", DUMMY, SPARE)):
+                or net.casefold() in (TOP, SHIELD, "sub", DUMMY, SPARE)):
             raise ArrayError(f"group name {net!r} must be one word, a SPICE identifier, and not {TOP}, {SHIELD}, "
                              f"sub, {DUMMY} or {SPARE}")
         if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 1:
@@ -337,8 +340,8 @@ def check_vias(unit_cell, unit):
 
 
 def unit_pcell(unit):
-    """The cmim PCell of one unit of the given side in um."""
-    size = tech.microns(unit)
+    """The cmim PCell of one unit of the given side in um; refuses (ArrayError) what check_unit refuses."""
+    size = tech.microns(check_unit(unit))
     return Pcell.of("cmim", w=size, l=size)
 
 
@@ -349,7 +352,7 @@ def array_pcells(unit=2.0, **_):
 
     Returns a list of Pcell. Refuses (ArrayError) what check_unit refuses.
     """
-    return [unit_pcell(check_unit(unit))]
+    return [unit_pcell(unit)]
 
 
 def ring_positions(columns, rows):
@@ -636,17 +639,18 @@ def side_by_side(made, name, sides=("p", "n"), gap=10.0):
     """
     arguments.instance("made", made, CapArray)
     arguments.cell_name(name)
-    if name == made.name:
+    if name.casefold() == made.name.casefold():
         raise arguments.ArgumentError(f"name {name!r} is the array's own, and one library can't hold two cells "
                                       f"of one name")
     sides = arguments.sequence("sides", sides)
-    if not sides or len(set(sides)) != len(sides):
+    if not sides or len({str(side).casefold() for side in sides}) != len(sides):
         raise arguments.ArgumentError(f"sides {sides!r} must name each copy once")
     for side in sides:
         if not isinstance(side, str):
             raise arguments.ArgumentError(f"sides must be texts such as 'p', not {side!r}")
         arguments.identifier("sides", f"{TOP}_{side}")
-    renamed = [f"{port}_{side}" for side in sides for port in made.ports if port not in guard_rings.NETS.values()]
+    renamed = [f"{port}_{side}".casefold() for side in sides for port in made.ports
+               if port not in guard_rings.NETS.values()]
     if len(set(renamed)) != len(renamed):
         raise arguments.ArgumentError(f"sides {sides!r} give two ports of {made.name} one name, which would join "
                                       f"their nets")

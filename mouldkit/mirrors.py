@@ -28,6 +28,7 @@ class Mirror(engine.MosCell):
 
 def output_nets(count):
     """Drain nets of count outputs, out1 first."""
+    count = arguments.whole("count", count, 0, error=PatternError)
     return [f"out{k}" for k in range(1, count + 1)]
 
 
@@ -63,7 +64,20 @@ def pattern(counts):
     The right half is built from the centre out: the reference's units first, then the outputs dealt by
     share, each to the output furthest behind. The left half is its mirror image, so every role's
     centroid is the row's centre.
+
+    counts: units of the reference and of each output, as unit_counts gives them; only the reference's count may
+    be odd.
+
+    Returns the row as text, R for the reference and A, B, C ... for the outputs. Refuses (PatternError) other
+    counts.
     """
+    counts = arguments.sequence("counts", counts, PatternError)
+    if not 2 <= len(counts) <= len(ROLE_LETTERS) + 1:
+        raise PatternError(f"counts {counts} must hold the reference's and 1 to {len(ROLE_LETTERS)} outputs'")
+    for count in counts:
+        arguments.whole("counts", count, 1, error=PatternError)
+    if any(count % 2 for count in counts[1:]):
+        raise PatternError(f"counts {counts} give an output an odd count, which no mirror-symmetric row holds")
     letters = [REFERENCE] + list(ROLE_LETTERS[:len(counts) - 1])
     half = {letter: count // 2 for letter, count in zip(letters, counts)}
     right = [REFERENCE] * half[REFERENCE]

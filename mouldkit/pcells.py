@@ -31,7 +31,15 @@ class Pcell:
 
     @classmethod
     def of(cls, name, **params):
-        """The parameter set of PCell name, such as Pcell.of("nmos", w="1u", l="0.5u", ng="1")."""
+        """The parameter set of PCell name, such as Pcell.of("nmos", w="1u", l="0.5u", ng="1").
+
+        name: the PCell's name in SG13_dev, text.
+        params: its parameters, each written as text.
+
+        Refuses (ArgumentError) a name that is not text.
+        """
+        if not isinstance(name, str) or not name:
+            raise arguments.ArgumentError(f"name must be the text of a PCell name, not {name!r}")
         return cls(name, tuple(sorted((key, str(value)) for key, value in params.items())))
 
     @property
@@ -126,8 +134,10 @@ class PcellCache:
 
         Raises PcellError, before klayout runs, when klayout is not on PATH or the kit's PCell library is not in
         the klayout folder, and after it when klayout fails, times out or leaves a cell that is missing, empty
-        or has a shape of no area.
+        or has a shape of no area. Refuses (ArgumentError) pcells that is not a list or tuple of Pcell.
         """
+        for pcell in arguments.sequence("pcells", pcells):
+            arguments.instance("pcells", pcell, Pcell)
         missing = sorted({pcell for pcell in pcells if not self.path(pcell).exists()}, key=lambda p: p.cell_name)
         if not missing:
             return []
@@ -172,6 +182,7 @@ class PcellCache:
 
     def cell(self, pcell):
         """The made cell of one Pcell, read from its file; raises PcellError when it was not made."""
+        arguments.instance("pcell", pcell, Pcell)
         path = self.path(pcell)
         if not path.exists():
             raise PcellError(f"{pcell.name} {dict(pcell.params)} was not made; call make() with every device first")

@@ -6,7 +6,7 @@ import pytest
 
 from mouldkit import arguments, build, caps, mirrors, pairs, rings, rows, wiring
 from mouldkit.arguments import ArgumentError
-from mouldkit.pcells import PcellCache
+from mouldkit.pcells import Pcell, PcellCache
 
 NAN, INF = math.nan, math.inf
 
@@ -168,6 +168,10 @@ CASES = {
     "mirror plan dummies": (lambda: mirrors.mirror_pcells("lv_nmos", 2.0, 2.0, dummies="1"),
                             "dummies must be a whole number"),
     "unit counts text": (lambda: mirrors.unit_counts("11", 2), "ratios must be a list or a tuple"),
+    "pattern with an odd output": (lambda: mirrors.pattern([2, 3]), "give an output an odd count"),
+    "pattern without outputs": (lambda: mirrors.pattern([2]), "1 to 8 outputs"),
+    "pattern count zero": (lambda: mirrors.pattern([2, 0]), "counts = 0 is below 1"),
+    "output nets negative": (lambda: mirrors.output_nets(-1), "count = -1 is below 0"),
     # capacitor arrays
     "sizes list": (array(sizes=[1, 2, 4]), "sizes must be a dict, not \\[1, 2, 4\\]"),
     "sizes pairs": (array(sizes=[("c0", 1)]), "sizes must be a dict"),
@@ -175,6 +179,8 @@ CASES = {
     "size float": (array(sizes={"c0": 2.0}), "whole number"),
     "group leading digit": (array(sizes={"1c": 1}), "group name '1c' must be one word, a SPICE identifier"),
     "group slash": (array(sizes={"c/0": 1}), "group name 'c/0'"),
+    "groups apart only in case": (array(sizes={"c0": 1, "C0": 2}), "differ only in case"),
+    "group TOP": (array(sizes={"TOP": 1}), "group name 'TOP' must be one word"),
     "unit NaN": (array(unit=NAN), "unit must be a finite number"),
     "unit text": (array(unit="2"), "unit must be a number, not '2'"),
     "unit just below": (array(unit=1.135), "1.135 um unit is below the kit's smallest MIM"),
@@ -195,6 +201,10 @@ CASES = {
     "ring positions zero": (lambda: caps.ring_positions(0, 1), "columns = 0 is below 1"),
     "copies of no array": (lambda: caps.side_by_side(object(), "both"), "made must be a CapArray"),
     "copy under its own name": (lambda: caps.side_by_side(tiny_array("both"), "both"), "is the array's own"),
+    "copy under its own name in capitals": (lambda: caps.side_by_side(tiny_array("both"), "BOTH"),
+                                            "is the array's own"),
+    "sides apart only in case": (lambda: caps.side_by_side(tiny_array(), "both", sides=("p", "P")),
+                                 "each copy once"),
     "one side twice": (lambda: caps.side_by_side(tiny_array(), "both", sides=("p", "p")), "each copy once"),
     "sides text": (lambda: caps.side_by_side(tiny_array(), "both", sides="pn"), "sides must be a list"),
     "side number": (lambda: caps.side_by_side(tiny_array(), "both", sides=(1, 2)), "sides must be texts"),
@@ -240,6 +250,10 @@ CASES = {
     "cache folder None": (lambda: PcellCache(None), "folder must be a path"),
     "cache program number": (lambda: PcellCache("pcells", klayout=5), "klayout must be a path"),
     "netlist None": (lambda: wiring.net_capacitance(None), "path must be a path"),
+    "make from text": (lambda: PcellCache("pcells").make("nmos"), "pcells must be a list or a tuple"),
+    "make from names": (lambda: PcellCache("pcells").make(["nmos"]), "pcells must be a Pcell"),
+    "cell of a name": (lambda: PcellCache("pcells").cell("nmos"), "pcell must be a Pcell"),
+    "PCell without a name": (lambda: Pcell.of(None, w="1u"), "name must be the text of a PCell name"),
     "totals list": (lambda: wiring.imbalance([("d1", 1.0)], "d1", "d2"), "totals must be a dict"),
 }
 
