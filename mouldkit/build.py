@@ -56,9 +56,11 @@ def adc_size(root="build/cap_array_adc"):
 
 
 # WRITING
-# Cells this process wrote, by folder and name: (fingerprint, name, source). SPICE does not tell case apart,
-# so the keys hold names in lower case.
+# What this process wrote, by folder and name in lower case, because SPICE does not tell case apart. WRITTEN
+# holds (fingerprint, name, source) of each top cell and DRAWN (digest, name, source) of every cell in its GDS
+# file, so that a sub-cell can't take a name that another cell already has in the folder.
 WRITTEN = {}
+DRAWN = {}
 
 
 class NameClash(arguments.ArgumentError):
@@ -96,20 +98,28 @@ def group_text(made):
     return matched.dumps(made.name, made.groups, made.pins)
 
 
-def library_digest(library):
-    """Digest of the polygons, labels and references of every cell in the library, in the order of their names."""
-    digest = hashlib.sha256()
-    for cell in sorted(library.cells, key=lambda cell: cell.name):
-        digest.update(cell.name.encode())
-        for polygon in cell.polygons + [shape for path in cell.paths for shape in path.to_polygons()]:
-            digest.update(f"{polygon.layer}/{polygon.datatype}".encode() + polygon.points.tobytes())
-        for label in cell.labels:
-            digest.update(repr((label.text, label.layer, label.texttype, tuple(label.origin))).encode())
-        for reference in cell.references:
-            target = reference.cell.name if isinstance(reference.cell, gdstk.Cell) else str(reference.cell)
-            digest.update(repr((target, tuple(reference.origin), reference.rotation, reference.magnification,
-                                reference.x_reflection)).encode())
-    return digest.hexdigest()
+def cell_digests(library):
+    """{cell name: digest of the cell's polygons, labels and references and of every cell below it}."""
+    cells = {cell.name: cell for cell in library.cells}
+    found = {}
+
+    def digest(name):
+        if name not in found:
+            cell = cells[name]
+            text = hashlib.sha256(name.encode())
+            for polygon in cell.polygons + [shape for path in cell.paths for shape in path.to_polygons()]:
+                text.update(f"{polygon.layer}/{polygon.datatype}".encode() + polygon.points.tobytes())
+            for label in cell.labels:
+                text.update(repr((label.text, label.layer, label.texttype, tuple(label.origin))).encode())
+            for reference in cell.references:
+                target = reference.cell.name if isinstance(reference.cell, gdstk.Cell) else str(reference.cell)
+                text.update(repr((target, tuple(reference.origin), reference.rotation, reference.magnification,
+                                  reference.x_reflection)).encode())
+                text.update(digest(target).encode() if target in cells else b"")
+            found[name] = text.hexdigest()
+        return found[name]
+
+    return {name: digest(name) for name in cells}
 
 
 def spare_path(target, suffix):
@@ -181,7 +191,8 @@ def write(made, root):
 
     The process remembers which cell it wrote under each name into each folder. Writing the same cell again is
     allowed, but a different cell under a name that it already wrote there, or one that differs from a file
-    there only in case, raises NameClash naming both. A later process overwrites the files, because that is a
+    there only in case, raises NameClash naming both. So does a sub-cell in the GDS file whose name an earlier
+    cell in that folder took with other shapes. A later process overwrites the files, because that is a
     rebuild.
 
     Returns nothing. Refuses (ArgumentError) a made object that lacks one of its parts, whose cell name is not
@@ -199,14 +210,20 @@ def write(made, root):
     if len(set(names)) != len(names):
         twice = sorted({cell for cell in names if names.count(cell) > 1})
         raise arguments.ArgumentError(f"the library of {name} holds two cells named {', '.join(twice)}")
-    key = (str(root.resolve()), name.casefold())
-    fingerprint = hashlib.sha256("\0".join([source, made.spice, groups, library_digest(library)]).encode()).hexdigest()
+    resolved = str(root.resolve())
+    digests = cell_digests(library)
+    fingerprint = hashlib.sha256("\0".join([source, made.spice, groups, digests[name]]).encode()).hexdigest()
 
     # NAME CHECKS
-    earlier = WRITTEN.get(key)
+    earlier = WRITTEN.get((resolved, name.casefold()))
     if earlier is not None and earlier[0] != fingerprint:
         raise NameClash(f"cell name {name} in {root} is taken: this process wrote {earlier[1]} there from "
                         f"{earlier[2]}, and {source} is a different cell")
+    for cell, digest in digests.items():
+        earlier = DRAWN.get((resolved, cell.casefold()))
+        if earlier is not None and earlier[0] != digest:
+            raise NameClash(f"cell name {cell} in {root} is taken: this process wrote {earlier[1]} there in the "
+                            f"layout of {earlier[2]}, and {source} holds a different cell under that name")
     for target in targets:
         if target.is_dir():
             raise IsADirectoryError(f"{target} is a folder, so {name} is not written")
@@ -235,7 +252,9 @@ def write(made, root):
             except OSError:
                 pass
         raise
-    WRITTEN[key] = (fingerprint, name, source)
+    WRITTEN[resolved, name.casefold()] = (fingerprint, name, source)
+    for cell, digest in digests.items():
+        DRAWN[resolved, cell.casefold()] = (digest, cell, source)
 
 
 # PCells that each generator asks for, so that one klayout run makes all of them

@@ -136,6 +136,7 @@ def test_names_that_differ_only_in_case_fail(cache, tmp_path, monkeypatch):
 
     # a later process knows nothing of the first write, but still sees the file
     monkeypatch.setattr(build, "WRITTEN", {})
+    monkeypatch.setattr(build, "DRAWN", {})
     with pytest.raises(build.NameClash, match="only in case"):
         build.write(upper, tmp_path)
     assert not (tmp_path / "spice" / "PAIR_CASE.spice").exists()
@@ -144,6 +145,7 @@ def test_names_that_differ_only_in_case_fail(cache, tmp_path, monkeypatch):
 def test_later_process_overwrites_as_a_rebuild(cache, tmp_path, monkeypatch):
     build.write(pairs.interdigitated("lv_nmos", 1.0, 0.5, name="pair_rebuilt", cache=cache), tmp_path)
     monkeypatch.setattr(build, "WRITTEN", {})
+    monkeypatch.setattr(build, "DRAWN", {})
     wide = pairs.interdigitated("lv_nmos", 1.5, 0.5, name="pair_rebuilt", cache=cache)
     build.write(wide, tmp_path)
     assert (tmp_path / "spice" / "pair_rebuilt.spice").read_text() == wide.spice
@@ -156,3 +158,14 @@ def test_cell_whose_geometry_differs_under_one_source_fails(cache, tmp_path):
     moved.cell.add(gdstk.rectangle((0, 0), (0.2, 0.2), layer=8))
     with pytest.raises(build.NameClash):
         build.write(moved, tmp_path)
+
+
+def test_sub_cell_under_the_name_of_another_cell_fails(cache, tmp_path):
+    small = caps.array(caps.binary(2), name="cap_inner", cache=cache)
+    build.write(small, tmp_path)
+    other = caps.array({"c0": 1, "c1": 3}, name="cap_inner", cache=cache)
+    with pytest.raises(build.NameClash, match="holds a different cell under that name") as error:
+        build.write(caps.side_by_side(other, "cap_both"), tmp_path)
+    assert small.source in str(error.value)
+    assert not (tmp_path / "gds" / "cap_both.gds").exists()
+    build.write(caps.side_by_side(small, "cap_both"), tmp_path)

@@ -24,8 +24,13 @@ def contents(root):
 @pytest.fixture
 def later_process(monkeypatch):
     """Call it to forget what this process wrote, as a new run of the build would."""
+    def forget():
+        build.WRITTEN.clear()
+        build.DRAWN.clear()
+
     monkeypatch.setattr(build, "WRITTEN", {})
-    return build.WRITTEN.clear
+    monkeypatch.setattr(build, "DRAWN", {})
+    return forget
 
 
 # WHOLE WRITES
