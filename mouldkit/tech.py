@@ -1,3 +1,4 @@
+"""The kit's layers, the rules that the router and the rings draw to, and the MOS devices the generators take."""
 from dataclasses import dataclass
 
 # LAYERS (GDS layer, datatype)
@@ -32,6 +33,7 @@ METAL_STACK = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
 VIA_STACK = (VIA1, VIA2, VIA3, VIA4, TOPVIA1, TOPVIA2)
 
 GRID = 0.005
+GDS_EXTENT = (2 ** 31 - 1) / 1000   # um, the largest coordinate of a GDS file at 1 nm
 SOURCE_DRAIN = 0.34  # Activ beyond the gate of a one-finger PCell
 
 # RULES USED BY THE ROUTER (um)
@@ -82,6 +84,7 @@ WIDE_SPACING = {
 
 @dataclass(frozen=True)
 class Device:
+    """What the generators need of one kit MOS device: its PCells, model, well and oxide, and its limits."""
     pcell: str
     model: str
     tap: str          # PCell of the body tap
@@ -100,9 +103,16 @@ DEVICES = {
 
 
 def snap(value):
+    """Value in um on the 0.005 um grid."""
     return round(round(value / GRID) * GRID, 6)
 
 
 def microns(value):
     """Parameter string as the kit's PCells and netlists take it (1.25 -> '1.25u')."""
     return f"{snap(value):g}u"
+
+
+def tag(value):
+    """Number as a cell name carries it, on the grid and without a point (1.25 -> '1p25', 10.0 -> '10')."""
+    text = f"{snap(value):.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p").replace("-", "m")
