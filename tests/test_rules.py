@@ -12,9 +12,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from mouldkit import build, caps, mirrors, pairs, tech
+from mouldkit import build, caps, mirrors, pairs, rings, tech
+from mouldkit.groups import MatchedGroup
 from mouldkit.pcells import PcellCache
-from mouldkit.rules import caparray, layout, mirror, run
+from mouldkit.rules import caparray, layout, mirror, pair, run
 from mouldkit.rules.pair import sizes as pair_sizes
 from mouldkit.rules.pair import symmetry
 from report_lines import parse_lines
@@ -100,6 +101,21 @@ class Copy:
         assert len(found) == len(wanted)
         return [reference for _, _, reference in sorted(found, key=lambda entry: entry[:2])]
 
+    def centre(self, reference):
+        x, y = reference.get_labels(depth=0, layer=UNIT_LABEL[0], texttype=UNIT_LABEL[1])[0].origin
+        return f"({x:.4f}, {y:.4f})"
+
+    def delete(self, role, indices, listed=False):
+        """Removes the units of one role at the given places of the units() order, and from the group file too
+        when listed is set."""
+        references = self.units(role)
+        places = {index % len(references) for index in indices}
+        self.remove([references[index] for index in places])
+        if listed:
+            points = sorted(self.group["units"][role], key=lambda point: (point[1], point[0]))
+            self.group["units"][role] = [point for index, point in enumerate(points) if index not in places]
+        return [self.centre(references[index]) for index in sorted(places)]
+
     def move(self, references, dx, dy):
         for reference in references:
             reference.origin = (reference.origin[0] + dx, reference.origin[1] + dy)
@@ -113,7 +129,8 @@ class Copy:
         return labels[0]
 
     def ring(self, kind):
-        return next(ring for ring in self.pair.rings if ring.kind == kind)
+        drawn = getattr(self.pair, "rings", None) or [self.pair.ring]
+        return next(ring for ring in drawn if ring.kind == kind)
 
     def open_ring(self, kind, side):
         ring = self.ring(kind)
@@ -177,9 +194,9 @@ def test_every_built_cell_passes(made, tmp_path):
         checks = [line.check for line in report.lines if line.cell == name]
         rings = [f"{kind} ring" for kind in pair.groups[0].rings]
         if pair.groups[0].kind == "differential pair":
-            assert checks == ["devices", "sizes", "centroid", "symmetry", "ends"] + rings
+            assert checks == ["devices", "units", "sizes", "centroid", "symmetry", "ends"] + rings
         elif pair.groups[0].kind == "current mirror":
-            assert checks == ["devices", "sizes", "centroid", "ends"] + rings
+            assert checks == ["devices", "units", "sizes", "centroid", "ends"] + rings
         elif pair.groups[0].kind == "capacitor array":
             assert checks == ["units", "sizes", "grid", "centroid", "dummy ring", "shield"] + rings
         else:
@@ -335,6 +352,108 @@ def test_first_and_last_rows_must_be_whole_dummies(copy, row):
     assert re.search(r"not a dummy: [AB] at", line.text)
 
 
+# The outer rows of pair_cc_nmos_lv are dummies 0 to 5 and 10 to 15, and the second row's ends are dummies 6 and 7.
+@pytest.mark.parametrize("index, shape, words", [
+    (0, "5, 6, 6, 6", "no device in the outer dummy rows at {where} in row 1"),
+    (2, "5, 6, 6, 6", "empty position at {where} in row 1"),
+    (12, "6, 6, 6, 5", "empty position at {where} in row 4"),
+    (15, "6, 6, 6, 5", "no device in the outer dummy rows at {where} in row 4"),
+    (6, "6, 5, 6, 6", "not a dummy: A at {where} in row 2"),
+])
+def test_dummy_missing_from_an_array_fails(copy, index, shape, words):
+    cell = copy("pair_cc_nmos_lv")
+    row_end = cell.centre(cell.units("A")[0])
+    where, = cell.delete("dummy", [index])
+    line = assert_fails(cell.judge(), "ends", f"4 rows of {shape} devices")
+    assert words.format(where=row_end if "not a dummy" in words else where) in line.text, line
+
+
+# pair_id_nmos_hv has two dummies at each end, so losing either leaves the row's ends unequal, and losing the
+# inner one also leaves an empty position beside the A unit at the row end.
+@pytest.mark.parametrize("index, counts, empty", [
+    (0, (1, 2), False), (1, (1, 2), True), (-2, (2, 1), True), (-1, (2, 1), False)])
+def test_dummy_missing_from_a_double_end_fails(copy, index, counts, empty):
+    cell = copy("pair_id_nmos_hv")
+    where, = cell.delete("dummy", [index])
+    report = cell.judge()
+    assert report.only("units").passed is False
+    line = assert_fails(report, "ends", "1 row of 7 devices")
+    left, right = counts
+    assert f"row 1 ends in {left} dumm{'y' if left == 1 else 'ies'} on the left and {right} on the right" in line.text
+    assert (f"empty position at {where} in row 1" in line.text) is empty, line
+
+
+# The dummy at the right end moves sideways, so its space to its neighbour is off the row's pitch by the step.
+@pytest.mark.parametrize("dx, passed", [(0.005, True), (0.006, False), (-0.005, True), (-0.006, False)])
+def test_pitch_limit_is_one_grid_step(copy, dx, passed):
+    cell = copy("pair_id_nmos_lv")
+    cell.move([cell.units("dummy")[-1]], dx, 0.0)
+    report = cell.judge()
+    assert report.only("sizes").passed
+    line = report.only("ends")
+    assert line.passed is passed, line
+    if not passed:
+        assert "off the 1.3950 um pitch: dummy at" in line.text
+        assert f"{1.395 + dx:.4f} um from its neighbour" in line.text
+
+
+def row(*entries, y=0):
+    """Synthetic devices of one row from (x, role) pairs, x in um."""
+    return {role: [layout.Transistor("nmos", role, frozenset(), None, (Fraction(str(x)), Fraction(y)), (1, 1))
+                   for x, other in entries if other == role] for role in ("A", "B", "dummy")}
+
+
+def joined(*rows):
+    return {role: [t for part in rows for t in part[role]] for role in ("A", "B", "dummy")}
+
+
+# In a row of three the spacings 1 and 2 um tie, so the smaller one is the pitch. The empty position is found on
+# either side.
+@pytest.mark.parametrize("xs, empty", [((0, 1, 2, 4, 5), "(3.0000, 0.0000)"), ((0, 1, 3, 4, 5), "(2.0000, 0.0000)"),
+                                       ((0, 1, 3), "(2.0000, 0.0000)"), ((0, 2, 3), "(1.0000, 0.0000)")])
+def test_empty_position_is_found_either_side(xs, empty):
+    roles = ["dummy", "A", "B", "A", "dummy"] if len(xs) == 5 else ["dummy", "A", "dummy"]
+    line = pair.ends(row(*zip(xs, roles)))
+    assert not line.passed
+    assert f"on a 1.0000 um pitch, empty position at {empty} in row 1" in line.text, line
+
+
+@pytest.mark.parametrize("xs, where", [((0, 1, 1, 2), "B at (1.0000, 0.0000)"),
+                                       ((0, 0, 0, 0), "B at (0.0000, 0.0000)")])
+def test_devices_on_one_position_fail(xs, where):
+    line = pair.ends(row(*zip(xs, ["dummy", "A", "B", "dummy"])))
+    assert not line.passed
+    assert f"on the position of its neighbour: {where} in row 1" in line.text, line
+
+
+@pytest.mark.parametrize("left, right", [(2, 1), (1, 2)])
+def test_unequal_end_dummies_fail_in_either_order(left, right):
+    roles = ["dummy"] * left + ["A", "B", "B", "A"] + ["dummy"] * right
+    line = pair.ends(row(*enumerate(roles)))
+    assert not line.passed
+    assert f"ends in {left} dumm{'y' if left == 1 else 'ies'} on the left and {right} on the right" in line.text
+
+
+@pytest.mark.parametrize("step, passed", [("0.005", True), ("0.006", False), ("-0.005", True), ("-0.006", False)])
+def test_synthetic_pitch_limit_is_one_grid_step(step, passed):
+    xs = [0, 1, 2, 3, 4, 5 + float(step)]
+    line = pair.ends(row(*zip(xs, ["dummy", "A", "B", "B", "A", "dummy"])))
+    assert line.passed is passed, line
+
+
+# A device of an inner row beyond the outer rows' last column leaves both outer rows short of that column.
+@pytest.mark.parametrize("extra", [-1, 6])
+def test_outer_rows_must_hold_every_column(extra):
+    outer = ["dummy"] * 6
+    inner = ["dummy", "A", "B", "B", "A", "dummy"]
+    members = joined(row(*enumerate(outer), y=0), row(*enumerate(inner), y=1), row(*enumerate(inner[::-1]), y=2),
+                     row(*enumerate(outer), y=3), row((extra, "dummy"), y=1))
+    line = pair.ends(members)
+    assert not line.passed
+    assert f"no device in the outer dummy rows at ({extra:.4f}, 0.0000) in row 1; ({extra:.4f}, 3.0000) in row 4" \
+        in line.text, line
+
+
 # RINGS
 @pytest.mark.parametrize("name, side", [
     ("pair_id_nmos_lv", "right"),
@@ -444,6 +563,135 @@ def test_guarded_device_needs_one_role_with_three_nets(copy):
     assert_fails(cell.judge(), "devices", "exactly one role M")
 
 
+# BARE RINGS
+def bare(kind, root):
+    return Copy(rings.guard_ring(kind, 3.0, 2.0), root)
+
+
+@pytest.mark.parametrize("kind, net", [("substrate", "sub"), ("well", "well")])
+def test_whole_bare_ring_passes(tmp_path, kind, net):
+    report = bare(kind, tmp_path).judge()
+    assert report.status == 0 and report.verdict == "PASS"
+    assert [(line.cell, line.group, line.check) for line in report.lines] == [
+        (f"guard_ring_{kind}", "ring", "tap"), (f"guard_ring_{kind}", "ring", f"{kind} ring")]
+    assert report.only("tap").text == f"net {net} is drawn in one piece"
+
+
+@pytest.mark.parametrize("kind", ["substrate", "well"])
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_bare_ring_without_a_side_fails(tmp_path, kind, side):
+    cell = bare(kind, tmp_path)
+    cell.open_ring(kind, side)
+    assert_fails(cell.judge(), f"{kind} ring", f"group ring is not inside a closed {kind} ring: no hole")
+
+
+@pytest.mark.parametrize("kind", ["substrate", "well"])
+@pytest.mark.parametrize("side, gap, passed", [("left", 0.0, True), ("left", 0.005, False), ("right", 0.005, False)])
+def test_bare_ring_with_a_gap_of_one_grid_step(tmp_path, kind, side, gap, passed):
+    cell = bare(kind, tmp_path)
+    cell.slit_ring(kind, side, gap)
+    line = cell.judge().only(f"{kind} ring")
+    assert line.passed is passed, line
+    if not passed:
+        assert f"not inside a closed {kind} ring" in line.text
+
+
+# The group's hole grows past the ring's inner edge by one grid step on one side.
+@pytest.mark.parametrize("kind", ["substrate", "well"])
+@pytest.mark.parametrize("side, step", [(0, -0.005), (1, -0.005), (2, 0.005), (3, 0.005)])
+def test_hole_past_the_inner_edge_fails(tmp_path, kind, side, step):
+    cell = bare(kind, tmp_path)
+    cell.group["hole"][side] = round(cell.group["hole"][side] + step, 6)
+    assert_fails(cell.judge(), f"{kind} ring", f"not inside a closed {kind} ring")
+
+
+@pytest.mark.parametrize("kind", ["substrate", "well"])
+def test_hole_inside_the_inner_edge_passes(tmp_path, kind):
+    cell = bare(kind, tmp_path)
+    x0, y0, x1, y1 = cell.group["hole"]
+    cell.group["hole"] = [x0 + 1, y0 + 0.5, x1 - 1, y1 - 0.5]
+    assert cell.judge().status == 0
+
+
+@pytest.mark.parametrize("kind", ["substrate", "well"])
+def test_bare_ring_without_its_hole_fails(tmp_path, kind):
+    cell = bare(kind, tmp_path)
+    cell.group.pop("hole")
+    report = cell.judge()
+    assert_fails(report, "tap", "gives no hole")
+    assert_fails(report, f"{kind} ring", "not judged")
+
+
+@pytest.mark.parametrize("kind, net", [("substrate", "sub"), ("well", "well")])
+def test_bare_ring_without_its_net_label_fails(tmp_path, kind, net):
+    cell = bare(kind, tmp_path)
+    cell.top.remove(cell.label(net))
+    report = cell.judge()
+    assert_fails(report, "tap", f"the tap net not in the layout: {net}")
+    assert_fails(report, f"{kind} ring", f"but that ring is not on net {net}")
+
+
+# The label moves to a Metal1 square of its own outside the ring, so the net exists in one piece but not on the tap.
+@pytest.mark.parametrize("kind, net", [("substrate", "sub"), ("well", "well")])
+def test_bare_ring_on_another_net_fails(tmp_path, kind, net):
+    cell = bare(kind, tmp_path)
+    cell.top.add(gdstk.rectangle((10, 10), (11, 11), layer=tech.METAL1[0], datatype=tech.METAL1[1]))
+    cell.label(net).origin = (10.5, 10.5)
+    report = cell.judge()
+    assert report.only("tap").passed
+    assert_fails(report, f"{kind} ring", f"but that ring is not on net {net}")
+
+
+# Without its contacts the ring's Metal1 and its label are apart from the tap diffusion.
+@pytest.mark.parametrize("kind, net", [("substrate", "sub"), ("well", "well")])
+def test_bare_ring_without_contacts_fails(tmp_path, kind, net):
+    cell = bare(kind, tmp_path)
+    cell.top.remove(*[p for p in cell.top.polygons if (p.layer, p.datatype) == tech.CONT])
+    report = cell.judge()
+    assert report.only("tap").passed
+    assert_fails(report, f"{kind} ring", f"but that ring is not on net {net}")
+
+
+@pytest.mark.parametrize("kind, net", [("substrate", "sub"), ("well", "well")])
+def test_bare_ring_net_in_two_pieces_fails(tmp_path, kind, net):
+    cell = bare(kind, tmp_path)
+    cell.top.add(gdstk.rectangle((10, 10), (11, 11), layer=tech.METAL1[0], datatype=tech.METAL1[1]),
+                 gdstk.Label(net, (10.5, 10.5), layer=tech.METAL1[0], texttype=tech.TEXT))
+    report = cell.judge()
+    assert_fails(report, "tap", f"the tap net drawn in separate pieces: {net} (2 pieces)")
+    assert report.only(f"{kind} ring").passed
+
+
+def test_bare_well_ring_over_a_cut_nwell_fails(tmp_path):
+    cell = bare("well", tmp_path)
+    cell.cut_nwell()
+    assert_fails(cell.judge(), "well ring", "the NWell under the n+ tap ring does not cover the group's hole")
+
+
+def test_bare_well_ring_without_nwell_fails(tmp_path):
+    cell = bare("well", tmp_path)
+    cell.top.remove(*[p for p in cell.top.polygons if (p.layer, p.datatype) == tech.NWELL])
+    assert_fails(cell.judge(), "well ring", "not inside a closed well ring: no hole")
+
+
+@pytest.mark.parametrize("kind, other", [("substrate", "well"), ("well", "substrate")])
+def test_bare_ring_of_the_other_kind_fails(tmp_path, kind, other):
+    cell = bare(kind, tmp_path)
+    cell.group["rings"] = [other]
+    assert_fails(cell.judge(), f"{other} ring", f"not inside a closed {other} ring")
+
+
+@pytest.mark.parametrize("change, check, words", [
+    (lambda group: group.update(rings=[]), "rings", "names no ring"),
+    (lambda group: group["roles"].update(ring={"drain": "sub"}), "tap", "exactly one role ring"),
+    (lambda group: group["roles"].update(guard={"tap": "sub"}), "tap", "exactly one role ring"),
+])
+def test_bare_ring_group_faults_fail(tmp_path, change, check, words):
+    cell = bare("substrate", tmp_path)
+    change(cell.group)
+    assert_fails(cell.judge(), check, words)
+
+
 # PAIR DEVICES
 def test_pair_with_a_role_net_missing_fails(copy):
     cell = copy("pair_id_nmos_lv")
@@ -458,6 +706,60 @@ def test_pair_without_b_devices_is_not_judged(copy):
     assert_fails(report, "devices", "no B device found")
     for check in ("sizes", "centroid", "symmetry", "ends", "substrate ring"):
         assert_fails(report, check, "not judged")
+
+
+# UNIT COUNTS
+# Two units of one half go, one each side of its centroid, so the centroid and the symmetry still pass.
+@pytest.mark.parametrize("listed, words", [
+    (False, "B has 2 units, the group file lists 4; the halves differ, A has 4 units and B 2"),
+    (True, "A 4, B 2, dummy 2: the halves differ, A has 4 units and B 2"),
+])
+def test_half_short_of_two_units_fails(copy, listed, words):
+    cell = copy("pair_id_pmos_lv")
+    cell.delete("B", [0, -1], listed)
+    report = cell.judge()
+    assert report.only("centroid").passed and report.only("symmetry").passed
+    assert_fails(report, "units", words)
+
+
+@pytest.mark.parametrize("role", ["A", "dummy"])
+def test_role_count_off_the_group_file_fails(copy, role):
+    cell = copy("pair_cc_nmos_lv")
+    cell.group["units"][role] = cell.group["units"][role][:-1]
+    listed = len(cell.group["units"][role])
+    assert_fails(cell.judge(), "units", f"{role} has {listed + 1} units, the group file lists {listed}")
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda group: group.pop("units"), "the group file lists no units to compare with"),
+    (lambda group: group["units"].pop("dummy"), "the group file lists no units of dummy"),
+    (lambda group: group["units"].update(C=[[0, 0]]), "units of unknown roles C"),
+])
+def test_pair_group_without_its_unit_list_fails(copy, change, words):
+    cell = copy("pair_id_nmos_lv")
+    change(cell.group)
+    assert_fails(cell.judge(), "units", words)
+
+
+def pair_group(counts):
+    return MatchedGroup("pair", "differential pair", "", {}, ("substrate",),
+                        units={role: ((0, 0),) * count for role, count in counts.items()})
+
+
+@pytest.mark.parametrize("a, b", [(2, 3), (3, 2)])
+def test_unequal_halves_fail_in_either_order(a, b):
+    members = joined(row(*enumerate(["dummy"] + ["A"] * a + ["B"] * b + ["dummy"])))
+    line = pair.units(members, pair_group({"A": a, "B": b, "dummy": 2}))
+    assert not line.passed
+    assert line.text == f"A {a}, B {b}, dummy 2: the halves differ, A has {a} units and B {b}"
+
+
+def test_no_a_devices_still_judges_the_counts(copy):
+    cell = copy("pair_id_nmos_lv")
+    cell.top.remove(cell.label("g1"))
+    report = cell.judge()
+    assert_fails(report, "units", "A has 0 units, the group file lists 2")
+    assert_fails(report, "sizes", "not judged")
 
 
 # UNIT SIZES
@@ -578,12 +880,13 @@ def test_crash_in_a_check_fails(copy, monkeypatch):
     assert_fails(report, "error", "ZeroDivisionError: planted")
 
 
-def test_cell_without_matched_groups_passes_with_one_line_by_design(copy):
-    cell = copy("guard_ring_well")
+def test_cell_without_matched_groups_fails_and_names_the_cell(copy):
+    cell = copy("pair_cc_pmos_lv")
     cell.data["groups"] = []
     report = cell.judge()
-    assert report.status == 0
-    assert [(line.check, line.passed, line.text) for line in report.lines] == [("groups", True, "no matched group")]
+    assert report.status == 1 and report.verdict == "FAIL"
+    assert [(line.cell, line.group, line.check, line.passed, line.text) for line in report.lines] == [
+        ("pair_cc_pmos_lv", "-", "groups", False, "the group file of pair_cc_pmos_lv lists no matched group")]
 
 
 # CAPACITOR ARRAYS
@@ -809,6 +1112,68 @@ def test_worst_output_centroid_fails_in_either_order(first, second):
     line = mirror.centroid(members, ["out1", "out2"])
     assert not line.passed
     assert "0.0100" in line.text
+
+
+# Two units of out2 go, one each side of the centre, so the centroids still pass. With the group file edited to
+# match, the ratio alone is short, and with its ratios made 1:1:1 as well the counts pass and the gaps fail.
+@pytest.mark.parametrize("listed, ratios, words", [
+    (False, None, "out2 has 2 units, the group file lists 4; out2 has 2 units, but its ratio 2:1 on the "
+                  "reference's 2 asks for 4"),
+    (True, None, "dummy 2: out2 has 2 units, but its ratio 2:1 on the reference's 2 asks for 4"),
+    (True, [1, 1, 1], ""),
+])
+def test_mirror_output_short_of_its_ratio_fails(copy, listed, ratios, words):
+    cell = copy("mirror_nmos_lv")
+    cell.delete("out2", [0, -1], listed)
+    if ratios:
+        cell.group["ratios"] = ratios
+    report = cell.judge()
+    assert report.only("centroid").passed
+    if words:
+        assert_fails(report, "units", words)
+    else:
+        assert report.only("units").passed
+        assert_fails(report, "ends", "empty positions at")
+
+
+def test_mirror_outputs_swapped_fail(copy):
+    cell = copy("mirror_nmos_lv")
+    first, second = cell.label("out1"), cell.label("out2")
+    first.text, second.text = "out2", "out1"
+    report = cell.judge()
+    assert report.only("devices").passed and report.only("centroid").passed
+    line = assert_fails(report, "units", "out1 has 4 units, the group file lists 2")
+    assert "out2 has 2 units, the group file lists 4" in line.text
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda group: group.pop("units"), "lists no units to compare with"),
+    (lambda group: group.pop("ratios"), "lists no ratios to compare with"),
+    (lambda group: [group.pop("ratios"), group.pop("units")], "lists no units and no ratios"),
+    (lambda group: group.update(ratios=[1, 1]), "lists 2 ratios for the reference and 2 outputs"),
+    (lambda group: group.update(ratios=[1, 2, 1]), "out1 has 2 units, but its ratio 2:1"),
+])
+def test_mirror_group_without_counts_or_ratios_fails(copy, change, words):
+    cell = copy("mirror_nmos_lv")
+    change(cell.group)
+    assert_fails(cell.judge(), "units", words)
+
+
+def mirror_group(ratios, counts):
+    return MatchedGroup("mirror", "current mirror", "", {}, ("substrate",), ratios=tuple(ratios),
+                        units={role: ((0, 0),) * count for role, count in counts.items()})
+
+
+# A reference ratio other than 1 asks each output for its share of the reference's units.
+@pytest.mark.parametrize("counts, passed", [
+    ({"reference": 2, "out1": 3, "dummy": 2}, True),
+    ({"reference": 2, "out1": 4, "dummy": 2}, False),
+    ({"reference": 4, "out1": 3, "dummy": 2}, False),
+])
+def test_mirror_ratio_of_whole_numbers_other_than_one(counts, passed):
+    members = {role: [mirror_unit(k) for k in range(count)] for role, count in counts.items()}
+    line = mirror.units(members, mirror_group((2, 3), counts), ["out1"])
+    assert line.passed is passed, line
 
 
 # The script judges where each unit sits, not which way it faces, so a mirror whose reference units all face one way

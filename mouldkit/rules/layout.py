@@ -49,6 +49,7 @@ class Drawing:
     well_tap: db.Region
     capacitors: list = field(default_factory=list)
     net_metal: dict = field(default_factory=dict)   # (net, layer) -> Region of that net's shapes, top metals only
+    net_diffusion: dict = field(default_factory=dict)   # net -> Region of that net's source, drain and tap diffusion
 
     def um(self, value):
         return value * self.dbu
@@ -135,6 +136,7 @@ def extract(layout, top):
     pieces = Counter()
     capacitors = []
     net_metal = {}
+    net_diffusion = {}
     if circuit is not None:
         pieces.update(net.name for net in circuit.each_net() if net.name)
         transistors = [transistor(l2n, device, dbu) for device in circuit.each_device()]
@@ -144,6 +146,8 @@ def extract(layout, top):
                 for name, region in (("topmetal1", metals[5]), ("topmetal2", metals[6])):
                     shapes = l2n.shapes_of_net(net, region, True)
                     net_metal.setdefault((net.name, name), db.Region()).insert(shapes)
+                for region in (pdiff, ndiff):
+                    net_diffusion.setdefault(net.name, db.Region()).insert(l2n.shapes_of_net(net, region, True))
 
     # TAP DIFFUSION
     drawn = {name: flat(layout, top, pair) for name, pair in
@@ -152,7 +156,7 @@ def extract(layout, top):
     well_tap = (((drawn["activ"] - drawn["psd"]) & drawn["nwell"]) - drawn["gatpoly"]).merged()
     gates = (drawn["activ"] & drawn["gatpoly"]).merged()
     return Drawing(top.name, dbu, transistors, pieces, drawn["activ"], gates, drawn["nwell"],
-                   substrate_tap, well_tap, capacitors, net_metal)
+                   substrate_tap, well_tap, capacitors, net_metal, net_diffusion)
 
 
 def net_name(device, terminal):

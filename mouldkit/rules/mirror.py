@@ -1,4 +1,6 @@
-from .pair import TOLERANCE, ends, mean, net_faults, point, rings, sizes, um
+from fractions import Fraction
+
+from .pair import TOLERANCE, drawn_counts, ends, listed_faults, mean, net_faults, point, rings, sizes, um
 from .result import Result
 
 TERMINALS = ("drain", "gate", "source")
@@ -12,15 +14,16 @@ def check(drawing, group):
         return [Result("devices", False, problem)] + unjudged(group, "the group's roles are unusable")
     members, result = devices(drawing, group)
     outputs = [role for role in group.roles if role not in (REFERENCE, DUMMY)]
+    counted = units(members, group, outputs)
     if not members[REFERENCE] or not all(members[role] for role in outputs):
-        return [result] + unjudged(group, "the reference or an output has no device to judge")
+        return [result, counted] + unjudged(group, "the reference or an output has no device to judge")[1:]
     enclosed = [t for role in members for t in members[role]]
-    return [result, sizes(members), centroid(members, outputs), ends(members)] + rings(drawing, group, enclosed,
-                                                                                      "a current mirror")
+    return [result, counted, sizes(members), centroid(members, outputs), ends(members)] + rings(
+        drawing, group, enclosed, "a current mirror")
 
 
 def unjudged(group, reason):
-    names = ["sizes", "centroid", "ends"] + [f"{kind} ring" for kind in group.rings or ("rings",)]
+    names = ["units", "sizes", "centroid", "ends"] + [f"{kind} ring" for kind in group.rings or ("rings",)]
     return [Result(name, False, f"not judged, because {reason}") for name in names]
 
 
@@ -88,6 +91,35 @@ def devices(drawing, group):
         shown = "; ".join(faults[:4]) + (f"; and {len(faults) - 4} more" if len(faults) > 4 else "")
         return members, Result("devices", False, f"{counts}: {shown}")
     return members, Result("devices", True, f"{counts} {polarities.pop()} devices on their role nets")
+
+
+# UNIT COUNTS
+def units(members, group, outputs):
+    """Every role holds the units the group file lists, and every output its ratio times the reference's units.
+
+    The ratios are taken in the order the group file lists its roles, reference first.
+    """
+    drawn = drawn_counts(members)
+    absent = [name for name, value in (("units", group.units), ("ratios", group.ratios)) if value is None]
+    if absent:
+        return Result("units", False, f"{drawn} drawn, but the group file lists no {' and no '.join(absent)} "
+                                      f"to compare with")
+    faults = listed_faults(members, group)
+    ratios = group.ratios
+    if len(ratios) != len(outputs) + 1:
+        faults.append(f"the group file lists {len(ratios)} ratios for the reference and {len(outputs)} "
+                      f"output{'s' * (len(outputs) > 1)}")
+    else:
+        reference = len(members[REFERENCE])
+        for role, ratio in zip(outputs, ratios[1:]):
+            wanted = Fraction(ratio * reference, ratios[0])
+            if len(members[role]) != wanted:
+                faults.append(f"{role} has {len(members[role])} units, but its ratio {ratio}:{ratios[0]} on the "
+                              f"reference's {reference} asks for {wanted}")
+    if faults:
+        return Result("units", False, f"{drawn}: {'; '.join(faults)}")
+    return Result("units", True, f"{drawn} as the group file lists, outputs in the ratios "
+                                 f"{':'.join(str(ratio) for ratio in ratios)}")
 
 
 # CENTROID

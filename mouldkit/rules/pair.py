@@ -1,3 +1,4 @@
+from collections import Counter
 from fractions import Fraction
 
 import klayout.db as db
@@ -24,14 +25,16 @@ def check(drawing, group):
     if problem:
         return [Result("devices", False, problem)] + unjudged(group, "the group's roles are unusable")
     members, result = devices(drawing, group)
+    counted = units(members, group)
     if not members["A"] or not members["B"]:
-        return [result] + unjudged(group, "there are no A or B devices to judge")
+        return [result, counted] + unjudged(group, "there are no A or B devices to judge")[1:]
     enclosed = [t for role in ROLES for t in members[role]]
-    return [result, sizes(members), centroid(members), symmetry(members), ends(members)] + rings(drawing, group, enclosed, "a differential pair")
+    return [result, counted, sizes(members), centroid(members), symmetry(members), ends(members)] + rings(
+        drawing, group, enclosed, "a differential pair")
 
 
 def unjudged(group, reason):
-    names = ["sizes", "centroid", "symmetry", "ends"] + [f"{kind} ring" for kind in group.rings or ("rings",)]
+    names = ["units", "sizes", "centroid", "symmetry", "ends"] + [f"{kind} ring" for kind in group.rings or ("rings",)]
     return [Result(name, False, f"not judged, because {reason}") for name in names]
 
 
@@ -92,6 +95,40 @@ def net_faults(drawing, nets, what):
     if missing:
         faults.append(f"{what} not in the layout: {', '.join(missing)}")
     return faults
+
+
+# UNIT COUNTS
+def drawn_counts(members):
+    return ", ".join(f"{role} {len(found)}" for role, found in members.items())
+
+
+def listed_faults(members, group):
+    """Faults of the roles whose drawn unit count differs from the group file's."""
+    listed = group.counts()
+    faults = []
+    missing = [role for role in members if role not in listed]
+    if missing:
+        faults.append(f"the group file lists no units of {', '.join(missing)}")
+    unknown = sorted(set(listed) - set(members))
+    if unknown:
+        faults.append(f"the group file lists units of unknown roles {', '.join(unknown)}")
+    for role, found in members.items():
+        if role in listed and len(found) != listed[role]:
+            faults.append(f"{role} has {len(found)} units, the group file lists {listed[role]}")
+    return faults
+
+
+def units(members, group):
+    """Every role holds the units the group file lists, and the halves hold as many as each other."""
+    drawn = drawn_counts(members)
+    if group.units is None:
+        return Result("units", False, f"{drawn} drawn, but the group file lists no units to compare with")
+    faults = listed_faults(members, group)
+    if len(members["A"]) != len(members["B"]):
+        faults.append(f"the halves differ, A has {len(members['A'])} units and B {len(members['B'])}")
+    if faults:
+        return Result("units", False, f"{drawn}: {'; '.join(faults)}")
+    return Result("units", True, f"{drawn} as the group file lists, halves equal")
 
 
 # UNIT SIZES
@@ -175,21 +212,109 @@ def rows_of(members):
     return [sorted(row, key=lambda entry: entry[1]) for row in rows]
 
 
+def pitch_of(rows):
+    """The spacing most neighbours in a row share, the smaller one on a tie, or None where no two devices are
+    apart. Devices within one grid step of each other share a position and give no spacing."""
+    spacings = Counter(right[1] - left[1] for row in rows for left, right in zip(row, row[1:])
+                       if right[1] - left[1] > TOLERANCE)
+    if not spacings:
+        return None
+    return min(spacings, key=lambda spacing: (-spacings[spacing], spacing))
+
+
+def columns_of(rows):
+    """x of every column that a row uses, each column within one grid step of its first device."""
+    columns = []
+    for x in sorted(entry[1] for row in rows for entry in row):
+        if not columns or x - columns[-1] > TOLERANCE:
+            columns.append(x)
+    return columns
+
+
+def pitch_faults(rows, pitch):
+    shared, off, empty = [], [], []
+    for number, row in enumerate(rows, 1):
+        for (y, x, _, _), (_, next_x, role, transistor) in zip(row, row[1:]):
+            if next_x - x <= TOLERANCE:
+                shared.append(f"{role} at {transistor.where()} in row {number}")
+                continue
+            steps = round((next_x - x) / pitch)
+            if steps < 1 or abs(next_x - x - steps * pitch) > TOLERANCE:
+                off.append(f"{role} at {transistor.where()} in row {number}, {um(next_x - x)} um from its "
+                           f"neighbour")
+            empty.extend(f"{point((x + k * pitch, y))} in row {number}" for k in range(1, steps))
+    faults = []
+    if shared:
+        faults.append(f"on the position of its neighbour: {'; '.join(shared)}")
+    if off:
+        faults.append(f"off the {um(pitch)} um pitch: {'; '.join(off)}")
+    if empty:
+        faults.append(f"empty position{'s' * (len(empty) > 1)} at {'; '.join(empty)}")
+    return faults
+
+
+def column_faults(rows):
+    columns = columns_of(rows)
+    missing = []
+    for number in (0, len(rows) - 1):
+        y = rows[number][0][0]
+        held = [entry[1] for entry in rows[number]]
+        missing.extend(f"{point((x, y))} in row {number + 1}" for x in columns
+                       if all(abs(x - other) > TOLERANCE for other in held))
+    if missing:
+        return [f"no device in the outer dummy rows at {'; '.join(missing)}"]
+    return []
+
+
+def end_dummies(row):
+    """Dummies at the left and at the right end of one row."""
+    roles = [entry[2] for entry in row]
+    left = next((k for k, role in enumerate(roles) if role != "dummy"), len(roles))
+    right = next((k for k, role in enumerate(reversed(roles)) if role != "dummy"), len(roles))
+    return left, right
+
+
 def ends(members):
     rows = rows_of(members)
+    several = len(rows) > 1
     edge = []
     for number, row in enumerate(rows):
-        if len(rows) > 1 and number in (0, len(rows) - 1):
+        if several and number in (0, len(rows) - 1):
             edge.extend((number, entry) for entry in row)
         else:
             edge.extend((number, entry) for entry in (row[0], row[-1]))
     wrong = [f"{role} at {transistor.where()} in row {number + 1}"
              for number, (_, _, role, transistor) in edge if role != "dummy"]
-    shape = f"{len(rows)} row{'s' if len(rows) > 1 else ''} of {', '.join(str(len(row)) for row in rows)} devices"
-    if wrong:
-        return Result("ends", False, f"{shape}, not a dummy: {'; '.join(sorted(set(wrong)))}")
-    where = "first and last rows whole and both ends of every row" if len(rows) > 1 else "both ends"
-    return Result("ends", True, f"{shape}, dummies at {where}")
+    faults = [f"not a dummy: {'; '.join(sorted(set(wrong)))}"] if wrong else []
+
+    pitch = pitch_of(rows)
+    faults += pitch_faults(rows, pitch)
+    if several:
+        faults += column_faults(rows)
+
+    # The outer rows of an array are dummies throughout, so only the rows between them have two ends to compare.
+    inner = rows[1:-1] if several else rows
+    counts = []
+    for number, row in enumerate(inner, 2 if several else 1):
+        left, right = end_dummies(row)
+        if row[0][2] != "dummy" or row[-1][2] != "dummy":
+            continue
+        counts.append(left)
+        if left != right:
+            faults.append(f"row {number} ends in {left} dumm{'y' if left == 1 else 'ies'} on the left and "
+                          f"{right} on the right")
+
+    shape = f"{len(rows)} row{'s' if several else ''} of {', '.join(str(len(row)) for row in rows)} devices"
+    if pitch is not None:
+        shape += f" on a {um(pitch)} um pitch"
+    if faults:
+        return Result("ends", False, f"{shape}, {'; '.join(faults)}")
+    least, most = min(counts), max(counts)
+    per_end = f"{least} dumm{'y' if least == 1 else 'ies'}" if least == most else f"{least} to {most} dummies"
+    if several:
+        return Result("ends", True, f"{shape}, whole dummy rows first and last, {per_end} at each end of the rows "
+                                    f"between")
+    return Result("ends", True, f"{shape}, {per_end} at each end")
 
 
 # RINGS
@@ -247,7 +372,7 @@ def ring(drawing, group, kind, activ, inner, inner_names, layer="Activ"):
                 covered.append((polygon, hole))
         if not covered:
             return Result(f"{kind} ring", False, f"{fault}: the NWell under the n+ tap ring does not cover "
-                                                 f"the group's Activ, {extent}"), None
+                                                 f"the group's {layer}, {extent}"), None
         enclosing = covered
 
     polygon = enclosing[0][0]

@@ -3,7 +3,7 @@ import traceback
 from pathlib import Path
 
 from .. import groups
-from . import caparray, guarded, layout, mirror, pair
+from . import caparray, guarded, layout, mirror, pair, ring
 from .result import Result
 
 # Each kind of matched group maps to the function that judges it.
@@ -12,6 +12,7 @@ KINDS = {
     "guarded device": guarded.check,
     "capacitor array": caparray.check,
     "current mirror": mirror.check,
+    "ring": ring.check,
 }
 
 
@@ -27,7 +28,7 @@ def judge(cell, gds, json):
     except (groups.GroupError, layout.LayoutError) as error:
         return [("-", Result("read", False, str(error)))]
     if not matched:
-        return [("-", Result("groups", True, "no matched group"))]
+        return [("-", Result("groups", False, f"the group file of {cell} lists no matched group"))]
     lines = []
     for group in matched:
         judge_kind = KINDS.get(group.kind)
@@ -45,6 +46,20 @@ def cells(gds_folder, group_folder):
 
 
 def main(arguments):
+    """Judges every cell of a build against its matched groups and prints one report line per check.
+
+    arguments: two paths, the folder of GDS files (CELL.gds) and the folder of group files (CELL.json). Every
+    cell that has either file is judged, and a cell with only one of them fails.
+
+    Each line reads ``CELL GROUP CHECK PASS|FAIL TEXT``, where GROUP is ``-`` for a line about the whole cell, and
+    the last line reads ``rules PASS|FAIL: N cells, N checks, N failed``. A traceback goes to stderr when a check
+    crashes, and the crash is a failed check of its own.
+
+    Returns 0 when every check passed, 1 when one failed, and 2 without judging anything when it is not given
+    exactly two arguments. Refused as failures: a GDS folder without GDS files, a missing, unreadable or garbled GDS or
+    group file, a group file of another cell, a group file that lists no matched group, a group of unknown kind,
+    and a group whose devices, nets or rings are not found.
+    """
     if len(arguments) != 2:
         print("usage: python -m mouldkit.rules GDS_FOLDER GROUP_FOLDER", file=sys.stderr)
         return 2
