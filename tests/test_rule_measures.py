@@ -17,7 +17,7 @@ from report_lines import parse_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "measures"
-TOTAL = re.compile(r"measures (PASS|FAIL): (\d+) cells, (\d+) checks, (\d+) failed")
+TOTAL = re.compile(r"measures (PASS|FAIL): (\d+) cells, (\d+) checks, (\d+) failed, (\d+) not applicable")
 LAYERS = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
           "Metal5": tech.METAL5, "TopMetal2": tech.TOPMETAL2}
 CHECKS = [f"wide-line spacing {name}" for name in LAYERS] + ["LU.b"]
@@ -51,7 +51,7 @@ def mirrored(shapes, side):
     return [(layer, (-x1, y0, -x0, y1)) for layer, (x0, y0, x1, y1) in shapes]
 
 
-# REPORT
+# REPORT LINES
 def parse(status, text):
     return parse_lines(status, text, TOTAL)
 
@@ -59,6 +59,40 @@ def parse(status, text):
 def run(capsys, *configs):
     status = measures.main([str(config) for config in configs])
     return (status, *parse(status, capsys.readouterr().out))
+
+
+RULES_TOTAL = re.compile(r"rules (PASS|FAIL): (\d+) cells, (\d+) checks, (\d+) failed")
+MEASURED = "a - LU.b PASS largest distance 1.0000 um"
+PLANNED = "b - layout N/A not applicable, because c.toml gives b no layout yet"
+
+
+def test_parser_counts_na_lines_apart():
+    total, lines = parse(0, f"{MEASURED}\n{PLANNED}\nmeasures PASS: 2 cells, 1 checks, 0 failed, 1 not applicable\n")
+    assert [line.passed for line in lines] == [True, None]
+
+
+@pytest.mark.parametrize("status, text, pattern", [
+    pytest.param(0, f"{MEASURED}\n{PLANNED}\nmeasures PASS: 2 cells, 2 checks, 0 failed, 1 not applicable", TOTAL,
+                 id="na counted as a check"),
+    pytest.param(0, f"{MEASURED}\n{PLANNED}\nmeasures PASS: 2 cells, 1 checks, 0 failed, 0 not applicable", TOTAL,
+                 id="na not counted"),
+    pytest.param(0, f"{MEASURED}\n{PLANNED}\nmeasures PASS: 2 cells, 1 checks, 0 failed", TOTAL, id="old total line"),
+    pytest.param(0, f"{PLANNED}\nmeasures PASS: 1 cells, 0 checks, 0 failed, 1 not applicable", TOTAL,
+                 id="pass of na alone"),
+    pytest.param(0, "a - LU.b SKIP no tie\nmeasures PASS: 1 cells, 1 checks, 0 failed, 0 not applicable", TOTAL,
+                 id="unknown verdict"),
+    pytest.param(0, f"{MEASURED}\nstray words\nmeasures PASS: 1 cells, 1 checks, 0 failed, 0 not applicable", TOTAL,
+                 id="unparsed line"),
+    pytest.param(1, f"{MEASURED}\nmeasures FAIL: 1 cells, 1 checks, 0 failed, 0 not applicable", TOTAL,
+                 id="fail without a failed line"),
+    pytest.param(1, "a ring tap FAIL no net\na ring well ring N/A no net\nrules FAIL: 1 cells, 1 checks, 1 failed",
+                 RULES_TOTAL,
+                 id="na in the rules report"),
+    pytest.param(0, "", TOTAL, id="no output"),
+])
+def test_parser_refuses_what_it_cannot_read(status, text, pattern):
+    with pytest.raises((AssertionError, ValueError)):
+        parse_lines(status, text, pattern)
 
 
 # WIDE-LINE SPACING
@@ -334,6 +368,7 @@ def test_configuration_cells_are_measured_with_their_own_layouts(capsys, tmp_pat
     monkeypatch.chdir(tmp_path)
     status, total, lines = run(capsys, CASES / "library.toml", CASES / "empty.toml")
     assert status == 0 and total[1] == "PASS" and total[2] == "4"
+    assert (total[3], total[4], total[5]) == (str(3 * len(CHECKS)), "0", "2")
     assert [(line.cell, line.check) for line in lines] == \
         [(cell, check) for cell in ("spaced", "tied", "moved") for check in CHECKS] + \
         [("planned", "layout"), ("-", "cells")]
@@ -341,8 +376,37 @@ def test_configuration_cells_are_measured_with_their_own_layouts(capsys, tmp_pat
     found = {(line.cell, line.check): line for line in lines}
     assert found["spaced", "wide-line spacing Metal1"].text.startswith("smallest margin 0.0800 um, M1.e space 0.3000")
     assert found["tied", "LU.b"].text.startswith("largest distance 3.0000 um")
-    assert found["planned", "layout"].text.startswith("no layout yet")
+    assert found["planned", "layout"].passed is None
+    assert found["planned", "layout"].text.startswith("not applicable, because ")
+    assert found["planned", "layout"].text.endswith("library.toml gives planned no layout yet")
+    assert found["-", "cells"].passed is None
     assert found["-", "cells"].text.endswith("empty.toml lists no cells yet")
+
+
+# Lines that say N/A are never counted as passed, so a run made of them alone fails.
+@pytest.mark.parametrize("configs, na", [
+    (["empty.toml"], [("-", "cells")]),
+    (["planned.toml"], [("planned", "layout")]),
+    (["empty.toml", "planned.toml"], [("-", "cells"), ("planned", "layout")]),
+])
+def test_run_with_nothing_to_measure_fails(capsys, configs, na):
+    status, total, lines = run(capsys, *(CASES / config for config in configs))
+    assert status == 1 and total[1] == "FAIL"
+    assert (total[3], total[4], total[5]) == ("1", "1", str(len(na)))
+    assert [(line.cell, line.check, line.passed) for line in lines] == \
+        [(cell, check, None) for cell, check in na] + [("-", "measured", False)]
+    assert lines[-1].text == "nothing was measured, because no configuration lists a cell with a layout"
+
+
+def test_measure_without_a_result_fails(capsys, tmp_path, monkeypatch):
+    library_layouts(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(measures, "measure", lambda cell, path: [])
+    status, total, lines = run(capsys, CASES / "library.toml")
+    assert status == 1 and total[1] == "FAIL"
+    assert [(line.cell, line.check, line.passed) for line in lines] == \
+        [(cell, "measures", False) for cell in ("spaced", "tied", "moved")] + [("planned", "layout", None)]
+    assert lines[0].text == "no measure gave a result for build/gds/spaced.gds"
 
 
 def garble(path):
@@ -369,7 +433,7 @@ def test_missing_or_garbled_layout_fails(capsys, tmp_path, monkeypatch, damage, 
     monkeypatch.chdir(tmp_path)
     status, total, lines = run(capsys, CASES / "library.toml")
     assert status == 1 and total[1] == "FAIL" and total[4] == "1"
-    failed = [line for line in lines if not line.passed]
+    failed = [line for line in lines if line.passed is False]
     assert [(line.cell, line.check) for line in failed] == [("moved", "read")]
     assert words in failed[0].text
     assert sum(line.cell == "spaced" for line in lines) == len(CHECKS)
@@ -388,7 +452,7 @@ def test_missing_or_garbled_configuration_fails(capsys, tmp_path, monkeypatch, c
     assert status == 1 and total[1] == "FAIL" and total[4] == "1"
     assert (lines[0].cell, lines[0].check, lines[0].passed) == ("-", "config", False)
     assert words in lines[0].text
-    assert all(line.passed for line in lines[1:])
+    assert [(line.cell, line.passed) for line in lines[1:] if not line.passed] == [("planned", None)]
 
 
 def test_cell_name_of_two_words_fails(capsys, tmp_path):
@@ -407,7 +471,7 @@ def test_crash_in_a_measure_fails(capsys, tmp_path, monkeypatch):
     monkeypatch.setattr(latchup, "check", crash)
     status, total, lines = run(capsys, CASES / "library.toml")
     assert status == 1
-    assert [line.text for line in lines if not line.passed] == ["ZeroDivisionError: planted"] * 3
+    assert [line.text for line in lines if line.passed is False] == ["ZeroDivisionError: planted"] * 3
 
 
 def test_command_line_exits_by_verdict(tmp_path):

@@ -75,6 +75,22 @@ def measure(cell, path):
 
 
 def main(arguments):
+    """Measures the wide-line spacing rules and LU.b on every layout that the sign-off configurations list.
+
+    arguments: one or more paths of sign-off configurations, read for their cells and layouts only. Relative
+    layout paths are taken from the working folder.
+
+    Each line reads ``CELL - CHECK PASS|FAIL|N/A TEXT``. N/A stands for a configuration that lists no cells and
+    for a listed cell with no layout yet, and its text gives the reason. The last line reads
+    ``measures PASS|FAIL: N cells, N checks, N failed, N not applicable``, where the checks are the lines that
+    passed or failed and the N/A lines are counted apart, never as passed.
+
+    Returns 0 when every check passed, 1 when one failed or when nothing was measured at all, and 2 without
+    measuring anything when no configuration is given. Refused as failures: a missing or unreadable
+    configuration, a cell without a layout path or with a name of more than one word, a missing or unreadable
+    layout, a layout without the cell as a top cell, a measure that crashes or gives no result, and a run in
+    which every line is N/A.
+    """
     if not arguments:
         print("usage: python -m mouldkit.rules.measures CONFIGURATION.toml ...", file=sys.stderr)
         return 2
@@ -88,25 +104,33 @@ def main(arguments):
             lines.append(("-", Result("config", False, str(error))))
             continue
         if not entries:
-            lines.append(("-", Result("cells", True, f"{config} lists no cells yet")))
+            lines.append(("-", Result("cells", None, f"not applicable, because {config} lists no cells yet")))
         for entry in entries:
             cells += 1
             if entry.layout is None:
-                lines.append((entry.cell, Result("layout", True, f"no layout yet in {config}, nothing measured")))
+                lines.append((entry.cell, Result("layout", None, f"not applicable, because {config} gives "
+                                                                 f"{entry.cell} no layout yet")))
                 continue
             try:
                 results = measure(entry.cell, entry.layout)
             except Exception as error:
                 traceback.print_exc()
                 results = [Result("error", False, f"{type(error).__name__}: {error}")]
+            if not results:
+                results = [Result("measures", False, f"no measure gave a result for {entry.layout}")]
             lines.extend((entry.cell, result) for result in results)
 
-    failed = 0
+    if all(result.passed is None for _, result in lines):
+        lines.append(("-", Result("measured", False, "nothing was measured, because no configuration lists a cell "
+                                                     "with a layout")))
+
     for cell, result in lines:
-        print(f"{cell} - {result.check} {'PASS' if result.passed else 'FAIL'} {result.text}", flush=True)
-        failed += not result.passed
+        print(f"{cell} - {result.check} {result.verdict} {result.text}", flush=True)
+    failed = sum(result.passed is False for _, result in lines)
+    checks = sum(result.passed is not None for _, result in lines)
+    not_applicable = len(lines) - checks
     verdict = "FAIL" if failed else "PASS"
-    print(f"measures {verdict}: {cells} cells, {len(lines)} checks, {failed} failed")
+    print(f"measures {verdict}: {cells} cells, {checks} checks, {failed} failed, {not_applicable} not applicable")
     return 1 if failed else 0
 
 
