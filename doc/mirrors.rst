@@ -67,15 +67,29 @@ Long L is a parameter of the unit, so a sub-nA branch takes a long unit in
 the same row. The row grows by L for each unit, because units never share
 diffusion. A cascode is not built yet.
 
-The layout-rule script judges a mirror group from the drawn geometry: the
-devices and their nets (the dummies by their gate, the reference and the
-outputs by their drain), equal W and L for every unit, every output's
-centroid on the reference's within one 5 nm grid step, dummies at both row
-ends, and the closed rings. It does not judge which way each unit faces. The
-generator mirrors the right half of the row, so every role has as many units
-facing each way, but a planted case whose reference units all face one way
-and whose outputs face the other passes the script. It stays in the tests as
-a listed miss.
+The layout-rule script judges a mirror group from the drawn geometry. It
+checks the devices and their nets (the dummies by their gate, the reference
+and the outputs by their drain), equal W and L for every unit, every output's
+centroid on the reference's within one 5 nm grid step, the dummies at the
+row ends as for the pairs, and the closed rings. Its units line compares the
+drawn count of every role with the group file's units and requires every
+output to hold its ratio times the reference's count. The ratios are taken
+in the order in which the group file lists the roles, reference first, so
+the 1:1:2 cell needs 2, 2 and 4 units. A group file without units or ratios
+fails that line.
+
+The mirror cases of ``tests/test_rules.py`` are two out2 units of
+mirror_nmos_lv removed one each side of the centre (with the group file as
+it is, and edited to match), the same layout listed as 1:1:1 (the counts
+pass and the empty positions fail), the labels out1 and out2 swapped, group
+files without units or ratios or with ratios that do not fit, a reference
+ratio other than 1, an output centroid moved by one grid step and more, a
+reference off the centre, an output at a row end, and faulty roles.
+
+The script does not judge which way each unit faces. The generator mirrors
+the right half of the row, so every role has as many units facing each way,
+but a planted case whose reference units all face one way and whose outputs
+face the other passes the script. It stays in the tests as a listed miss.
 
 Test cells
 ----------

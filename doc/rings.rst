@@ -57,8 +57,14 @@ Matched groups
 GDS, from the generator's parameters. Each group has a name, a kind, the
 nets of each role and the ring kinds that must close around it, innermost
 first. The pair's role nets are A (d1, g1, s), B (d2, g2, s) and dummy
-(b, b, b). The file also lists the generator's own unit positions and pins,
-which the script never reads.
+(b, b, b). The file also lists the gate centre of every unit the generator
+drew for each role, a mirror's ratios and the cell's pins. The script reads
+only the number of units of each role, never their positions or the pins.
+
+A bare guard ring (``mouldkit.rings.guard_ring``) is a group of its own, of
+kind ring. Its one role, ring, names the ring's net as its terminal tap, and
+its hole is the box that the ring must enclose, the inner edge of the tap
+diffusion.
 
 Layout-rule script
 ------------------
@@ -80,6 +86,9 @@ per check, and a last line with the count of cells, checks and failures.
      - every device whose gate is on a role's gate net has its source and
        drain on that role's nets, A and B are not empty, every role net is
        drawn as one piece, and the group holds one polarity
+   * - units
+     - every role (A, B, dummy) holds as many devices as the group file
+       lists units for it, and A holds as many as B
    * - sizes
      - every A, B and dummy device has the same W and L as the extractor
        reads them, to the 1 nm database unit
@@ -94,22 +103,50 @@ per check, and a last line with the count of cells, checks and failures.
        row, does not count)
    * - ends
      - both ends of every row are dummies, and in an array of more than one
-       row the first and last rows are dummies throughout
+       row the first and last rows are dummies throughout and hold a device
+       in every column that any row uses. The devices of every row sit on
+       the group's pitch within one grid step with no empty position
+       between them, and the two ends of each row hold equal numbers of
+       dummies.
    * - substrate ring, well ring
      - the group's Activ lies in a hole of the merged tap diffusion (p+
        outside NWell, or n+ inside NWell), the ring also holds every ring
        inside it, and for a well ring one NWell covers the group's Activ
 
+The rows are the devices whose gate centres lie within one grid step in y,
+and the pitch is the spacing that most neighbours in the rows share (the
+smaller one on a tie). A failure of the ends check names each unit or empty
+position by its gate centre in um and its row, counted from the bottom.
+
 A second kind, the guarded device, is a single transistor with role M, and
-only its devices and rings are judged. A missing or unreadable GDS or group
-file, a cell name that does not match, a group without its ring list, an
-unknown ring or group kind, or a group whose devices are not found is a
-failure. A cell whose group list is empty gives one passing line, "no
-matched group".
+only its devices and rings are judged. A bare ring gets a tap line and one
+line for each ring kind it names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Passes when
+   * - tap
+     - the ring's net is in the layout and drawn as one piece
+   * - substrate ring, well ring
+     - a hole of the merged tap diffusion holds the group's hole box and
+       every ring listed inside it, that tap is on the ring's net, and for a
+       well ring one NWell under the tap also covers the hole box
+
+A bare ring that names more than one ring kind has one net, which every ring
+must carry. A group without a hole fails its tap line.
+
+A missing or unreadable GDS or group file, a cell name that does not match,
+a group file that lists no matched group, a group without its ring list or
+its unit counts, an unknown ring or group kind, or a group whose devices are
+not found is a failure. The line of an empty group list names the cell
+("the group file of CELL lists no matched group").
 
 The script cannot see everything that matters to a matched group. It does
-not check that a ring has contacts or a given width, nor which supply a ring
-is tied to, which LVS judges. It knows nothing of currents or wiring
+not check a ring's width, nor which supply a ring is tied to, which LVS
+judges. Only a bare ring must have its tap on its net, which fails a bare
+ring without contacts. It knows nothing of currents or wiring
 parasitics (the wiring balance test in the differential pairs note covers
 the drains and gates), and it checks no distance between a ring and the
 devices. The kit's LU.b rule and the wide-line spacing rules are measured
@@ -119,16 +156,37 @@ groups (MIM units) are judged only once the capacitor array exists.
 Tests
 -----
 
-``tests/test_rules.py`` builds the eight cells once, damages copies of them
-with gdstk and runs the script on each copy. The cases are a centroid moved
-by one grid step (passes) and by 0.006 and 0.010 um (fail) in x and in y, a
-unit moved against the symmetry by the same steps, one A and one B unit
-trading places in a row and in an array, a dummy removed at either end and
-a whole dummy row removed, each ring kind opened by a whole side or by a
-slit one grid step wide, a well ring whose NWell no longer covers the
-devices, rings listed in the wrong order, a label missing, one A, B or
-dummy unit whose gate region is lengthened by Activ drawn under its gate
-head, and missing or garbled GDS and group files. ``tests/test_rings.py`` measures the drawn
+``tests/test_rules.py`` builds the 13 test cells once, damages copies of
+them with gdstk and runs the script on each copy. The cases are these.
+
+- A centroid moved by one grid step (passes) and by 0.006 and 0.010 um
+  (fail) in x and in y, and a unit moved against the symmetry by the same
+  steps.
+- One A and one B unit trading places in a row and in an array.
+- Two B units of pair_id_pmos_lv removed one each side of its centroid, with
+  the group file left as it is and with the group file edited to match, and
+  one unit too few in the group file's list of A or dummy units.
+- A dummy removed at either end of a row, at the end and inside the first
+  and the last dummy rows of pair_cc_nmos_lv, the inner and the outer dummy
+  at either end of pair_id_nmos_hv, and a whole dummy row removed.
+- The last dummy of a row moved sideways by 0.005 um (passes) and 0.006 um
+  (fails), and rows drawn in code with an empty position on either side,
+  unequal end dummies in both orders, two devices on one position and a
+  column that the outer rows lack.
+- Each ring kind opened by a whole side or by a slit one grid step wide, a
+  well ring whose NWell no longer covers the devices, rings listed in the
+  wrong order, and a label missing.
+- Bare substrate and well rings that are whole (pass), opened by each side,
+  slit by one grid step, with a hole box one grid step past the ring's inner
+  edge on each side, without a hole, without their label, with their label
+  on a piece of metal apart from the ring or doubled there, without contacts,
+  without NWell or with it cut inside the hole, and of the other kind.
+- One A, B or dummy unit whose gate region is lengthened by Activ drawn
+  under its gate head.
+- A group file that lists no matched group, and missing or garbled GDS and
+  group files.
+
+The current mirror cases are listed in the current mirror note. ``tests/test_rings.py`` measures the drawn
 rings against the rules they are built from (enclosures, contact sizes and
 spaces, clearance, one hole per ring) and holds the ring plans and the
 Metal1 bridges of the pairs.
@@ -210,13 +268,17 @@ the cells of each sign-off configuration and takes each layout from the
 ``[library]`` pattern, or from the cell's own ``[[cell]]`` entry where it
 has one. It prints one line per layout and measure in the format of the
 layout-rule script, with group "-", and a last line with the count of cells,
-checks and failures. ``make rules`` runs it after the layout-rule script,
-and the target fails if either of them fails.
+checks, failures and lines that do not apply. ``make rules`` runs it after
+the layout-rule script, and the target fails if either of them fails.
 
-A cell whose layout is ``""`` gets one passing line, "no layout yet", and so
-does a configuration that lists no cells, as ``signoff/sar_adc.toml`` does
-for now. A missing or unreadable configuration or layout, a layout without
-the cell as a top cell, a cell with no layout path and a crash are failures.
+A cell whose layout is ``""`` gets one line with N/A in place of PASS or
+FAIL, "not applicable, because CONFIGURATION gives CELL no layout yet", and
+so does a configuration that lists no cells, as ``signoff/sar_adc.toml``
+does for now. These lines are counted apart and never as passed checks, and
+a run in which no layout was measured fails. A missing or unreadable
+configuration or layout, a layout without the cell as a top cell, a cell
+with no layout path, a measure that gives no result and a crash are
+failures.
 
 The wide-line spacing rules are these.
 
@@ -298,9 +360,10 @@ passes with "no N+ Activ outside NWell".
 Measured figures
 ~~~~~~~~~~~~~~~~
 
-``make build && make rules`` on 2026-12-25 (04:37 UTC) printed ``measures
-PASS: 13 cells, 92 checks, 0 failed`` and ``rules PASS: 13 cells, 74
-checks, 0 failed``. No pair applies on Metal2, Metal3, Metal4 and TopMetal2
+``make build && make rules`` on 2026-12-25 (06:25 UTC) printed ``rules
+PASS: 13 cells, 83 checks, 0 failed`` and ``measures PASS: 13 cells, 91
+checks, 0 failed, 1 not applicable``, the N/A line being that of
+``signoff/sar_adc.toml``. No pair applies on Metal2, Metal3, Metal4 and TopMetal2
 in any cell, nor on Metal1 and Metal5 where the table shows none.
 
 .. list-table::
@@ -383,4 +446,9 @@ ties that matches a hand figure of 15 um and ridges half a database unit
 either side of 20 um, the largest of two distances in both orders, no tie,
 a tie without a contact, a polygon that is not Manhattan and an undecided
 case. The search is also compared with a dense sample of random boxes, and
-missing, garbled and truncated layouts and configurations must fail.
+missing, garbled and truncated layouts and configurations must fail. Runs
+of a configuration without cells, of one whose only cell has no layout yet,
+and of both must fail with their N/A lines counted apart. The reader of the
+report lines must refuse N/A lines counted as checks or left out of the
+count, an N/A line in the layout-rule script's report, a PASS without a
+judged line, a line it cannot parse and an empty report.
