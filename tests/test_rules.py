@@ -565,7 +565,7 @@ def test_guarded_device_needs_one_role_with_three_nets(copy):
 
 # BARE RINGS
 def bare(kind, root):
-    return Copy(rings.guard_ring(kind, 3.0, 2.0), root)
+    return Copy(rings.guard_ring(kind, 3.0, 2.0, name=f"bare_ring_{kind}"), root)
 
 
 @pytest.mark.parametrize("kind, net", [("substrate", "sub"), ("well", "well")])
@@ -573,7 +573,7 @@ def test_whole_bare_ring_passes(tmp_path, kind, net):
     report = bare(kind, tmp_path).judge()
     assert report.status == 0 and report.verdict == "PASS"
     assert [(line.cell, line.group, line.check) for line in report.lines] == [
-        (f"guard_ring_{kind}", "ring", "tap"), (f"guard_ring_{kind}", "ring", f"{kind} ring")]
+        (f"bare_ring_{kind}", "ring", "tap"), (f"bare_ring_{kind}", "ring", f"{kind} ring")]
     assert report.only("tap").text == f"net {net} is drawn in one piece"
 
 
