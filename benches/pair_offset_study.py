@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mouldkit import build, mismatch  # noqa: E402
+import mismatch  # noqa: E402
+from mouldkit import build  # noqa: E402
 
 CONFIG = ROOT / "signoff/primitives.toml"
 BENCH = ROOT / "benches/pair_offset.sp"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from mouldkit.mismatch import MismatchError, value_lines  # noqa: E402
+from mismatch import MismatchError, value_lines  # noqa: E402
 
 CONFIG = ROOT / "signoff/primitives.toml"
 LIMITS = ROOT / "signoff/primitives.limits.toml"

@@ -131,7 +131,7 @@ output units, the ratio error has a sigma of
 Each limit is 1.3 times the largest hand sigma over the three corners,
 rounded up to 0.001 % (``mismatch.limit_percent``), as for the pairs.
 
-.. list-table:: Hand sigma and limits (``mouldkit.mismatch`` with the kit's models, as ``tests/test_mismatch.py`` computes them, 2026-12-25)
+.. list-table:: Hand sigma and limits (``benches/mismatch.py`` with the kit's models, as ``tests/test_mismatch.py`` computes them, 2026-12-25)
    :header-rows: 1
 
    * - Row

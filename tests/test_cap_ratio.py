@@ -1,8 +1,12 @@
+import sys
 from pathlib import Path
 
 import pytest
 
-from mouldkit import build, caps, mismatch, wiring
+from mouldkit import build, caps, wiring
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import mismatch  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "pair_wiring"
 EXTRACTED = Path("build/signoff/primitives/netlists")

@@ -1,13 +1,17 @@
 import math
 import re
 import shutil
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from mouldkit import build, mirrors, mismatch
-from mouldkit.mismatch import MismatchError
+from mouldkit import build, mirrors
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import mismatch  # noqa: E402
+from mismatch import MismatchError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "mismatch"
 ROOT = mismatch.ROOT

@@ -34,7 +34,7 @@ print(f"{pair.name}: ports {' '.join(pair.ports)}, rings {', '.join(ring.kind fo
 
 The port b is the well ring and the body of the pair, and sub is the substrate ring. `python -m mouldkit.rules FOLDER/gds FOLDER/groups` judges the drawn pair against its matched groups, as `make rules` does for the test cells.
 
-Note that mouldkit.mismatch works only from an editable install of a checkout (`pip install -e .`), because it reads the sign-off configuration under signoff/ and runs `signoff sim` there.
+The mismatch studies and their hand calculations (benches/mismatch.py) are kept under benches/ and are not part of the package. They run only from a checkout, because they read the sign-off configuration under signoff/ and run `signoff sim` there.
 
 ## Sign-off
 
