@@ -12,7 +12,7 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit pair-offset-study ci-time cap-array-adc datasheet clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit mc pair-offset-study ci-time cap-array-adc datasheet clean
 
 all: build signoff-primitives signoff-sar_adc
 
@@ -49,8 +49,15 @@ signoff-sar_adc:
 	$(call timed,signoff run signoff/sar_adc.toml)
 
 # UNIT TESTS
+# The Monte Carlo comparisons at ss_cold and ff_hot are marked mc and left to make mc, which keeps CI short.
+# -rx prints every listed miss with its reason.
 unit: venv
-	$(call timed,$(PYTHON) -m pytest -q tests)
+	$(call timed,$(PYTHON) -m pytest -q -rx -m "not mc" tests)
+
+# MONTE CARLO AT THE OTHER CORNERS
+# Not part of make test: six 200-sample signoff sim runs, about three minutes on two cores.
+mc: build
+	$(call timed,$(PYTHON) -m pytest -q -rx -m mc tests)
 
 # PAIR OFFSET STUDY
 # Not part of make test: 300 sign-off samples and 2000 own draws a corner take about six minutes with JOBS=6 on eight cores.

@@ -22,6 +22,12 @@ MONTE_CARLO_SAMPLES = 200
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 
 
+# Each 200-sample comparison takes about half a minute, so make unit keeps tt and make mc runs the other corners.
+def monte_carlo_corners():
+    for name, *_ in mismatch.corners():
+        yield pytest.param(name, marks=[] if name == "tt" else [pytest.mark.mc], id=name)
+
+
 # KIT PARAMETERS
 def test_kit_parameters_are_read_from_the_kit():
     assert mismatch.kit_mismatch("lv_nmos").delvto_mm == 0.0039
@@ -151,7 +157,7 @@ def test_every_array_has_its_ratio_row_and_the_limit_its_derivation_gives():
         assert row["max"] == mismatch.limit_percent(sigma / 100)
 
 
-@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+@pytest.mark.parametrize("corner", list(monte_carlo_corners()))
 def test_cap_monte_carlo_sigma_matches_hand(corner):
     found = mismatch.monte_carlo(CONFIG, "cap_ratio", MONTE_CARLO_SAMPLES, corner)
     for name, sigma in cap_hand_sigmas().items():
@@ -229,7 +235,7 @@ def test_every_mirror_output_has_its_row_and_the_limit_its_derivation_gives(mirr
         assert row["max"] == mismatch.limit_percent(sigmas)
 
 
-@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+@pytest.mark.parametrize("corner", list(monte_carlo_corners()))
 def test_mirror_monte_carlo_sigma_matches_hand(mirror_hand_sigmas, corner):
     found = mismatch.monte_carlo(CONFIG, "mirror_ratio", MONTE_CARLO_SAMPLES, corner)
     for (name, where), sigma in mirror_hand_sigmas.items():
@@ -352,7 +358,7 @@ def test_every_pair_has_its_row_and_the_limit_its_derivation_gives(hand_sigmas):
         assert row["max"] == mismatch.limit_mv(sigmas)
 
 
-@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+@pytest.mark.parametrize("corner", list(monte_carlo_corners()))
 def test_monte_carlo_sigma_matches_hand(hand_sigmas, corner):
     found = mismatch.monte_carlo(CONFIG, "pair_offset", MONTE_CARLO_SAMPLES, corner)
     for name, *_ in build.pair_cells():

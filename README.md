@@ -34,7 +34,7 @@ print(f"{pair.name}: ports {' '.join(pair.ports)}, rings {', '.join(ring.kind fo
 
 The port b is the well ring and the body of the pair, and sub is the substrate ring. `python -m mouldkit.rules FOLDER/gds FOLDER/groups` judges the drawn pair against its matched groups, as `make rules` does for the test cells.
 
-The mismatch studies and their hand calculations (benches/mismatch.py) are kept under benches/ and are not part of the package. They run only from a checkout, because they read the sign-off configuration under signoff/ and run `signoff sim` there.
+The mismatch studies and their hand calculations (benches/mismatch.py) are kept under benches/ and are not part of the package. They run only from a checkout, because they read the sign-off configuration under signoff/ and run `signoff sim` there. The unit tests compare a 200-sample Monte Carlo sigma of each primitives bench (pair offset, mirror ratio, capacitor ratio) with its hand sigma at tt only. `make mc` runs the same comparisons at ss_cold and ff_hot, and the ADC's own 200-sample run (mouldkit:study:monte_carlo_200) is still pending.
 
 ## Sign-off
 
