@@ -108,7 +108,7 @@ def repack(wheel, folder, drop=(), add=None, metadata=None):
     (dict(drop=("mouldkit/klayout_pcells.py",)), "lacks mouldkit/klayout_pcells.py"),
     (dict(drop=("mouldkit/rules/__init__.py",)), "lacks mouldkit/rules/__init__.py"),
     (dict(add="tests/test_pairs.py"), "also holds tests/test_pairs.py"),
-    (dict(metadata=lambda text: text.replace("Version: 1.0.0", "Version: 0.9.0")), "Version"),
+    (dict(metadata=lambda text: text.replace("Version: 0.1.0", "Version: 1.0.0")), "Version"),
     (dict(metadata=lambda text: text.replace("numpy==2.4.6", "numpy>=2")), "requires"),
     (dict(metadata=lambda text: text.replace('Requires-Dist: pytest==9.2.0; extra == "test"\n', "")), "requires"),
 ], ids=["klayout script missing", "subpackage missing", "tests packaged", "other version", "loose pin",

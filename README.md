@@ -75,6 +75,25 @@ The first run creates the virtual environment build/venv and installs the checko
 
 The test command is `make test`. CI (.ci/run) installs missing tools, checks the locked files with `signoff lock`, runs the stages of `make test` one at a time, prints the time of each and prints signoff/pending at the end.
 
+## Releases
+
+The package carries version 0.1.0 (pyproject.toml). No release is cut while signoff/pending holds a row, and the version stays at 0.x until that list is empty. tests/test_release.py fails on any other version while a row remains.
+
+## Listed misses
+
+A test case that fails today is kept as a listed miss. It is marked `xfail(strict=True)` with a reason that starts "listed miss:", so it does not fail CI, and it fails CI as soon as it passes. `make unit` runs pytest with `-rx`, which prints each listed miss with its reason. The table below holds every listed miss under tests/, and tests/test_release.py fails when it differs from what pytest collects.
+
+| Test | Reason |
+|---|---|
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_pmos_lv-tt]` | listed miss: the 30 sign-off samples give a sigma 27 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_pmos_lv-ss_cold]` | listed miss: the 30 sign-off samples give a sigma 27 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_pmos_lv-ff_hot]` | listed miss: the 30 sign-off samples give a sigma 27 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_nmos_lv-tt]` | listed miss: the 30 sign-off samples give a sigma 42 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_nmos_lv-ss_cold]` | listed miss: the 30 sign-off samples give a sigma 42 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_nmos_lv-ff_hot]` | listed miss: the 30 sign-off samples give a sigma 42 % under the hand figure |
+| `tests/test_pair_wiring.py::test_halves_carry_equal_wiring[pair_id_nmos_lv-d1d2]` | listed miss: d1 carries about 20 % more wiring than d2 in ABBA |
+| `tests/test_rules.py::test_units_facing_one_way_fail` | listed miss: the script does not judge the units' orientation |
+
 ## Repository
 
 | Path | Contents |
