@@ -22,7 +22,7 @@ MONTE_CARLO_SAMPLES = 200
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 
 
-# Each 200-sample comparison takes about half a minute, so make unit keeps tt and make mc runs the other corners.
+# Each 200-sample comparison takes about half a minute on two cores, so make unit keeps tt and make mc runs the other corners.
 def monte_carlo_corners():
     for name, *_ in mismatch.corners():
         yield pytest.param(name, marks=[] if name == "tt" else [pytest.mark.mc], id=name)
