@@ -55,7 +55,7 @@ unit: venv
 	$(call timed,$(PYTHON) -m pytest -q -rx -m "not mc" tests)
 
 # MONTE CARLO AT THE OTHER CORNERS
-# Not part of make test: six 200-sample signoff sim runs, which took 62 s on eight cores.
+# Not part of make test: six 200-sample signoff sim runs, which took 196 s on two cores in a fresh clone.
 mc: build
 	$(call timed,$(PYTHON) -m pytest -q -rx -m mc tests)
 
