@@ -107,7 +107,7 @@ AT_LEAST = [
 ]
 
 
-# constants that are no kit rule, and what they are instead
+# constants that are not kit rules, and what each one is
 NOT_RULES = {
     "tech.SOURCE_DRAIN": "Activ that the kit's one-finger PCell draws beyond its gate",
     "caps.TRACK_MARGIN": "a bottom-plate track's edge inside the plate edge",
