@@ -1,13 +1,17 @@
 import math
 import re
 import shutil
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from mouldkit import build, mirrors, mismatch
-from mouldkit.mismatch import MismatchError
+from mouldkit import build, mirrors
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import mismatch  # noqa: E402
+from mismatch import MismatchError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "mismatch"
 ROOT = mismatch.ROOT
@@ -16,6 +20,12 @@ DECK = ROOT / "benches/pair_offset.sp"
 SIGNOFF_VALUES = ROOT / "build/signoff/primitives/spec/values.csv"
 MONTE_CARLO_SAMPLES = 200
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
+
+
+# Each 200-sample comparison takes about half a minute on two cores, so make unit keeps tt and make mc runs the other corners.
+def monte_carlo_corners():
+    for name, *_ in mismatch.corners():
+        yield pytest.param(name, marks=[] if name == "tt" else [pytest.mark.mc], id=name)
 
 
 # KIT PARAMETERS
@@ -147,7 +157,7 @@ def test_every_array_has_its_ratio_row_and_the_limit_its_derivation_gives():
         assert row["max"] == mismatch.limit_percent(sigma / 100)
 
 
-@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+@pytest.mark.parametrize("corner", list(monte_carlo_corners()))
 def test_cap_monte_carlo_sigma_matches_hand(corner):
     found = mismatch.monte_carlo(CONFIG, "cap_ratio", MONTE_CARLO_SAMPLES, corner)
     for name, sigma in cap_hand_sigmas().items():
@@ -225,7 +235,7 @@ def test_every_mirror_output_has_its_row_and_the_limit_its_derivation_gives(mirr
         assert row["max"] == mismatch.limit_percent(sigmas)
 
 
-@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+@pytest.mark.parametrize("corner", list(monte_carlo_corners()))
 def test_mirror_monte_carlo_sigma_matches_hand(mirror_hand_sigmas, corner):
     found = mismatch.monte_carlo(CONFIG, "mirror_ratio", MONTE_CARLO_SAMPLES, corner)
     for (name, where), sigma in mirror_hand_sigmas.items():
@@ -348,7 +358,7 @@ def test_every_pair_has_its_row_and_the_limit_its_derivation_gives(hand_sigmas):
         assert row["max"] == mismatch.limit_mv(sigmas)
 
 
-@pytest.mark.parametrize("corner", [corner[0] for corner in mismatch.corners()])
+@pytest.mark.parametrize("corner", list(monte_carlo_corners()))
 def test_monte_carlo_sigma_matches_hand(hand_sigmas, corner):
     found = mismatch.monte_carlo(CONFIG, "pair_offset", MONTE_CARLO_SAMPLES, corner)
     for name, *_ in build.pair_cells():

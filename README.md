@@ -34,7 +34,7 @@ print(f"{pair.name}: ports {' '.join(pair.ports)}, rings {', '.join(ring.kind fo
 
 The port b is the well ring and the body of the pair, and sub is the substrate ring. `python -m mouldkit.rules FOLDER/gds FOLDER/groups` judges the drawn pair against its matched groups, as `make rules` does for the test cells.
 
-Note that mouldkit.mismatch works only from an editable install of a checkout (`pip install -e .`), because it reads the sign-off configuration under signoff/ and runs `signoff sim` there.
+The mismatch studies and their hand calculations (benches/mismatch.py) are kept under benches/ and are not part of the package. They run only from a checkout, because they read the sign-off configuration under signoff/ and run `signoff sim` there. The unit tests compare a 200-sample Monte Carlo sigma of each primitives bench (pair offset, mirror ratio, capacitor ratio) with its hand sigma at tt only. `make mc` runs the same comparisons at ss_cold and ff_hot, and the ADC's own 200-sample run (mouldkit:study:monte_carlo_200) is still pending.
 
 ## Sign-off
 
@@ -74,6 +74,25 @@ PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH
 The first run creates the virtual environment build/venv and installs the checkout into it in editable mode, with the versions that pyproject.toml pins. It is made again whenever the Makefile or pyproject.toml changes. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss: unit sizes, centroid, symmetry, end dummies and closed guard rings for the pairs, as the guard rings note describes, the same for the current mirrors with each output's centroid on the reference's, and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as the unit-capacitor array note describes. It then measures the wide-line spacing rules and LU.b on every layout that the two sign-off configurations list, as the guard rings note describes. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of the pair offset note (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of the CI time note under build/cap_array_adc/ and times its extraction.
 
 The test command is `make test`. CI (.ci/run) installs missing tools, checks the locked files with `signoff lock`, runs the stages of `make test` one at a time, prints the time of each and prints signoff/pending at the end.
+
+## Releases
+
+The package carries version 0.1.0 (pyproject.toml). No release is cut while signoff/pending holds a row, and the version stays at 0.x until that list is empty. tests/test_release.py fails on any other version while a row remains.
+
+## Listed misses
+
+A test case that fails today is kept as a listed miss. It is marked `xfail(strict=True)` with a reason that starts "listed miss:", so it does not fail CI, and it fails CI as soon as it passes. `make unit` runs pytest with `-rx`, which prints each listed miss with its reason. The table below holds every listed miss under tests/, and tests/test_release.py fails when it differs from what pytest collects.
+
+| Test | Reason |
+|---|---|
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_pmos_lv-tt]` | listed miss: the 30 sign-off samples give a sigma 27 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_pmos_lv-ss_cold]` | listed miss: the 30 sign-off samples give a sigma 27 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_pmos_lv-ff_hot]` | listed miss: the 30 sign-off samples give a sigma 27 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_nmos_lv-tt]` | listed miss: the 30 sign-off samples give a sigma 42 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_nmos_lv-ss_cold]` | listed miss: the 30 sign-off samples give a sigma 42 % under the hand figure |
+| `tests/test_mismatch.py::test_signoff_sigma_of_30_samples_near_hand[pair_id_nmos_lv-ff_hot]` | listed miss: the 30 sign-off samples give a sigma 42 % under the hand figure |
+| `tests/test_pair_wiring.py::test_halves_carry_equal_wiring[pair_id_nmos_lv-d1d2]` | listed miss: d1 carries about 20 % more wiring than d2 in ABBA |
+| `tests/test_rules.py::test_units_facing_one_way_fail` | listed miss: the script does not judge the units' orientation |
 
 ## Repository
 
