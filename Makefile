@@ -12,7 +12,7 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit pair-offset-study ci-time cap-array-adc datasheet clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit pair-offset-study ci-time cap-array-adc datasheet doc pictures clean
 
 all: build signoff-primitives signoff-sar_adc
 
@@ -76,6 +76,16 @@ cap-array-adc: build
 	$(call timed,$(PYTHON) -m mouldkit.build adc-size)
 	$(call timed,$(PYTHON) benches/standin/measure.py extract --config benches/cap_array_adc.toml --cell cap_array_adc --units 2106 --out build/cap_array_adc)
 	$(call timed,$(PYTHON) benches/standin/measure.py extract --config signoff/primitives.toml --cell cap_array_7bit --units 187 --out build/cap_array_7bit)
+
+# API PAGE
+# Rewrites doc/api.rst from the docstrings of the library's public names.
+doc: venv
+	$(call timed,$(PYTHON) doc/api_page.py)
+
+# LAYOUT PICTURES
+# Renders every test cell of a fresh build into doc/pictures with the kit's layer colours.
+pictures: build
+	$(call timed,$(PYTHON) doc/pictures/render.py)
 
 clean:
 	rm -rf build
