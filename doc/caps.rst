@@ -179,6 +179,26 @@ cap-array-adc`` on 2026-12-25. Both test cells pass DRC, LVS and extraction with
 signoff/primitives.toml`` and the layout-rule script in ``make rules``
 (2026-12-25).
 
+The pictures were rendered by ``make pictures`` on 2026-12-25 from the
+layouts of ``make build``, with the kit's layer colours. The TopMetal1
+mesh (pale) and the TopMetal2 shield (orange) cover the units, whose MIM
+plates and Vmim show as squares under them. The Metal3 tracks (red) run
+under each row to the Metal2 buses (grey) left of the array, and the top
+plate leaves on the right through its walled exit. The substrate ring
+(blue) surrounds the whole.
+
+.. figure:: pictures/cap_array_small.png
+
+   cap_array_small: groups of 1, 1, 2, 4 and 8 units of 2 x 2 um on a 4 um
+   pitch, a 5 x 5 core with 9 spares inside one ring of dummies, in a
+   substrate ring.
+
+.. figure:: pictures/cap_array_7bit.png
+
+   cap_array_7bit: groups of 1, 1, 2 ... 64 units of 2 x 2 um on a 4 um
+   pitch, a 9 x 15 core with 7 spares inside one ring of dummies, in a
+   substrate ring.
+
 Ratio rows
 ----------
 

@@ -110,6 +110,28 @@ the row is taken at 2 nA. All three pass DRC, LVS and extraction in ``signoff
 run signoff/primitives.toml`` and the layout-rule script in ``make rules``
 (2026-12-25).
 
+The pictures were rendered by ``make pictures`` on 2026-12-25 from the
+layouts of ``make build``, with the kit's layer colours. The gates
+(GatPoly, red) sit over Activ (green), the Metal1 verticals (blue) rise
+into the Metal2 buses (grey) above the row, and the rings are Activ under
+Metal1 with their contacts (cyan). The long-L cell measures 72.9 x 9.6 um
+in ``make build``, so at this size its units show only as a row.
+
+.. figure:: pictures/mirror_nmos_lv.png
+
+   mirror_nmos_lv: lv_nmos mirror, units of 2 x 2 um, ratios 1:1:2 with two
+   reference units (D B A B R R B A B D), in a substrate ring.
+
+.. figure:: pictures/mirror_pmos_hv.png
+
+   mirror_pmos_hv: hv_pmos mirror, units of 2 x 1 um, ratio 1:4 with two
+   reference units, in a well ring inside a substrate ring.
+
+.. figure:: pictures/mirror_pmos_lv_long.png
+
+   mirror_pmos_lv_long: lv_pmos mirror, units of 2 x 10 um, ratio 1:1 with
+   two reference units, in a well ring inside a substrate ring.
+
 Ratio rows
 ----------
 

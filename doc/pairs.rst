@@ -128,6 +128,52 @@ are the ``CELL.area_um2`` figures of ``make test`` on 2026-12-25, rings
 included. The datasheet row of every
 pair is its offset sigma, derived and tabled in the pair offset note.
 
+Layouts
+-------
+
+The pictures were rendered by ``make pictures`` on 2026-12-25 from the
+layouts of ``make build``, with the kit's layer colours and every level of
+hierarchy, so the kit's device cells show with the cell. Each unit is a
+GatPoly gate (red) over Activ (green) with its poly head above it. The
+Metal1 verticals (blue) rise into the Metal2 buses (grey), and the copies
+of each net of a common-centroid pair are joined on Metal3 (red) beyond
+the right end. The rings are Activ under Metal1 with a row of contacts
+(cyan), and a PMOS pair lies in the NWell (dark green hatch) of its well
+ring.
+
+.. figure:: pictures/pair_id_pmos_lv.png
+
+   pair_id_pmos_lv: interdigitated lv_pmos pair, units of 1.25 x 0.5 um,
+   ABBAABBA with one dummy at each end, in a well ring inside a substrate
+   ring.
+
+.. figure:: pictures/pair_id_nmos_lv.png
+
+   pair_id_nmos_lv: interdigitated lv_nmos pair, units of 1.0 x 0.5 um,
+   ABBA with one dummy at each end, in a substrate ring.
+
+.. figure:: pictures/pair_cc_nmos_lv.png
+
+   pair_cc_nmos_lv: common-centroid lv_nmos pair, units of 1.0 x 0.5 um,
+   ABBA over BAAB inside a ring of dummies, in a substrate ring.
+
+.. figure:: pictures/pair_cc_pmos_lv.png
+
+   pair_cc_pmos_lv: common-centroid lv_pmos pair, units of 1.25 x 0.5 um,
+   ABBA over BAAB inside a ring of dummies, in a well ring inside a
+   substrate ring.
+
+.. figure:: pictures/pair_id_nmos_hv.png
+
+   pair_id_nmos_hv: interdigitated hv_nmos pair, units of 1.0 x 0.5 um,
+   ABBA with two dummies at each end, in a substrate ring.
+
+.. figure:: pictures/pair_cc_pmos_hv.png
+
+   pair_cc_pmos_hv: common-centroid hv_pmos pair, units of 1.0 x 0.5 um,
+   AB over BA inside a ring of dummies, in a well ring inside a substrate
+   ring.
+
 Wiring balance
 --------------
 

@@ -50,6 +50,37 @@ and the PMOS subcircuits read ``.subckt NAME d1 d2 g1 g2 s b sub``. The
 kit's PMOS model has no substrate terminal, so sub joins no device in the
 schematic. LVS passes with sub as a port of the cell.
 
+Bare ring
+---------
+
+``rings.guard_ring(kind, width, height)`` draws one ring of either kind
+around an empty hole of width x height um, with its lower left corner at
+the origin, and returns it as a cell of its own that ``build.write`` can
+write. The options are those of ``draw`` (contact rows) and the cell's name
+and net. The net is sub for a substrate ring and well for a well ring
+unless another is given.
+
+- The pin is the net, labelled on Metal1 at the middle of the left side.
+- The subcircuit is ``.subckt NAME NET`` with no instance in it, so the
+  ring is a port and nothing else.
+- The one matched group is named ring and has the kind ring, no device,
+  the role ring with its tap on the net, the ring's own kind as its ring
+  list, and the hole. The hole is the box after it is snapped outwards to
+  the 5 nm grid, and it is what the layout-rule script must find inside a
+  closed tap ring.
+
+A bare ring is not signed off, because ``signoff`` refuses an LVS
+schematic that holds no device. The two ring test cells below are drawn by
+``pairs.single`` with one device inside the ring instead. Give a bare ring
+a name of its own, because the default names (guard_ring_substrate and
+guard_ring_well) are those of the test cells, and ``build.write`` into the
+same folder would overwrite their files.
+
+In this release the layout-rule script does not judge a group of kind ring
+yet. Run on the files of two bare rings that ``build.write`` wrote
+(2026-12-25), ``python -m mouldkit.rules`` failed both with ``unknown kind
+'ring'``.
+
 Matched groups
 --------------
 
@@ -58,7 +89,8 @@ GDS, from the generator's parameters. Each group has a name, a kind, the
 nets of each role and the ring kinds that must close around it, innermost
 first. The pair's role nets are A (d1, g1, s), B (d2, g2, s) and dummy
 (b, b, b). The file also lists the generator's own unit positions and pins,
-which the script never reads.
+which the script never reads. The format of the file is tabled in the library API
+page, under Group files.
 
 Layout-rule script
 ------------------
@@ -185,6 +217,29 @@ in which ``signoff run signoff/primitives.toml`` ended SIGNOFF PASS with
 drc, lvs and pex passing on all eight cells. ``make rules`` in the same run
 printed ``rules PASS: 8 cells, 43 checks, 0 failed``, with centroid
 differences of 0.0000 um on every pair.
+
+The pictures of the two ring cells and of a bare ring were rendered by
+``make pictures`` on 2026-12-25 from the layouts of ``make build``, with
+the kit's layer colours. Each ring is Activ (green) under Metal1 (blue)
+with its contacts (cyan), and the well ring lies in its NWell (dark green
+hatch). The pairs inside their rings are shown in the differential pairs
+note.
+
+.. figure:: pictures/guard_ring_substrate.png
+
+   guard_ring_substrate: one lv_nmos unit of 1.0 x 0.5 um in a substrate
+   ring, which is the device's only body tie.
+
+.. figure:: pictures/guard_ring_well.png
+
+   guard_ring_well: one lv_pmos unit of 1.0 x 0.5 um in a well ring, which
+   is the device's only body tie.
+
+.. figure:: pictures/bare_ring_substrate.png
+
+   bare_ring_substrate: ``rings.guard_ring("substrate", 4.0, 3.0)``, one
+   contact row around an empty 4 x 3 um hole, drawn by the picture script.
+   It is not a test cell and is not signed off.
 
 Planted fault
 -------------
