@@ -50,6 +50,36 @@ and the PMOS subcircuits read ``.subckt NAME d1 d2 g1 g2 s b sub``. The
 kit's PMOS model has no substrate terminal, so sub joins no device in the
 schematic. LVS passes with sub as a port of the cell.
 
+Bare ring
+---------
+
+``rings.guard_ring(kind, width, height)`` draws one ring of either kind
+around an empty hole of width x height um, with its lower left corner at
+the origin, and returns it as a cell of its own that ``build.write`` can
+write. The options are those of ``draw`` (contact rows) and the cell's name
+and net. The net is sub for a substrate ring and well for a well ring
+unless another is given.
+
+- The pin is the net, labelled on Metal1 at the middle of the left side.
+- The subcircuit is ``.subckt NAME NET`` with no instance in it, so the
+  ring is a port and nothing else.
+- The one matched group is named ring and has the kind ring, no device,
+  the role ring with its tap on the net, the ring's own kind as its ring
+  list, and the hole. The hole is the box after it is snapped outwards to
+  the 5 nm grid, and it is what the layout-rule script must find inside a
+  closed tap ring.
+
+A bare ring is not signed off. ``signoff run`` on a configuration of two
+bare rings of 4 x 3 um (2026-12-25) passed DRC and extraction, but its LVS
+failed both with "the schematic holds no device". The two ring test cells
+below are drawn by ``pairs.single`` with one device inside the ring instead.
+The default name of a bare ring carries its kind, hole and contact rows
+(``guard_ring_substrate_w2_h1p25_c2``), so it never takes the name of a test
+cell.
+
+The layout-rule script judges a bare ring for closure, as the Layout-rule
+script section describes.
+
 Matched groups
 --------------
 
@@ -60,6 +90,7 @@ first. The pair's role nets are A (d1, g1, s), B (d2, g2, s) and dummy
 (b, b, b). The file also lists the gate centre of every unit the generator
 drew for each role, a mirror's ratios and the cell's pins. The script reads
 only the number of units of each role, never their positions or the pins.
+The format of the file is tabled in the library API page, under Group files.
 
 A bare guard ring (``mouldkit.rings.guard_ring``) is a group of its own, of
 kind ring. Its one role, ring, names the ring's net as its terminal tap, and
@@ -243,6 +274,29 @@ in which ``signoff run signoff/primitives.toml`` ended SIGNOFF PASS with
 drc, lvs and pex passing on all eight cells. ``make rules`` in the same run
 printed ``rules PASS: 8 cells, 43 checks, 0 failed``, with centroid
 differences of 0.0000 um on every pair.
+
+The pictures of the two ring cells and of a bare ring were rendered by
+``make pictures`` on 2026-12-25 from the layouts of ``make build``, with
+the kit's layer colours. Each ring is Activ (green) under Metal1 (blue)
+with its contacts (cyan), and the well ring lies in its NWell (dark green
+hatch). The pairs inside their rings are shown in the differential pairs
+note.
+
+.. figure:: pictures/guard_ring_substrate.png
+
+   guard_ring_substrate: one lv_nmos unit of 1.0 x 0.5 um in a substrate
+   ring, which is the device's only body tie.
+
+.. figure:: pictures/guard_ring_well.png
+
+   guard_ring_well: one lv_pmos unit of 1.0 x 0.5 um in a well ring, which
+   is the device's only body tie.
+
+.. figure:: pictures/bare_ring_substrate.png
+
+   bare_ring_substrate: ``rings.guard_ring("substrate", 4.0, 3.0)``, one
+   contact row around an empty 4 x 3 um hole, drawn by the picture script.
+   It is not a test cell and is not signed off.
 
 Planted fault
 -------------
