@@ -271,7 +271,8 @@ Over 200 samples (``signoff sim signoff/primitives.toml cap_ratio --samples
 200``, 2026-12-25) the sigmas are 0.2456, 0.2470 and 0.2440 % for the small
 array (hand 0.250 %) and 0.0915, 0.0920 and 0.0909 % for the 7-bit array
 (hand 0.0884 %) at tt, ss_cold and ff_hot. ``tests/test_mismatch.py`` repeats
-this comparison in ``make test`` and fails beyond 25 %. The 30 sign-off samples
+this comparison at tt in ``make test``, and at ss_cold and ff_hot in ``make
+mc``, and fails beyond 25 %. The 30 sign-off samples
 of the 7-bit array read 13 % below the hand figure, which is about one
 standard error of a 30-sample sigma.
 

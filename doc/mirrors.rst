@@ -245,8 +245,8 @@ rounded up to 0.001 % (``mismatch.limit_percent``), as for the pairs.
      - 1.27 %
 
 The 200-sample sigmas lie 1 to 14 % under the hand figures, and
-``tests/test_mismatch.py`` repeats the comparison in ``make test`` and fails
-beyond 25 %. The lv NMOS reads lowest against its hand figure, as the lv
+``tests/test_mismatch.py`` repeats the comparison at tt in ``make test``, and
+at ss_cold and ff_hot in ``make mc``, and fails beyond 25 %. The lv NMOS reads lowest against its hand figure, as the lv
 NMOS pairs did, because a threshold shift reaches the gate voltage of a
 diode-connected lv NMOS unit at only part of its size (see the pair offset
 note). The 30-sample sigma of the 1:2 output reads as high as the 1:1

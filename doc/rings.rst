@@ -150,7 +150,8 @@ smaller one on a tie). A failure of the ends check names each unit or empty
 position by its gate centre in um and its row, counted from the bottom.
 
 A second kind, the guarded device, is a single transistor with role M, and
-only its devices and rings are judged. A bare ring gets a tap line and one
+only its devices, their count against the group file and its rings are
+judged. A bare ring gets a tap line and one
 line for each ring kind it names.
 
 .. list-table::

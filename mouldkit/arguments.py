@@ -12,6 +12,8 @@ from pathlib import Path
 
 from .tech import GDS_EXTENT
 
+__all__ = ["ArgumentError"]
+
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 

@@ -13,6 +13,8 @@ from . import arguments, caps, groups as matched, mirrors, pairs
 from .groups import MatchedGroup
 from .pcells import PcellCache
 
+__all__ = ["write", "NameClash", "main", "adc_size", "pair_cells"]
+
 # TEST CELLS
 CELLS = [
     ("pair_id_pmos_lv", pairs.interdigitated, dict(device="lv_pmos", width=1.25, length=0.5, pattern="ABBAABBA")),

@@ -14,6 +14,9 @@ from . import tech
 from .groups import MatchedGroup
 from .pcells import Pcell, PcellCache
 
+__all__ = ["array", "CapArray", "CapUnit", "ArrayError", "binary", "core_shape", "assign", "side_by_side",
+           "array_pcells"]
+
 SHIELD = "shield"
 TOP = "top"
 SPARE = "spare"

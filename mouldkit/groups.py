@@ -8,6 +8,8 @@ import json
 import math
 from dataclasses import dataclass
 
+__all__ = ["MatchedGroup", "GroupError", "read", "document", "dumps"]
+
 KINDS = ("differential pair", "current mirror", "capacitor array", "guarded device", "ring")
 RINGS = ("well", "substrate")
 

@@ -9,6 +9,8 @@ from .groups import MatchedGroup
 from .pairs import PatternError
 from .pcells import PcellCache
 
+__all__ = ["current_mirror", "Mirror", "unit_counts", "pattern", "mirror_pcells"]
+
 REFERENCE = "R"
 ROLE_LETTERS = "ABCEFGHI"   # outputs in order; D marks a dummy
 

@@ -8,6 +8,9 @@ from . import tech
 from .groups import MatchedGroup
 from .pcells import PcellCache
 
+__all__ = ["interdigitated", "common_centroid", "single", "Pair", "PatternError", "check_interdigitated",
+           "check_common_centroid", "interdigitated_pcells", "common_centroid_pcells", "single_pcells"]
+
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
 NETS = {"A": ("d1", "g1"), "B": ("d2", "g2")}
 JOIN_PITCH = 0.60    # Metal3 joins of the common-centroid bus copies

@@ -14,6 +14,8 @@ import gdstk
 
 from . import arguments
 
+__all__ = ["Pcell", "PcellCache", "PcellError", "check_kit", "klayout_path"]
+
 SCRIPT = Path(__file__).with_name("klayout_pcells.py")
 LIBRARY = Path("python", "sg13g2_pycell_lib")   # the kit's PCell code under its klayout folder
 DEFAULT_PDK_ROOT = "/opt/pdk"

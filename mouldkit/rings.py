@@ -8,6 +8,8 @@ from . import arguments
 from . import tech
 from .groups import MatchedGroup
 
+__all__ = ["draw", "enclose", "guard_ring", "tap_width", "check_order", "Ring", "RingCell", "RingError"]
+
 KINDS = ("substrate", "well")
 NETS = {"substrate": "sub", "well": "well"}
 

@@ -10,6 +10,8 @@ from . import rings as guard_rings
 from . import tech
 from .pcells import Pcell, PcellCache
 
+__all__ = ["MosCell", "Builder", "Unit", "ring_plan", "default_name", "placed_row", "row_buses", "row_tap_and_rings"]
+
 MIN_LENGTH = 0.40  # three Metal1 verticals must pass over each unit
 MIN_WIDTH = 0.50
 

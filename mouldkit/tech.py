@@ -1,6 +1,8 @@
 """The kit's layers, the rules that the router and the rings draw to, and the MOS devices the generators take."""
 from dataclasses import dataclass
 
+__all__ = ["Device", "snap", "microns", "tag"]
+
 # LAYERS (GDS layer, datatype)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)

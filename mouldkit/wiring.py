@@ -3,6 +3,8 @@ import re
 
 from . import arguments
 
+__all__ = ["capacitors", "net_capacitance", "coupling", "imbalance"]
+
 CAPACITOR = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([a-zA-Z]*)\s*$", re.IGNORECASE)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 

@@ -110,6 +110,7 @@ AT_LEAST = [
 # constants that are not kit rules, and what each one is
 NOT_RULES = {
     "tech.SOURCE_DRAIN": "Activ that the kit's one-finger PCell draws beyond its gate",
+    "tech.GDS_EXTENT": "the largest coordinate a GDS file holds at 1 nm, the upper bound of every length argument",
     "caps.TRACK_MARGIN": "a bottom-plate track's edge inside the plate edge",
     "caps.HALF": "half of TM1_A",
     "caps.EXIT_LENGTH": "the top-plate wire beyond the ring band",

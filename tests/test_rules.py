@@ -200,7 +200,7 @@ def test_every_built_cell_passes(made, tmp_path):
         elif pair.groups[0].kind == "capacitor array":
             assert checks == ["units", "sizes", "grid", "centroid", "dummy ring", "shield"] + rings
         else:
-            assert checks == ["devices"] + rings
+            assert checks == ["devices", "units"] + rings
 
 
 def test_command_line_prints_the_same_and_exits_by_verdict(made, tmp_path):
@@ -555,6 +555,22 @@ def test_guarded_device_on_wrong_nets_fails(copy):
     cell = copy("guard_ring_substrate")
     cell.label("s").text = "d"
     assert_fails(cell.judge(), "devices", "has source and drain on d, not d, s")
+
+
+@pytest.mark.parametrize("units, words", [
+    ([[0.0, 0.0], [1.0, 0.0]], "M has 1 units, the group file lists 2"),
+    ([], "M has 1 units, the group file lists 0"),
+])
+def test_guarded_device_count_differs_from_the_group_file(copy, units, words):
+    cell = copy("guard_ring_substrate")
+    cell.group["units"]["M"] = units
+    assert_fails(cell.judge(), "units", words)
+
+
+def test_guarded_device_without_listed_units_fails(copy):
+    cell = copy("guard_ring_well")
+    cell.group.pop("units")
+    assert_fails(cell.judge(), "units", "lists no units")
 
 
 def test_guarded_device_needs_one_role_with_three_nets(copy):

@@ -1,4 +1,4 @@
-from .pair import rings
+from .pair import drawn_counts, listed_faults, rings
 from .result import Result
 
 ROLE = "M"
@@ -25,4 +25,15 @@ def check(drawing, group):
         result = Result("devices", False, f"{count}: {'; '.join(wrong)}, not {', '.join(sorted(wanted))}")
     else:
         result = Result("devices", True, f"{count} on {', '.join(sorted(wanted))} with gate {nets['gate']}")
-    return [result] + rings(drawing, group, members, "a guarded device")
+    return [result, units(members, group)] + rings(drawing, group, members, "a guarded device")
+
+
+def units(members, group):
+    """The device count the group file lists."""
+    found = {ROLE: members}
+    if group.units is None:
+        return Result("units", False, f"{drawn_counts(found)} drawn, but the group file lists no units to compare with")
+    faults = listed_faults(found, group)
+    if faults:
+        return Result("units", False, f"{drawn_counts(found)}: {'; '.join(faults)}")
+    return Result("units", True, f"{drawn_counts(found)} as the group file lists")

@@ -8,6 +8,8 @@ from .. import tech
 from . import latchup, layout, spacing
 from .result import Result
 
+__all__ = ["main", "listed"]
+
 
 class ConfigError(ValueError):
     pass

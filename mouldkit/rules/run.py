@@ -6,6 +6,8 @@ from .. import groups
 from . import caparray, guarded, layout, mirror, pair, ring
 from .result import Result
 
+__all__ = ["main", "judge"]
+
 # Each kind of matched group maps to the function that judges it.
 KINDS = {
     "differential pair": pair.check,

@@ -40,3 +40,28 @@ def with_object_default(marker=object()):
 
 
 imported = Path
+
+
+class Counter:
+    """Counts up."""
+
+    def step(self):
+        """One more."""
+        return self
+
+    @classmethod
+    def start(cls):
+        """From zero."""
+        return cls()
+
+    def _hidden(self):
+        return self
+
+    @property
+    def value(self):
+        return 0
+
+
+__all__ = ["documented", "Counter", "imported", "LIMIT"]
+
+LIMIT = 3

@@ -70,10 +70,11 @@ PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH
     make pair-offset-study JOBS=4  # pair offsets over 300 sign-off samples and 2000 own draws a corner
     make cap-array-adc  # both sides of the DAC's capacitor array at full size, and the time of their extraction
     make datasheet  # the primitives datasheet from a fresh sign-off run of the primitives
+    make mc         # the Monte Carlo comparisons with the hand sigmas at ss_cold and ff_hot
     make doc        # doc/api.rst from the docstrings of the public functions
     make pictures   # a picture of every test cell under doc/pictures, from a fresh build
 
-The first run creates the virtual environment build/venv and installs the checkout into it in editable mode, with the versions that pyproject.toml pins. It is made again whenever the Makefile or pyproject.toml changes. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss: unit sizes, centroid, symmetry, end dummies and closed guard rings for the pairs, as the guard rings note describes, the same for the current mirrors with each output's centroid on the reference's, and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as the unit-capacitor array note describes. It then measures the wide-line spacing rules and LU.b on every layout that the two sign-off configurations list, as the guard rings note describes. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of the CI time note (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of the pair offset note (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of the CI time note under build/cap_array_adc/ and times its extraction.
+The first run creates the virtual environment build/venv and installs the checkout into it in editable mode, with the versions that pyproject.toml pins. It is made again whenever the Makefile or pyproject.toml changes. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss, as doc/rings.rst describes: for the pairs the unit count of each role (the halves equal, and as the group file gives), unit sizes, centroid, symmetry, whole dummy rows with a dummy beside every unit at a row's end, and closed guard rings; the same for the current mirrors, with each output's count in its ratio and its centroid on the reference's; closure of a bare guard ring around its hole; and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as doc/caps.rst describes. A cell whose group file lists no matched group fails. It then measures the wide-line spacing rules and LU.b on every layout that the two sign-off configurations list, and prints N/A for a configuration or cell that has no layout yet. The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of doc/ci_time.rst (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of doc/pair_offset.rst (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of doc/ci_time.rst under build/cap_array_adc/ and times its extraction.
 
 `make doc` and `make pictures` rewrite committed files, and neither is part of `make test`. The unit tests check that doc/api.rst is what `make doc` writes now and that every test cell has its picture, under 100 kB. `make pictures` runs klayout in batch mode with the kit's layer properties.
 
@@ -119,10 +120,10 @@ A test case that fails today is kept as a listed miss. It is marked `xfail(stric
 | Path | Contents |
 |---|---|
 | pyproject.toml | the package: its version, pinned dependencies and test extra |
-| mouldkit/ | the library: technology data, PCell runner, primitives, guard rings, routing, netlists |
+| mouldkit/ | the library: technology data, argument checks, PCell runner, the row engine that pairs and mirrors share (rows.py), primitives, guard rings, the matched-group type (groups.py), netlists and build.write |
 | mouldkit/rules/ | the layout-rule script and the rule measurements |
 | blocks/ | one folder per ADC block with its schematic, layout script and sizing code |
-| benches/ | ngspice decks and post scripts |
+| benches/ | ngspice decks, post scripts and the studies that run them (mismatch.py, the pair offset study, the stand-in of the CI time table), which run from a checkout and are not part of the package |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | pytest, with tests/cases for inputs we write, tests/fixtures for files from elsewhere and tests/faults for planted-fault patches |
 | doc/ | the notes below, with the generators of the API page and the pictures |
