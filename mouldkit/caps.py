@@ -266,9 +266,7 @@ class Layout:
 
     def rect(self, layer, x0, y0, x1, y1):
         """A rectangle on layer, its corners on the grid."""
-        x0, x1 = sorted((tech.snap(x0), tech.snap(x1)))
-        y0, y1 = sorted((tech.snap(y0), tech.snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        tech.rectangle(self.cell, layer, x0, y0, x1, y1)
 
     def square(self, layer, x, y, size):
         """A square of side size centred on x, y."""
@@ -276,8 +274,7 @@ class Layout:
 
     def pin(self, net, layer, x, y):
         """The pin label of net on layer, also listed in pins."""
-        self.cell.add(gdstk.Label(net, (tech.snap(x), tech.snap(y)), layer=layer[0], texttype=tech.TEXT))
-        self.pins[net] = {"layer": layer, "point": (tech.snap(x), tech.snap(y))}
+        tech.label(self.cell, self.pins, net, layer, x, y)
 
     def x(self, column):
         """Centre of a position's column; the dummy ring is column 0 and columns + 1."""

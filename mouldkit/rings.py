@@ -86,11 +86,6 @@ def _ceil(value):
     return math.ceil(value / tech.GRID - 1e-9) * tech.GRID
 
 
-def _rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((tech.snap(x0), tech.snap(y0)), (tech.snap(x1), tech.snap(y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
 def _positions(low, high):
     """Lower edges of as many contacts as fit between low and high at the Cont pitch, centred on the grid."""
     if high - low < tech.CNT_A - 1e-9:
@@ -105,7 +100,7 @@ def _positions(low, high):
 def _contacts(cell, x0, y0, x1, y1):
     for x in _positions(x0, x1):
         for y in _positions(y0, y1):
-            _rect(cell, tech.CONT, x, y, x + tech.CNT_A, y + tech.CNT_A)
+            tech.rectangle(cell, tech.CONT, x, y, x + tech.CNT_A, y + tech.CNT_A)
 
 
 def draw(cell, kind, hole, net, contacts=1, width=None, label=True):
@@ -140,11 +135,11 @@ def draw(cell, kind, hole, net, contacts=1, width=None, label=True):
     sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
              (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
     for side in sides:
-        _rect(cell, tech.ACTIV, *side)
-        _rect(cell, tech.METAL1, *side)
+        tech.rectangle(cell, tech.ACTIV, *side)
+        tech.rectangle(cell, tech.METAL1, *side)
         if kind == "substrate":
             grow = tech.PSD_C1
-            _rect(cell, tech.PSD, side[0] - grow, side[1] - grow, side[2] + grow, side[3] + grow)
+            tech.rectangle(cell, tech.PSD, side[0] - grow, side[1] - grow, side[2] + grow, side[3] + grow)
 
     # CONTACTS
     # The horizontal sides take the corners, and the vertical sides keep Cnt.b from their last contacts.
@@ -158,7 +153,7 @@ def draw(cell, kind, hole, net, contacts=1, width=None, label=True):
     # WELL
     if kind == "well":
         ox0, oy0, ox1, oy1 = ring.outline
-        _rect(cell, tech.NWELL, ox0, oy0, ox1, oy1)
+        tech.rectangle(cell, tech.NWELL, ox0, oy0, ox1, oy1)
 
     if label:
         cell.add(gdstk.Label(net, ring.pin_point, layer=tech.METAL1[0], texttype=tech.TEXT))

@@ -110,14 +110,11 @@ class Drawing:
 
     def rect(self, layer, x0, y0, x1, y1):
         """A rectangle on layer, its corners on the grid."""
-        x0, x1 = sorted((tech.snap(x0), tech.snap(x1)))
-        y0, y1 = sorted((tech.snap(y0), tech.snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        tech.rectangle(self.cell, layer, x0, y0, x1, y1)
 
     def pin(self, net, layer, x, y):
         """The pin label of net on layer, also listed in pins."""
-        self.cell.add(gdstk.Label(net, (tech.snap(x), tech.snap(y)), layer=layer[0], texttype=tech.TEXT))
-        self.pins[net] = {"layer": layer, "point": (tech.snap(x), tech.snap(y))}
+        tech.label(self.cell, self.pins, net, layer, x, y)
 
     def to_x(self, unit, x):
         """The cell's x of a point at x in the unit's own coordinates, mirroring included."""

@@ -1,7 +1,9 @@
 """The kit's layers, the rules that the router and the rings draw to, and the MOS devices the generators take."""
 from dataclasses import dataclass
 
-__all__ = ["Device", "snap", "microns", "tag"]
+import gdstk
+
+__all__ = ["Device", "snap", "microns", "tag", "rectangle", "label"]
 
 # LAYERS (GDS layer, datatype)
 ACTIV = (1, 0)
@@ -107,6 +109,21 @@ DEVICES = {
 def snap(value):
     """Value in um on the 0.005 um grid."""
     return round(round(value / GRID) * GRID, 6)
+
+
+def rectangle(cell, layer, x0, y0, x1, y1):
+    """Adds a rectangle on layer (layer, datatype) to a gdstk cell, its corners snapped to the grid and given in
+    either order."""
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, pins, net, layer, x, y):
+    """Adds the pin label of net on layer to a gdstk cell at (x, y) on the grid, and lists it in pins."""
+    point = (snap(x), snap(y))
+    cell.add(gdstk.Label(net, point, layer=layer[0], texttype=TEXT))
+    pins[net] = {"layer": layer, "point": point}
 
 
 def microns(value):
