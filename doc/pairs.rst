@@ -192,3 +192,14 @@ The pitch and the tap lengths follow from W, L and the device table in
 build and makes them in one ``klayout -zz -r`` run. The generator then
 checks that the kit drew the Activ and outline widths it assumed, and stops
 with an error otherwise.
+
+Each klayout run is given a temporary folder of its own (TMPDIR inside the
+PCell cache). The kit's PCell library writes preprocessed copies of its
+modules under fixed names such as ``/tmp/bondpad_code_pre.py`` and deletes
+them after loading, so klayout runs that start together remove each
+other's files and come up without SG13_dev. In a clean clone's CI held to
+two cores (2026-12-25) one unit test failed this way while other klayout
+runs were going on, and 24 klayout runs started 8 at a time left SG13_dev
+unloaded in 2 of them. The same 24 runs through ``PcellCache.make`` with
+their own folders all made their cells. The race cannot be forced, so the
+unit test checks only that every run gets a folder of its own.

@@ -156,7 +156,9 @@ class PcellCache:
                 {"pcell": p.name, "params": dict(p.params), "cell": p.cell_name, "out": str(scratch / f"{p.cell_name}.gds")}
                 for p in missing]}
             (scratch / "job.json").write_text(json.dumps(job, indent=1))
-            env = dict(os.environ, KLAYOUT_PATH=klayout_path())
+            # The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and
+            # deletes them, so klayout runs that start together lose SG13_dev. Each run gets a folder of its own.
+            env = dict(os.environ, KLAYOUT_PATH=klayout_path(), TMPDIR=str(scratch))
             try:
                 done = subprocess.run([program, "-zz", "-r", str(SCRIPT), "-rd", f"job={scratch / 'job.json'}"],
                                       capture_output=True, text=True, env=env, timeout=self.timeout)

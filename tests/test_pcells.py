@@ -158,6 +158,21 @@ def test_time_out_is_an_error(tmp_path):
     assert cache.runs == 1
 
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so two klayout
+# runs that start together must not share one.
+def test_every_klayout_run_has_a_temporary_folder_of_its_own(tmp_path):
+    cache = PcellCache(tmp_path / "cache", klayout=str(CASES / "tmpdir_klayout.py"))
+    folders = []
+    for _ in range(2):
+        with pytest.raises(PcellError, match="temporary folder") as error:
+            cache.make([NMOS])
+        folder = Path(str(error.value).split()[2])
+        assert str(error.value).endswith(f"(TMPDIR={folder})")
+        assert folder.parent == tmp_path / "cache" and not folder.exists()
+        folders.append(folder)
+    assert folders[0] != folders[1]
+
+
 def test_cache_file_follows_the_kit_code(nmos_cache, monkeypatch):
     before = nmos_cache.path(NMOS)
     monkeypatch.setattr(pcells, "SCRIPT", CASES / "garbled_klayout.py")
