@@ -61,8 +61,9 @@ group file, whose format the library API page gives under Group files.
        wide-line spacing rules measured on every signed-off layout
      - the guard rings note, the unit-capacitor array note
 
-The interdigitated pair and the mirror share one row engine (placement,
-buses, tap and dummy ties), so a mirror is routed like a pair. The
+The interdigitated pair and the mirror share one row engine
+(``mouldkit.rows``: placement, buses, tap and dummy ties), so a mirror is
+routed like a pair. The
 thirteen test cells of the build are listed in the primitives' sign-off
 configuration, and each primitive's note shows their pictures.
 
@@ -348,8 +349,8 @@ CI must finish within 60 minutes on two cores. The plan's shares add up to
      - not built
    * - primitives, layout rules and unit tests
      - 4
-     - 475 s in all on two cores, virtual environment included (the CI
-       time note, Measured stages)
+     - 219 s in all on two cores, virtual environment included, of which
+       139 s are the unit tests (the CI time note, Measured stages)
 
 The CI time note projects 145 minutes for the earlier 32-conversion
 record, so the CI time is not met yet. It stays open under the ENOB row.
@@ -382,18 +383,23 @@ Beside the sign-off, our own checks judge what DRC, LVS and extraction do
 not see.
 
 - The layout-rule script judges every matched group from the drawn layers
-  (devices and nets, sizes, centroid, symmetry, end dummies, closed rings,
-  and for an array its grid, dummy ring and shield). It printed
-  ``rules PASS: 13 cells, 74 checks, 0 failed`` on 2026-12-25 (the guard
-  rings note, Rule measurements).
+  (devices and nets, the unit count of each role against the group file,
+  sizes, centroid, symmetry, whole dummy rows, closed rings, a bare ring's
+  closure around its hole, and for an array its grid, dummy ring and
+  shield). A cell whose group file lists no group fails. In ``make test``
+  on 2026-12-25, after these checks were added, it printed ``rules PASS:
+  13 cells, 85 checks, 0 failed``.
 - The rule measurements give LU.b and the wide-line spacing rules with
   their margin on every layout of both configurations, and printed
-  ``measures PASS: 13 cells, 92 checks, 0 failed`` in the same run. The
+  ``measures PASS: 13 cells, 91 checks, 0 failed, 1 not applicable`` in the
+  same run, the one not applicable being the converter's configuration,
+  which lists no cell yet. The
   kit's DRC deck passes wide lines that these rules forbid, which is a
   tool row of the pending list.
-- Each primitive's hand sigma is compared with 200 mismatch samples in the
-  unit tests and must agree within 25 % (the pair offset note, the
-  unit-capacitor array note, the current mirror note).
+- Each primitive's hand sigma is compared with 200 mismatch samples and
+  must agree within 25 %, at tt in the unit tests and at ss_cold and
+  ff_hot in ``make mc`` (the pair offset note, the unit-capacitor array
+  note, the current mirror note).
 - A planted fault is a patch that signoff applies to a copy. The opened
   guard ring and the deleted dummy ring pass DRC, LVS and extraction and
   are caught only by the layout-rule script (the guard rings note and the

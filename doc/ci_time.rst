@@ -120,6 +120,17 @@ primitives sign-off, 2 s for the layout rules and their measurements, and
 369 s for the unit tests. The projection has not been rerun with these
 figures, which add about 5 minutes to it.
 
+The unit tests then moved the Monte Carlo comparisons with the hand sigmas
+at ss_cold and ff_hot to ``make mc`` and keep tt, and they gained the
+cases of the library's names, arguments, writes, rule checks and API page.
+The same two-core run (``taskset -c 0,1 bash .ci/run`` on a clean clone
+with an empty HOME, 2026-12-25, 07:01 UTC) took 219 s: 11 s for the
+virtual environment, 3 s for the layouts, 59 s for the primitives sign-off,
+2 s for the layout rules and their measurements, and 139 s for the unit
+tests (1365 passed, 8 listed misses), against the 180 s that the unit tests
+may take. ``make mc`` took 196 s on two cores in a clean clone of its own
+branch, before the other parts of that change were merged.
+
 .. list-table:: Stand-in transients (``measure.py transient``)
    :header-rows: 1
 

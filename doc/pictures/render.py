@@ -1,5 +1,6 @@
 import argparse
 import json
+import os
 import shutil
 import struct
 import subprocess
@@ -70,9 +71,12 @@ def render(pictures, scratch, klayout="klayout", timeout=600):
     Path(scratch, "job.json").write_text(json.dumps(job, indent=1))
     for _, _, png in pictures:
         png.unlink(missing_ok=True)
+    # The kit's PCell library, which klayout loads from KLAYOUT_PATH, writes fixed names in the temporary folder
+    # and would remove those of klayout runs beside this one.
+    env = dict(os.environ, TMPDIR=str(Path(scratch).resolve()))
     try:
         done = subprocess.run([program, "-zz", "-r", str(VIEW), "-rd", f"job={Path(scratch, 'job.json')}"],
-                              capture_output=True, text=True, timeout=timeout)
+                              capture_output=True, text=True, timeout=timeout, env=env)
     except subprocess.TimeoutExpired:
         raise PictureError(f"klayout did not render {len(pictures)} pictures within {timeout} s") from None
     try:
