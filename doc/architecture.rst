@@ -5,8 +5,9 @@ mouldkit is a Python library of matched layout primitives for IHP SG13G2,
 written with gdstk. Its proving block is a fully differential 10-bit,
 1 kS/s asynchronous SAR ADC, built only from the library's cells and from
 circuits that we draw ourselves. The primitives are built and signed off.
-The converter is planned, reviewed and partly described block by block,
-and none of it is drawn or simulated yet.
+The converter has a plan, the findings of the design review note and a
+block description for four of its blocks, and none of it is drawn or
+simulated yet.
 
 Where a figure below was not measured in this repository, it says so. The
 figures of the converter's plan come from its own device probe (ngspice 45
