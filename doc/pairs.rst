@@ -197,9 +197,12 @@ Each klayout run is given a temporary folder of its own (TMPDIR inside the
 PCell cache). The kit's PCell library writes preprocessed copies of its
 modules under fixed names such as ``/tmp/bondpad_code_pre.py`` and deletes
 them after loading, so klayout runs that start together remove each
-other's files and come up without SG13_dev. In a clean clone's CI held to
-two cores (2026-12-25) one unit test failed this way while other klayout
-runs were going on, and 24 klayout runs started 8 at a time left SG13_dev
-unloaded in 2 of them. The same 24 runs through ``PcellCache.make`` with
-their own folders all made their cells. The race cannot be forced, so the
-unit test checks only that every run gets a folder of its own.
+other's files and come up without SG13_dev. In ``taskset -c 0,1 bash
+.ci/run`` on a clean clone of 6fe86a7 (2026-12-25) one unit test failed this
+way while klayout runs of another process were going on. A probe then
+started ``klayout -zz -r`` on a script that only asks for SG13_dev, 24 times
+in three rounds of 8 with the shared temporary folder, and 2 of the 24 came
+up without the library. The same three rounds of ``PcellCache.make``, each
+with a fresh cache and so its own folder, made all 24 cells. Neither probe
+script is committed. The race cannot be forced, so the unit test checks
+only that every run gets a folder of its own.
