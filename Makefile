@@ -12,7 +12,7 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit mc pair-offset-study ci-time cap-array-adc datasheet doc pictures clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit mc pair-offset-study device-study ci-time cap-array-adc datasheet doc pictures clean
 
 all: build signoff-primitives signoff-sar_adc
 
@@ -63,6 +63,16 @@ mc: build
 # Not part of make test: 300 sign-off samples and 2000 own draws a corner take about six minutes with JOBS=6 on eight cores.
 pair-offset-study: build
 	$(call timed,$(PYTHON) benches/pair_offset_study.py --jobs $(or $(JOBS),2))
+
+# DEVICE-FLAVOUR STUDY
+# Not part of make test: rewrites the tables under benches/device_flavours/tables, doc/device_flavours.inc and the
+# plots under doc/device_flavours, about 30 small ngspice runs, JOBS at a time.
+$(VENV)/.study: $(VENV)/.installed
+	$(PYTHON) -m pip install --quiet --editable '.[test,study]'
+	touch $@
+
+device-study: $(VENV)/.study
+	$(call timed,$(PYTHON) benches/device_flavours/study.py --jobs $(or $(JOBS),2))
 
 # CI TIME TABLE
 ci-time: venv

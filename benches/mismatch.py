@@ -224,7 +224,7 @@ def corners(limits=ROOT / "signoff/primitives.limits.toml"):
     return found
 
 
-def _run_deck(program, deck, models, folder, timeout):
+def run_deck(program, deck, models, folder, timeout):
     """Return code and log of one deck run in `folder`, with the kit's .spiceinit beside it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -242,7 +242,7 @@ def _run_deck(program, deck, models, folder, timeout):
 
 def _run_unit_deck(program, deck, models):
     with tempfile.TemporaryDirectory(prefix="mismatch_") as scratch:
-        return _run_deck(program, deck, models, scratch, timeout=120)
+        return run_deck(program, deck, models, scratch, timeout=120)
 
 
 def id_over_gm(device, w, l, current, process, temp, vdd=0.9, folder=None, ngspice="ngspice"):
@@ -584,7 +584,7 @@ def run_many_draws(deck, folder, ngspice="ngspice", timeout=1800):
     models = models_folder()
     if not (models.parent / ".spiceinit").is_file():
         raise MismatchError(f"there is no {models.parent / '.spiceinit'}")
-    returncode, log = _run_deck(program, deck, models, folder, timeout)
+    returncode, log = run_deck(program, deck, models, folder, timeout)
     (Path(folder) / "deck.log").write_text(log)
     if returncode or re.search(r"(?im)^\s*(error|fatal)\b", log):
         raise MismatchError(f"ngspice failed on {Path(folder) / 'deck.sp'}: {log.strip()[-600:]}")

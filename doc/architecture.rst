@@ -5,9 +5,9 @@ mouldkit is a Python library of matched layout primitives for IHP SG13G2,
 written with gdstk. Its proving block is a fully differential 10-bit,
 1 kS/s asynchronous SAR ADC, built only from the library's cells and from
 circuits that we draw ourselves. The primitives are built and signed off.
-The converter has a plan, the findings of the design review note and a
-block description for four of its blocks, and none of it is drawn or
-simulated yet.
+The converter has a plan, the findings of the design review note, a
+block description for four of its blocks and the device-flavour study of
+the kit's MOS devices, and none of its blocks is drawn or simulated yet.
 
 Where a figure below was not measured in this repository, it says so. The
 figures of the converter's plan come from its own device probe (ngspice 45
@@ -222,24 +222,34 @@ chose between the two oxides.
      - hv
      - its gates reach vdd + vin, about 1.6 V, and its off leakage sets the
        droop of the held charge
-   * - Comparator input pair, latch, reset switches
+   * - Comparator input pair and latch
      - lv
-     - gain, speed and noise at 0.9 V
+     - gain, speed and noise at 0.9 V; an hv PMOS has no source-gate
+       voltage to spare at the top common mode
+   * - Comparator reset switches to vss
+     - hv NMOS
+     - an lv switch's off current at ff 85 C is about 4 % of the pair's
+       integration current
    * - Comparator output inverters
-     - hv, or lv with stacked NMOS
+     - hv
      - their outputs rest high for most of the period
    * - Delay element current source
      - hv PMOS, long L, gate at vss
-     - a small current with no bias network
+     - a small current with no bias network, which follows the hv drivers
+       over the corners
 
-The plan's probe at ff 85 C and 0.9 V decided this. An hv NMOS of
-0.3 / 0.45 um leaks 6 pA and an lv NMOS of 0.15 / 0.13 um 0.44 nA, while
-the lv NMOS leaks more at L = 1.0 um (5.6 nA), so a longer channel does not
-cut its leakage. For the sampling switch (W = 2 um, input at 0.7 V,
-ss -40 C) an hv NMOS of L = 0.45 um has 19 kOhm at a boosted gate-source
-voltage of 0.9 V and 271 kOhm at 0.8 V, so the SAMPLE width is sized from
-the boost that the bootstrap capacitor really gives. The device-flavour
-study repeats these points per corner and is still to be written.
+The device-flavour note derives each of these from the kit's models at the
+three corners and gives the number that decided it. It changed two rows of
+the plan: the comparator's reset switches to vss are hv, not lv, and the
+output inverters are hv, not lv with stacked NMOS. Two of its facts turn
+the thesis's reasoning round. A longer channel raises the lv NMOS's off
+current (0.44 nA at 0.15 / 0.13 um and 5.6 nA at 0.15 / 1.0 um, ff 85 C),
+and the thin oxide's gate leaks 4.8 pA at tt and up to 64 pA at ff 85 C
+in the thesis's reset state of the input pair, against the thesis's 100 to
+200 fA. For the sampling switch (W = 2 um, input at 0.7 V, ss -40 C) an hv
+NMOS of L = 0.45 um has 18.6 kOhm at a boosted gate-source voltage of 0.9 V
+and 265 kOhm at 0.8 V, so the SAMPLE width is sized from the boost that
+the bootstrap capacitor really gives.
 
 The primitives take their mismatch from the kit's statistical parameters,
 tabled in the pair offset note. The DAC unit is 2 x 2 um, whose 0.5 %
@@ -441,7 +451,7 @@ Build order
      - built, with mouldkit:check:drc_wide_line_spacing open as a tool row
    * - 5
      - the device-flavour study
-     - mouldkit:study:device_flavours
+     - built
    * - 6
      - the comparator, with its sizing code, benches, layout and the
        input-device fault

@@ -2,7 +2,7 @@
 
 **Not built yet.** Only the behavioural estimate `offset_common_mode.py` exists. The cell itself is not drawn or simulated. This note holds the design as planned and the rules its benches must check.
 
-The comparator is a dynamic latched comparator with a low-kickback PMOS input pair (thesis, figure 4.9), neutralisation MOS capacitors, a biased tail device and buffered outputs. It compares the two top plates of the DAC. In reset the input pair is isolated from the latch, the latch nodes are pulled to vss and both outputs are high. The tail is biased from a branch of at most a few nA. The input pair, the latch and the reset switches are lv devices. The output inverters are hv, or lv with stacked NMOS, because their outputs rest high for most of the period.
+The comparator is a dynamic latched comparator with a low-kickback PMOS input pair (thesis, figure 4.9), neutralisation MOS capacitors, a biased tail device and buffered outputs. It compares the two top plates of the DAC. In reset the input pair is isolated from the latch, the latch nodes are pulled to vss and both outputs are high. The tail is biased from a branch of at most a few nA. The input pair and the latch are lv devices. The switches that pull nodes to vss in reset and the output inverters are hv, because an lv switch's off current at ff 85 C is about 4 % of the pair's integration current and the outputs rest high for most of the period (the device-flavour note).
 
 | Port | Direction | Description |
 |---|---|---|
