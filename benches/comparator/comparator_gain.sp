@@ -1,0 +1,56 @@
+comparator gain at the latch trip and release-to-trip time
+.param dv=1m period=10u reset_time=3u
+
+* SUPPLIES AND CONTROLS
+vdd vdd 0 {vdd}
+vss vss 0 0
+* The tail stays off for the first 2 us, as while the converter idles, so decision 1 is the first after it comes on.
+vidle idle 0 pwl(0 {vdd} 2u {vdd} 2.02u 0)
+vreset reset 0 pulse({vdd} 0 {reset_time} 20n 20n {period - reset_time - 40n} {period})
+
+* INPUTS
+vcm cm 0 0.45
+bip inp 0 v = v(cm) + dv / 2
+bin inn 0 v = v(cm) - dv / 2
+
+* DEVICE UNDER TEST
+xdut inp inn reset idle outp outn vdd vss comparator
+
+* PROBES
+bgain gain 0 v = (v(xdut.x2) - v(xdut.x1)) / dv
+bdrain drain 0 v = max(v(xdut.x1), v(xdut.x2))
+
+* The gain is read from differences of a few mV on 0.3 V nodes, so the tolerances are tightened.
+.option reltol=1e-5 vntol=1e-9 method=gear
+
+* MEASUREMENT
+* The gain at the trip is the largest differential gain of the pair's drains before the latch pulls them apart.
+.control
+set num_threads=1
+alter vcm dc = 0.31
+tran 10n 24u
+meas tran gain_first_031 max v(gain) from=3.02u to=10u
+meas tran gain_031 max v(gain) from=13.02u to=20u
+let level_031 = gain_031 * 0.999
+meas tran trip_031 when v(gain)=level_031 rise=1 from=13.02u
+meas tran decided_031 when v(outn)=0.45 fall=1 from=13.02u
+meas tran cs_031 find v(xdut.cs) at=trip_031
+meas tran drain_031 find v(drain) at=trip_031
+let trip_time_031_ns = (trip_031 - 13.02u) * 1e9
+let decision_time_031_ns = (decided_031 - 13.02u) * 1e9
+let pair_margin_031_mv = (cs_031 - drain_031) * 1000
+print gain_first_031 gain_031 trip_time_031_ns decision_time_031_ns pair_margin_031_mv
+alter vcm dc = 0.45
+tran 10n 24u
+meas tran gain_first_045 max v(gain) from=3.02u to=10u
+meas tran gain_045 max v(gain) from=13.02u to=20u
+let level_045 = gain_045 * 0.999
+meas tran trip_045 when v(gain)=level_045 rise=1 from=13.02u
+meas tran decided_045 when v(outn)=0.45 fall=1 from=13.02u
+let trip_time_045_ns = (trip_045 - 13.02u) * 1e9
+let decision_time_045_ns = (decided_045 - 13.02u) * 1e9
+meas tran cs_045 find v(xdut.cs) at=trip_045
+meas tran drain_045 find v(drain) at=trip_045
+let pair_margin_045_mv = (cs_045 - drain_045) * 1000
+print gain_first_045 gain_045 trip_time_045_ns decision_time_045_ns pair_margin_045_mv
+.endc
