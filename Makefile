@@ -12,11 +12,11 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build rules signoff-primitives signoff-sar_adc unit mc pair-offset-study device-study ci-time cap-array-adc datasheet doc pictures clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc sizing comparator-noise unit mc pair-offset-study device-study ci-time cap-array-adc datasheet doc pictures clean
 
 all: build signoff-primitives signoff-sar_adc
 
-test: all rules unit
+test: all rules sizing unit
 
 # VIRTUAL ENVIRONMENT
 # The checkout is installed editable with its test extra, so the pins come from pyproject.toml.
@@ -47,6 +47,19 @@ signoff-primitives:
 
 signoff-sar_adc:
 	$(call timed,signoff run signoff/sar_adc.toml)
+
+# COMPARATOR SIZING
+# Holds the sizing code's targets against the last sign-off run of sar_adc, and against the gain bench, which no
+# row runs, so it is simulated here at every corner.
+comma := ,
+sizing: venv
+	$(call timed,signoff sim signoff/sar_adc.toml comparator_gain --schematic --corner tt$(comma)ss_cold$(comma)ff_hot && \
+	  $(PYTHON) blocks/comparator/sizing.py)
+
+# COMPARATOR NOISE CROSS-CHECKS
+# Not part of make test: the trnoise source and the two S-curves against .noise, outside CI.
+comparator-noise: venv
+	$(call timed,$(PYTHON) benches/comparator/noise_study.py --jobs $(or $(JOBS),2))
 
 # UNIT TESTS
 # The Monte Carlo comparisons at ss_cold and ff_hot are marked mc and left to make mc, which keeps CI short.

@@ -1,20 +1,22 @@
 Design review
 =============
 
-Three reviews of the converter's plan were written before any ADC block was
+Four reviews of the converter's plan were written before any ADC block was
 drawn. The design review of the architecture found twelve faults (R1 to R12),
-a second review of the plan added four cases, and a review of the changed
-plan found five more (R13 to R17). Each row below gives the failing case, its
+a second review of the plan added four cases, a review of the changed plan
+found five more (R13 to R17), and a review of the comparator plan another five
+(R18 to R22). Each row below gives the failing case, its
 severity, the fix that the plan or a block description now carries, and the
 check that covers it. Where that check does not exist yet, the row names the
 key in ``signoff/pending`` under which the finding stays listed until its
 bench is written.
 
-So far the differential pair cells with their offset rows, the substrate and
-well guard rings, the layout-rule script, the CI time table and the lock
-check exist. Nothing of the ADC has been simulated, so most findings are
-still open. The figures in the failing cases are those of the reviews and
-were not repeated here, except where a check below says so.
+So far the primitives with their rows, the substrate and well guard rings,
+the layout-rule script, the CI time table, the lock check, the device-flavour
+study and the comparator's schematic with its benches exist. Only the
+comparator has been simulated, on its schematic, so most findings are still
+open. The figures in the failing cases are those of the reviews and were not
+repeated here, except where a check below says so.
 
 Design review of the architecture
 ---------------------------------
@@ -179,11 +181,11 @@ the pending row that covers it now names the check.
        difference between them removes one code and doubles its neighbour
        at 255/256 and at 767/768.
      - high
-     - The linearity bench finds each sample's trip point at 0.325, 0.39
-       and 0.45 V and interpolates the offset of every decision between
-       them. DNL and INL are held to the specification's limits with these
-       offsets. The offset bench prints the difference between 0.325 and
-       0.45 V, which is sized for 0.1 mV sigma at every corner.
+     - The linearity bench finds each sample's trip point at 0.31, 0.38 and
+       0.45 V (since R22) and interpolates the offset of every decision
+       between them. DNL and INL are held to the specification's limits with
+       these offsets. The offset bench prints the difference between 0.31
+       and 0.45 V, which is sized for 0.1 mV sigma at every corner.
      - ``mouldkit:cell:comparator``, ``sar_adc:spec:dnl*``,
        ``sar_adc:spec:inl*``
    * - 3
@@ -278,9 +280,11 @@ Review of the changed plan
 One reviewer who had no part in the plan read the requirements and the
 changed plan, and worked five cases through it with short device checks on
 the kit's models. R13 came from a device probe made while the plan was being
-changed. We have not repeated those device checks, and every block they
-concern is still to be built, so each finding stays open under the pending
-rows named below. The comparator and clock_gen rules are in their block
+changed. We have not repeated those device checks, and each finding stays
+open under the pending rows named below until its block is built. The
+comparator's operating-point bench now measures the margins of R13 and R14
+on the schematic (review of the comparator plan, below). The comparator and
+clock_gen rules are in their block
 descriptions. The DAC and the whole ADC have no folder yet, so their rules
 are in the reasons of their pending rows.
 
@@ -319,7 +323,8 @@ are in the reasons of their pending rows.
        source-drain margin at the latch trip at 0.30 V and ff 85 C, and
        counts the common-source slewing after each release into the bit
        cycle. Ten bit cycles must take less than 100 us. The offset-difference
-       and noise benches run at 0.325 V and at 0.45 V, at every corner.
+       and noise benches run at 0.31 V (since R22) and at 0.45 V, at every
+       corner.
      - ``mouldkit:study:comparator_sizing``, ``mouldkit:cell:comparator``,
        ``sar_adc:spec:comparator_noise*``, ``mouldkit:cell:sar_logic``
        (conversion time)
@@ -345,8 +350,9 @@ are in the reasons of their pending rows.
        alone takes about 44 minutes on two cores, and the MSB-unit fault
        runs it again.
      - high
-     - Trip points are found at 0.325, 0.39 and 0.45 V only, and the
-       decisions between are interpolated. Each trip point is found in one
+     - Trip points are found at three common modes only (0.31, 0.38 and
+       0.45 V since R22), and the decisions between are interpolated. Each
+       trip point is found in one
        transient whose input the bench's own search steps from one decision
        to the next, so the setup is paid once per search.
      - ``sar_adc:spec:dnl*``, ``sar_adc:spec:inl*``
@@ -371,5 +377,124 @@ At the trimmed full scale decision 2 does not sit exactly at 0.325 V. Its
 common mode is 0.45 V minus an eighth of the full scale, 0.321 V at
 1.03 Vpp and 0.3175 V at 1.06 Vpp (``decision_common_modes`` in
 ``blocks/comparator/offset_common_mode.py``), so the interpolation of R16
-reaches 4 to 8 mV below its lowest trip point. The comparator's block
-description keeps this open.
+reached 4 to 8 mV below its lowest trip point of 0.325 V. R22 moves that
+trip point to 0.31 V.
+
+Review of the comparator plan
+-----------------------------
+
+One fresh reviewer read the requirements, the plan and the comparator's
+block description before the device-flavour study and the comparator were
+filed, and worked the comparator through with short ngspice runs of the
+kit's models (an lv PMOS pair of 5/0.5 um at 10 nA per side, 43 fF per
+integrating node, the latch modelled as a trip voltage). No whole comparator
+was simulated. We have since built the comparator's schematic and its
+benches, and the figures below the table come from the comparator benches on
+the schematic (signoff sim, 2026-12-25). The layout is not drawn, so the
+comparator's rows stay listed in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 33 8 33 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - With the pair cut off from the latch in reset, the tail charges the
+       common source to 0.90 V and the pair's drains float up to vdd. At
+       release that charge is dumped into the integrating nodes. The gain at
+       the latch trip at ff 85 C falls from 7.76 to 2.95 at 0.31 V and to
+       4.76 at 0.45 V, and the input-referred noise with the reset kT/C
+       reaches 0.36 LSB against the 0.3 LSB row.
+     - high
+     - Every integration starts from the tail's steady state. In reset the
+       tail current flows through the pair into hv NMOS switches that hold
+       the pair's drains and the latch nodes at vss, and the drains feed the
+       latch's PMOS sources directly. The tail is switched off while the
+       converter idles, from done until the falling edge of clk.
+     - The gain bench (``benches/comparator/comparator_gain.sp``: gain at
+       the trip and release-to-trip time at 0.31 and 0.45 V at every corner,
+       for the first decision after the tail comes on and a later one), the
+       reset in ``blocks/comparator/comparator.spice`` (drains held at vss
+       with the tail on), ``sar_adc:spec:comparator_noise``
+   * - R19
+     - The latch offset target of 0.7 mV sigma came from the gains of the
+       rejected body-tied pair (3.3 and 5.9). With the wells at vdd and a
+       clean start the gains at 0.31 and 0.45 V agree within 0.5 %, and
+       holding the latch to 0.7 mV anyway needs at least 62 um\ :sup:`2` per
+       latch device, which makes the conversion longer than 100 us at
+       ss -40 C.
+     - medium
+     - The latch offset target is derived from the gains that the gain bench
+       measures at 0.31 and 0.45 V with the chosen reset.
+     - ``blocks/comparator/sizing.py``,
+       ``mouldkit:study:comparator_sizing``
+   * - R20
+     - The reset switches leave 0.48 mV of differential kT/C on 43 fF at
+       ff 85 C. Neither .noise at the integration operating point nor the
+       S-curve with a trnoise source across each device contains it, so the
+       two agree while both are low, and the cross-check cannot fail on it.
+     - medium
+     - The sizing code and the noise post script add 2kT/(C G\ :sup:`2`)
+       with G from the gain at the trip, labelled as a hand term, and the
+       cross-check compares the sums.
+     - ``benches/comparator/noise_post.py`` (printed as
+       ``noise_ktc_hand_*``), ``blocks/comparator/sizing.py``,
+       ``sar_adc:spec:comparator_noise``,
+       ``mouldkit:study:comparator_trnoise``
+   * - R21
+     - The kit's lv mismatch library varies only delvto, factuo and the
+       absolute dw and dl, and delvto does not depend on the source-well
+       voltage. With a clean start the gains at the two common modes differ
+       by 0.3 %, so the simulated offset difference is a few uV whatever the
+       design is.
+     - medium-low
+     - The offset-difference row stays as a check of the operating point,
+       which fails on a release dump or a pair in triode. The comparator note
+       bounds the body-bias term by hand and says that the model does not
+       carry it.
+     - The row ``comparator_offset_difference`` in
+       ``signoff/sar_adc.toml``, the hand bound in the comparator note
+   * - R22
+     - The block description and the common-mode estimate placed the lowest
+       trip point at 0.325 V and left the low end open, while decision 2 at
+       the trimmed full scale falls between 0.3125 and 0.321 V, which the
+       estimate's offset curve refuses.
+     - low
+     - Trip points at 0.31, 0.38 and 0.45 V in the estimate, the block
+       description and every comparator bench.
+     - ``blocks/comparator/offset_common_mode.py`` and its tests, the
+       comparator's block description
+
+The comparator as built follows the fix of R18, as its block description
+sets out. The benches gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 27 C
+     - ss -40 C
+     - ff 85 C
+   * - Gain at the latch trip, 0.31 / 0.45 V
+     - 9.48 / 9.34
+     - 20.1 / 19.7
+     - 5.08 / 5.00
+   * - Input-referred noise, reset kT/C included
+     - 0.131 LSB
+     - 0.086 LSB
+     - 0.196 LSB
+
+The first decision after the tail comes on has a gain within 6 % of the
+later ones. The gains at 0.31 and 0.45 V agree within 2 % at every corner,
+against 0.5 % in the reviewer's clean start. At tt and ff 85 C they are lower
+than the reviewer's (12.7 and 7.76), and the sizing code works from ours.
+The noise stays below the 0.2 LSB target at every corner, with ff 85 C at
+0.196 LSB the closest. R22 is checked by the estimate, which prints the
+decision common modes at 1.00 to 1.10 Vpp and interpolates decision 2 at
+1.10 Vpp (0.3125 V) between the trip points at 0.31 and 0.38 V. Its tests
+pass 1.12 Vpp, where decision 2 sits exactly at 0.31 V, and refuse
+1.121 Vpp.

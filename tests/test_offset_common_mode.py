@@ -22,6 +22,47 @@ def test_decision_common_modes_follow_switchback():
     assert np.all(np.diff(common_modes[1:]) > 0)
 
 
+# TRIP POINTS AT 0.31, 0.38 AND 0.45 V
+@pytest.mark.parametrize("full_scale, second", [(1.00, 0.325), (1.03, 0.32125), (1.06, 0.3175), (1.10, 0.3125)])
+def test_decision_2_is_interpolated_at_every_trimmed_full_scale(full_scale, second):
+    common_modes = model.decision_common_modes(full_scale)
+    assert common_modes[1] == pytest.approx(second)
+    offsets = model.trip_points([0.0099, 0.010, 0.010])(common_modes)
+    assert offsets[1] == pytest.approx(0.010 - 0.0001 * (0.38 - second) / 0.07)
+    assert offsets[2:] == pytest.approx(0.010)
+
+
+@pytest.mark.parametrize("low", [0.0099, 0.0101])
+def test_lowest_trip_point_reaches_codes_255_and_256_through_decision_2(low):
+    figures = model.code_figures(model.trip_points([low, 0.010, 0.010]))
+    expected = (low - 0.010) * (0.38 - 0.325) / 0.07 / LSB
+    assert figures["dnl"][255] == pytest.approx(expected, abs=1e-6)
+    assert figures["dnl"][256] == pytest.approx(-expected, abs=1e-6)
+    assert figures["worst_dnl"] == pytest.approx(abs(expected), abs=1e-6)
+
+
+@pytest.mark.parametrize("full_scale", [1.119, 1.12])
+def test_decision_2_down_to_the_lowest_trip_point_passes(full_scale):
+    result = model.linearity(model.trip_points([0.010, 0.010, 0.010]), full_scale=full_scale)
+    assert np.nanmax(np.abs(result["dnl"])) < 1e-9
+
+
+def test_decision_2_below_the_lowest_trip_point_fails():
+    with pytest.raises(ValueError, match="outside 0.3100 to 0.4500"):
+        model.linearity(model.trip_points([0.010, 0.010, 0.010]), full_scale=1.121)
+
+
+def test_decision_1_above_the_highest_trip_point_fails():
+    with pytest.raises(ValueError, match="outside 0.3100 to 0.4500"):
+        model.linearity(model.trip_points([0.010, 0.010, 0.010]), vcm=0.4501)
+
+
+@pytest.mark.parametrize("offsets", [[], [0.01, 0.01], [0.01] * 4, [0.01, np.nan, 0.01], [[0.01] * 3]])
+def test_garbled_trip_points_fail(offsets):
+    with pytest.raises(ValueError):
+        model.trip_points(offsets)
+
+
 # IDEAL AND CONSTANT OFFSET
 def test_zero_offset_gives_ideal_transfer():
     result = model.linearity(model.flat(0.0))
@@ -115,8 +156,12 @@ def test_bad_full_scale_fails(full_scale):
         model.linearity(model.flat(0.0), full_scale=full_scale)
 
 
-def test_main_prints_major_codes(capsys):
+def test_main_prints_common_modes_and_major_codes(capsys):
     model.main()
     printed = capsys.readouterr().out
+    rows = [line.split() for line in printed.splitlines() if " Vpp  0.4500 " in line]
+    assert [row[0] for row in rows] == ["1.00", "1.03", "1.05", "1.06", "1.10"]
+    assert rows[-1][3] == "0.3125"
+    assert [row[-1] for row in rows] == ["0.080", "0.083", "0.085", "0.086", "0.090"]
     assert "255: 0.000 (-1.000)  256: 2.024 (+1.024)" in printed
     assert "255: 2.024 (+1.024)  256: 0.000 (-1.000)" in printed

@@ -24,15 +24,17 @@ bdrain drain 0 v = max(v(xdut.x1), v(xdut.x2))
 .option reltol=1e-5 vntol=1e-9 method=gear
 
 * MEASUREMENT
-* The gain at the trip is the largest differential gain of the pair's drains before the latch pulls them apart.
+* The gain at the trip is the first maximum of the drains' differential gain, where the latch starts to load the
+* winning drain.
 .control
 set num_threads=1
 alter vcm dc = 0.31
 tran 10n 24u
-meas tran gain_first_031 max v(gain) from=3.02u to=10u
-meas tran gain_031 max v(gain) from=13.02u to=20u
-let level_031 = gain_031 * 0.999
-meas tran trip_031 when v(gain)=level_031 rise=1 from=13.02u
+let slope = deriv(v(gain))
+meas tran first_031 when slope=0 fall=1 from=3.1u
+meas tran gain_first_031 find v(gain) at=first_031
+meas tran trip_031 when slope=0 fall=1 from=13.1u
+meas tran gain_031 find v(gain) at=trip_031
 meas tran decided_031 when v(outn)=0.45 fall=1 from=13.02u
 meas tran cs_031 find v(xdut.cs) at=trip_031
 meas tran drain_031 find v(drain) at=trip_031
@@ -42,10 +44,11 @@ let pair_margin_031_mv = (cs_031 - drain_031) * 1000
 print gain_first_031 gain_031 trip_time_031_ns decision_time_031_ns pair_margin_031_mv
 alter vcm dc = 0.45
 tran 10n 24u
-meas tran gain_first_045 max v(gain) from=3.02u to=10u
-meas tran gain_045 max v(gain) from=13.02u to=20u
-let level_045 = gain_045 * 0.999
-meas tran trip_045 when v(gain)=level_045 rise=1 from=13.02u
+let slope = deriv(v(gain))
+meas tran first_045 when slope=0 fall=1 from=3.1u
+meas tran gain_first_045 find v(gain) at=first_045
+meas tran trip_045 when slope=0 fall=1 from=13.1u
+meas tran gain_045 find v(gain) at=trip_045
 meas tran decided_045 when v(outn)=0.45 fall=1 from=13.02u
 let trip_time_045_ns = (trip_045 - 13.02u) * 1e9
 let decision_time_045_ns = (decided_045 - 13.02u) * 1e9

@@ -48,9 +48,9 @@ noise v(sense2, sense1) vdiff dec 20 10 100meg
 setplot noise1
 wrdata noise_031.txt inoise_spectrum
 tran 10n 10u
-meas tran peak max v(gain) from=3.02u to=10u
-let mark = peak * 0.999
-meas tran trip when v(gain)=mark rise=1 from=3.02u
+let slope = deriv(v(gain))
+meas tran trip when slope=0 fall=1 from=3.1u
+meas tran peak find v(gain) at=trip
 meas tran swing find v(xdut.x1) at=trip
 let window = trip - 3.02u
 echo "window = $&window" > window_031.txt
@@ -66,9 +66,9 @@ noise v(sense2, sense1) vdiff dec 20 10 100meg
 setplot noise3
 wrdata noise_045.txt inoise_spectrum
 tran 10n 10u
-meas tran peak max v(gain) from=3.02u to=10u
-let mark = peak * 0.999
-meas tran trip when v(gain)=mark rise=1 from=3.02u
+let slope = deriv(v(gain))
+meas tran trip when slope=0 fall=1 from=3.1u
+meas tran peak find v(gain) at=trip
 meas tran swing find v(xdut.x1) at=trip
 let window = trip - 3.02u
 echo "window = $&window" > window_045.txt

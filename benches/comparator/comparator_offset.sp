@@ -7,22 +7,26 @@ vss vss 0 0
 vidle idle 0 0
 
 * TIMING
-* One decision per period. Each temperature's period leaves at least 1.2 us after its slowest decision at 1 mV,
-* for decisions that start microvolts from the trip point.
-bperiod period 0 v = temper < 0 ? 8.5u : (temper > 50 ? 4.5u : 5.5u)
-bphase phase 0 v = time - v(period) * floor(time / v(period))
-breset reset 0 v = {vdd} * 0.5 * (1 - tanh((v(phase) - reset_time) / 5n))
+* One decision per period. Each temperature's period leaves at least 2 us after its nominal decision at 1 mV,
+* for slow mismatch samples and for decisions that start microvolts from the trip point. The control section
+* sets the pulses to the period printed by bperiod.
+bperiod period 0 v = temper < 0 ? 8u : (temper > 50 ? 3u : 4u)
+bresetlength resetlength 0 v = reset_time
+vreset reset 0 pulse({vdd} 0 {reset_time} 5n 5n 3u 4u)
+* Just before reset rises, m takes the next input. Early in the next reset, diff takes m over, so the input never
+* moves during a decision.
+vtake take 0 pulse(0 1 3.7u 5n 5n 140n 4u)
+vhand hand 0 pulse(0 1 4.1u 5n 5n 140n 4u)
+* A 100 uV ramp over each decision keeps a decision that starts microvolts from the trip point from hanging; it
+* shifts both trip points alike, by about half its height.
+vramp ramp 0 pulse(0 100u 1u 2.99u 5n 0 4u)
 
 * SEARCH
-* Just before reset rises, m takes the next input: the step, which halves from decision to decision, is taken
-* off in the sense of the decision. Early in the next reset, diff takes m over, so the input never moves
-* during a decision. Both are capacitors charged by behavioural currents.
-btake take 0 v = 0.25 * (1 + tanh((v(phase) - v(period) + 300n) / 5n)) * (1 - tanh((v(phase) - v(period) + 150n) / 5n))
-bhand hand 0 v = 0.25 * (1 + tanh((v(phase) - 100n) / 5n)) * (1 - tanh((v(phase) - 250n) / 5n))
-bsign sign 0 v = tanh((v(outp) - v(outn)) / 0.02)
-bmade made 0 v = 0.5 * (1 + tanh((abs(v(outp) - v(outn)) - 0.5 * {vdd}) / 0.02))
+* m takes the input less the step in the sense of the decision; the step halves from decision to decision. A fall
+* of outn means inp was the higher; a decision still open counts as the other sense. Both holds are capacitors
+* charged by behavioural currents.
 bstep step 0 v = v(first) * exp(-0.693147 * min(floor(time / v(period)), 40))
-bm 0 m i = v(take) * (v(diff) - v(step) * v(sign) - v(m)) * 1e-3
+bm 0 m i = v(take) * (v(diff) - v(step) * tanh((v(seen) - 0.5 * {vdd}) / 0.1) - v(m)) * 1e-3
 cm m 0 1p
 rm m 0 1e15
 bdiff 0 diff i = v(hand) * (v(m) - v(diff)) * 1e-3
@@ -35,23 +39,45 @@ vfirst first 0 32m
 vbase base 0 0
 * The search starts 2 uV off the trip of a perfectly matched comparator, which would otherwise never decide.
 vcm cm 0 0.45
-bip inp 0 v = v(cm) + (v(base) + v(diff) + start) / 2
-bin inn 0 v = v(cm) - (v(base) + v(diff) + start) / 2
-binput input 0 v = v(inp) - v(inn)
+bip inp 0 v = v(cm) + (v(base) + v(diff) + v(ramp) + start) / 2
+bin inn 0 v = v(cm) - (v(base) + v(diff) + v(ramp) + start) / 2
+binput input 0 v = v(base) + v(diff) + start
 
 * DEVICE UNDER TEST
 xdut inp inn reset idle outp outn vdd vss comparator
+* The outputs drive the clock logic and the bit cells, about 10 fF each.
+coutp outp 0 10f
+coutn outn 0 10f
+
+* OBSERVER
+* The search reads outn through a buffer and a 1 ns filter. Read straight from the outputs, its current made
+* ngspice's time step collapse on outp in a few samples whose last decision hung near the trip point.
+eseen sense 0 vdd outn 1
+rseen sense seen 1k
+cseen seen 0 1p
 
 * Decisions near the trip point hang on microvolts, so the tolerances are tightened and gear damps the holds.
-.option reltol=1e-4 method=gear
+* The bias branch's long devices need more Newton iterations per time point than ngspice's default, and the stacked
+* NMOS of the output inverters leave a node that floats below ground while both are off, so every node gets
+* 100 GOhm to ground.
+.option reltol=1e-5 method=gear rshunt=1e11 itl4=100
 
 * MEASUREMENT
-* Each decision is read as the new input is taken. A search with a decision still open then prints no trip point,
-* so its sample fails.
+* Each decision is read as the new input is taken. A decision still open then leaves the input where it was, so
+* one of the last two, whose steps are 31 uV or less, moves the trip point by no more than its step. A search
+* with any earlier decision open prints no trip point, so its sample fails.
 .control
 set num_threads=1
 op
 set period = "$&v(period)"
+let low = v(period) - v(resetlength) - 10n
+let take = v(period) - 300n
+let hand = v(period) + 100n
+alter @vreset[pulse] = [ $&v(vdd) 0 $&v(resetlength) 5n 5n $&low $period ]
+alter @vtake[pulse] = [ 0 1 $&take 5n 5n 140n $period ]
+alter @vhand[pulse] = [ 0 1 $&hand 5n 5n 140n $period ]
+let rise = v(period) - v(resetlength) - 10n
+alter @vramp[pulse] = [ 0 100u $&v(resetlength) $&rise 5n 0 $period ]
 
 * SEARCH AT 0.45 V, 12 DECISIONS FROM 32 MV
 let stop = 12 * $period
@@ -61,10 +87,11 @@ set final = "$&final"
 tran 40n $stop
 let open_045 = 0
 let k = 0
-while k < 12
+while k < 10
   let at = (k + 1) * $period - 200n
-  meas tran made_k find v(made) at=$&at
-  let open_045 = open_045 + (made_k lt 0.5)
+  meas tran high_k find v(outp) at=$&at
+  meas tran low_k find v(outn) at=$&at
+  let open_045 = open_045 + (abs(high_k - low_k) lt 0.5 * v(vdd)[0])
   let k = k + 1
 end
 meas tran trip_045 find v(input) at=$final
@@ -89,10 +116,11 @@ set final = "$&final"
 tran 40n $stop
 let open_031 = 0
 let k = 0
-while k < 8
+while k < 6
   let at = (k + 1) * $period - 200n
-  meas tran made_k find v(made) at=$&at
-  let open_031 = open_031 + (made_k lt 0.5)
+  meas tran high_k find v(outp) at=$&at
+  meas tran low_k find v(outn) at=$&at
+  let open_031 = open_031 + (abs(high_k - low_k) lt 0.5 * v(vdd)[0])
   let k = k + 1
 end
 meas tran trip_031 find v(input) at=$final

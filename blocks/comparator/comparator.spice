@@ -2,17 +2,17 @@
 .subckt comparator inp inn reset idle outp outn vdd vss
 
 * BIAS
-* Three 100 um hv PMOS in series with their gates at vss set the reference current, about 0.9 nA at tt.
-xr1 nr1 vss vdd vdd sg13_hv_pmos w=0.15u l=100u ng=1
-xr2 nr2 vss nr1 vdd sg13_hv_pmos w=0.15u l=100u ng=1
-xr3 nr vss nr2 vdd sg13_hv_pmos w=0.15u l=100u ng=1
-xnd nr nr vss vss sg13_hv_nmos w=1u l=2u ng=1
-xnm vb nr vss vss sg13_hv_nmos w=1u l=2u ng=1
-xpd vb vb vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+* An hv PMOS 300 um long with its gate at vss sets the reference current, about 0.9 nA at tt, which the hv NMOS
+* mirror copies 1.5 times into the tail's diode. It is one device, because the inner nodes of a chain of shorter
+* ones stalled ngspice's time steps in a few mismatch samples.
+xr nr vss vdd vdd sg13_hv_pmos w=0.15u l=300u ng=1
+xnd nr nr vss vss sg13_hv_nmos w=4u l=4u ng=1
+xnm vb nr vss vss sg13_hv_nmos w=6u l=4u ng=1
+xpd vb vb vdd vdd sg13_lv_pmos w=2u l=4u ng=1
 
 * TAIL
 * One device here, 36 units of the bias device in the layout's mirror.
-xpt tail vb vdd vdd sg13_lv_pmos w=36u l=2u ng=36
+xpt tail vb vdd vdd sg13_lv_pmos w=72u l=4u ng=36
 xpi cs idle tail vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * INPUT PAIR
@@ -45,20 +45,24 @@ xn7 x1 reset vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xn8 x2 reset vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * OUTPUT INVERTERS
-xpap ap o1 vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
-xnap ap o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The first inverter's NMOS matches the latch NMOS, so it sees the winning node as soon as the latch does; an hv
+* NMOS footer, off in reset, keeps that lv device from leaking while the outputs rest high.
+xprb rb reset vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1
+xnrb rb reset vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xpap ap o1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+xnap ap o1 sap vss sg13_lv_nmos w=1u l=0.5u ng=1
+xnfp sap rb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* The two hv inverters after it are plain. The thesis stacks their NMOS against leakage, but an hv NMOS leaks only
+* picoamps here, and the stack's inner node fell below ground after each decision.
 xpb1p bp ap vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xnb1p bp ap s1p vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xns1p s1p ap vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xnb1p bp ap vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 xpb2p outp bp vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xnb2p outp bp s2p vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xns2p s2p bp vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xpan an o2 vdd vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
-xnan an o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnb2p outp bp vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xpan an o2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+xnan an o2 san vss sg13_lv_nmos w=1u l=0.5u ng=1
+xnfn san rb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xpb1n bn an vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xnb1n bn an s1n vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xns1n s1n an vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xnb1n bn an vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 xpb2n outn bn vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xnb2n outn bn s2n vss sg13_hv_nmos w=0.6u l=0.45u ng=1
-xns2n s2n bn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
+xnb2n outn bn vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 .ends comparator

@@ -4,6 +4,8 @@ BITS = 10
 CODES = 2 ** BITS
 WEIGHTS = 2 ** np.arange(BITS - 1, -1, -1)
 ROUNDING = 1e-9  # V; the loop's common mode differs from the table's by rounding only
+TRIP_COMMON_MODES = (0.31, 0.38, 0.45)  # V, where the linearity bench finds each sample's trip point
+FULL_SCALES = (1.00, 1.03, 1.05, 1.06, 1.10)  # Vpp, nominal and the trim's range
 
 
 class OffsetCurve:
@@ -35,6 +37,11 @@ class OffsetCurve:
 
 def flat(offset, vdd=0.9):
     return OffsetCurve([0.0, vdd], [offset, offset])
+
+
+def trip_points(offsets):
+    """Offsets (V) at 0.31, 0.38 and 0.45 V of common mode, interpolated for the decisions between."""
+    return OffsetCurve(TRIP_COMMON_MODES, offsets)
 
 
 # SWITCHBACK LOOP
@@ -126,8 +133,8 @@ def linearity(curve, full_scale=1.0, vdd=0.9, vcm=0.45):
     return {"transitions": edges, "width": width, "dnl": width - 1, "inl": inl}
 
 
-def major_codes(step, base=0.010, full_scale=1.0, vdd=0.9, vcm=0.45, codes=(255, 256, 767, 768)):
-    result = linearity(second_decision_step(base, step, full_scale, vdd, vcm), full_scale, vdd, vcm)
+def code_figures(curve, full_scale=1.0, vdd=0.9, vcm=0.45, codes=(255, 256, 767, 768)):
+    result = linearity(curve, full_scale, vdd, vcm)
     return {
         "width": {code: float(result["width"][code]) for code in codes},
         "dnl": {code: float(result["dnl"][code]) for code in codes},
@@ -136,12 +143,25 @@ def major_codes(step, base=0.010, full_scale=1.0, vdd=0.9, vcm=0.45, codes=(255,
     }
 
 
+def major_codes(step, base=0.010, full_scale=1.0, vdd=0.9, vcm=0.45, codes=(255, 256, 767, 768)):
+    return code_figures(second_decision_step(base, step, full_scale, vdd, vcm), full_scale, vdd, vcm, codes)
+
+
 def main():
+    print("decision common modes in V, decisions 1 to 10 (ideal binary capacitors, vdd 0.9 V)")
+    print("last column: worst |DNL| in LSB from trip points of 9.9, 10.0 and 10.0 mV at 0.31, 0.38 and 0.45 V")
+
+    # The loop refuses a common mode outside the trip points, so a printed DNL means that no decision was extrapolated.
+    curve = trip_points([0.0099, 0.010, 0.010])
+    for full_scale in FULL_SCALES:
+        common_modes = decision_common_modes(full_scale)
+        worst = code_figures(curve, full_scale)["worst_dnl"]
+        print(f"  {full_scale:.2f} Vpp  " + " ".join(f"{value:.4f}" for value in common_modes) + f"  {worst:.3f}")
+
+    print()
     print("offset of decision 2 minus that of every other decision, 10 mV base offset")
     for full_scale in (1.00, 1.05):
-        common_modes = decision_common_modes(full_scale)
-        print(f"full scale {full_scale:.2f} Vpp, decision common modes "
-              + " ".join(f"{value:.4f}" for value in common_modes) + " V")
+        print(f"full scale {full_scale:.2f} Vpp")
         for step in (-0.001, 0.001):
             figures = major_codes(step, full_scale=full_scale)
             cells = "  ".join(f"{code}: {figures['width'][code]:.3f} ({figures['dnl'][code]:+.3f})"
