@@ -7,7 +7,8 @@ written with gdstk. Its proving block is a fully differential 10-bit,
 circuits that we draw ourselves. The primitives are built and signed off.
 The converter has a plan, the findings of the design review note, a
 block description for four of its blocks and the device-flavour study of
-the kit's MOS devices, and none of its blocks is drawn or simulated yet.
+the kit's MOS devices. The comparator is simulated on its schematic at
+three corners (the comparator note); none of the blocks is drawn yet.
 
 Where a figure below was not measured in this repository, it says so. The
 figures of the converter's plan come from its own device probe (ngspice 45
@@ -197,9 +198,9 @@ Decisions that shape the blocks
 
 The plan now places the comparator's lowest trip point at 0.31 V, with
 0.38 and 0.45 V, so that decision 2 at the largest trimmed full scale is
-interpolated and never extrapolated. The locked pending rows and the
-comparator's block description still name 0.325, 0.39 and 0.45 V. The
-change is made with the comparator.
+interpolated and never extrapolated. The comparator's benches, its block
+description and common-mode estimate, and the pending rows use these three
+points.
 
 Device choices
 --------------

@@ -389,8 +389,9 @@ filed, and worked the comparator through with short ngspice runs of the
 kit's models (an lv PMOS pair of 5/0.5 um at 10 nA per side, 43 fF per
 integrating node, the latch modelled as a trip voltage). No whole comparator
 was simulated. We have since built the comparator's schematic and its
-benches, and the figures below the table come from the comparator benches on
-the schematic (signoff sim, 2026-12-25). The layout is not drawn, so the
+benches, and the figures below the table come from the sign-off run of
+2026-12-25 at 10:00 UTC and ``make sizing`` at 09:49 UTC, both on the
+schematic (the comparator note). The layout is not drawn, so the
 comparator's rows stay listed in ``signoff/pending`` until it is.
 
 .. list-table::
@@ -430,8 +431,8 @@ comparator's rows stay listed in ``signoff/pending`` until it is.
      - medium
      - The latch offset target is derived from the gains that the gain bench
        measures at 0.31 and 0.45 V with the chosen reset.
-     - ``blocks/comparator/sizing.py``,
-       ``mouldkit:study:comparator_sizing``
+     - ``blocks/comparator/sizing.py`` (``make sizing``, part of ``make
+       test``)
    * - R20
      - The reset switches leave 0.48 mV of differential kT/C on 43 fF at
        ff 85 C. Neither .noise at the integration operating point nor the
@@ -480,20 +481,31 @@ sets out. The benches gave the following figures.
      - ss -40 C
      - ff 85 C
    * - Gain at the latch trip, 0.31 / 0.45 V
-     - 9.48 / 9.34
-     - 20.1 / 19.7
-     - 5.08 / 5.00
-   * - Input-referred noise, reset kT/C included
-     - 0.131 LSB
-     - 0.086 LSB
-     - 0.196 LSB
+     - 9.77 / 9.63
+     - 20.3 / 19.9
+     - 5.44 / 5.34
+   * - Gain of the first decision after the tail comes on, 0.31 / 0.45 V
+     - 9.61 / 9.46
+     - 17.9 / 17.5
+     - 5.53 / 5.41
+   * - Input-referred noise, reset kT/C included (worst of the two)
+     - 0.130 LSB
+     - 0.089 LSB
+     - 0.188 LSB
+   * - Offset difference, sigma of 30 samples
+     - 0.019 mV
+     - 0.015 mV
+     - 0.022 mV
 
-The first decision after the tail comes on has a gain within 6 % of the
-later ones. The gains at 0.31 and 0.45 V agree within 2 % at every corner,
-against 0.5 % in the reviewer's clean start. At tt and ff 85 C they are lower
-than the reviewer's (12.7 and 7.76), and the sizing code works from ours.
-The noise stays below the 0.2 LSB target at every corner, with ff 85 C at
-0.196 LSB the closest. R22 is checked by the estimate, which prints the
+The first decision after the tail comes on has a gain within 2 % of the
+later ones at tt and ff 85 C and 12 % lower at ss -40 C, where the bench
+releases it 1 us after the tail comes on; the noise row holds at ss -40 C
+with the most room (0.089 LSB). The gains at 0.31 and 0.45 V agree
+within 2 % at every corner, against 0.5 % in the reviewer's clean start. At
+tt and ff 85 C they are lower than the reviewer's (12.7 and 7.76), because
+the latch PMOS turns on at a lower drain voltage than the reviewer's trip,
+and the sizing code works from ours. The noise stays below the 0.2 LSB
+target at every corner, with ff 85 C at 0.188 LSB the closest. R22 is checked by the estimate, which prints the
 decision common modes at 1.00 to 1.10 Vpp and interpolates decision 2 at
 1.10 Vpp (0.3125 V) between the trip points at 0.31 and 0.38 V. Its tests
 pass 1.12 Vpp, where decision 2 sits exactly at 0.31 V, and refuse

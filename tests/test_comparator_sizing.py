@@ -265,3 +265,31 @@ def test_a_failed_offset_sample_is_refused(tmp_path, capsys):
     (folder / "spec" / "comparator_offset" / "tt_sample_2" / "run.log").write_text("open_031 = 1\n")
     assert sizing.main(["--signoff-dir", str(folder)]) == 2
     assert "offset_031_mv" in capsys.readouterr().err
+
+
+# CROSS-CHECKS ON THE LAST SIGN-OFF RUN
+# These read build/signoff/sar_adc and the gain bench of make sizing, which make test runs before the unit tests.
+def live_predictions():
+    run = sizing.Run(ROOT / "build" / "signoff" / "sar_adc")
+    figures = sizing.measured(run)
+    tables = sizing.Tables(sizing.TABLES)
+    return {corner: sizing.predict(tables, corner, figures[corner]) for corner in sizing.CORNERS}, figures
+
+
+@pytest.mark.parametrize("corner", list(sizing.CORNERS))
+def test_offset_prediction_within_25_percent_of_monte_carlo(corner):
+    predicted, figures = live_predictions()
+    for tag in sizing.COMMON_MODES:
+        share = sizing.ratio(predicted[corner][f"offset_{tag}"], figures[corner][f"offset_sigma_{tag}_mv"] * 1e-3)
+        assert abs(share - 1) <= 0.25, f"{corner} {tag}: predicted over Monte Carlo {share:.2f}"
+
+
+@pytest.mark.xfail(reason="listed miss: the hand noise is 0.62 to 0.68 times the noise bench's figure; its window "
+                          "is about 30 % long and it holds no induced gate or flicker noise (comparator note)",
+                   strict=True)
+@pytest.mark.parametrize("corner", list(sizing.CORNERS))
+def test_noise_prediction_within_25_percent_of_bench(corner):
+    predicted, figures = live_predictions()
+    for tag in sizing.COMMON_MODES:
+        share = sizing.ratio(predicted[corner][f"noise_{tag}_lsb"], figures[corner][f"noise_total_{tag}_lsb"])
+        assert abs(share - 1) <= 0.25, f"{corner} {tag}: predicted over bench {share:.2f}"

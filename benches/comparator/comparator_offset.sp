@@ -56,11 +56,9 @@ eseen sense 0 vdd outn 1
 rseen sense seen 1k
 cseen seen 0 1p
 
-* Decisions near the trip point hang on microvolts, so the tolerances are tightened and gear damps the holds.
-* The bias branch's long devices need more Newton iterations per time point than ngspice's default, and the stacked
-* NMOS of the output inverters leave a node that floats below ground while both are off, so every node gets
-* 100 GOhm to ground.
-.option reltol=1e-5 method=gear rshunt=1e11 itl4=100
+* Gear damps the holds. The bias branch's long devices need more Newton iterations per time point than ngspice's
+* default, and nodes left floating between decisions need a path to ground, 100 GOhm for every node.
+.option reltol=1e-4 method=gear rshunt=1e11 itl4=100
 
 * MEASUREMENT
 * Each decision is read as the new input is taken. A decision still open then leaves the input where it was, so
@@ -70,6 +68,11 @@ cseen seen 0 1p
 set num_threads=1
 op
 set period = "$&v(period)"
+* Over the long decisions of ss -40 C the trip points move by tens of microvolts unless reltol is 1e-5; at tt and
+* ff 85 C they agree at 1e-4.
+if v(period) gt 5u
+  option reltol=1e-5
+end
 let low = v(period) - v(resetlength) - 10n
 let take = v(period) - 300n
 let hand = v(period) + 100n

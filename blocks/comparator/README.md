@@ -12,11 +12,11 @@ The comparator is a dynamic latched comparator with an lv PMOS input pair, neutr
 
 ## Design
 
-The input pair has 4 units per side of lv PMOS w=5u l=0.5u ng=4 (W = 20 um per side), with the wells at vdd. The reference current, about 0.9 nA at tt, is set by three hv PMOS of 0.15/100 um in series with their gates at vss and flows into an hv NMOS diode of 4/4 um. An hv NMOS mirror of 6/4 um copies it 1.5 times into the tail's diode, an lv PMOS of 2/4 um, and the tail is 36 units of that diode (w=72u l=4u ng=36). The bias branch is always on. An lv PMOS switch between the tail and the common source turns the tail off while idle is high.
+The input pair has 4 units per side of lv PMOS w=5u l=0.5u ng=4 (W = 20 um per side), with the wells at vdd. The reference current, about 0.9 nA at tt, is set by one hv PMOS of 0.15/300 um with its gate at vss and flows into an hv NMOS diode of 4/4 um. An hv NMOS mirror of 6/4 um copies it 1.5 times into the tail's diode, an lv PMOS of 2/4 um, and the tail is 36 units of that diode (w=72u l=4u ng=36). The bias branch is always on. An lv PMOS switch between the tail and the common source turns the tail off while idle is high.
 
 In reset, hv NMOS switches hold the pair's drains and the latch nodes at vss, and the tail current flows through the pair into them. Every integration therefore starts from the tail's steady state, with no charge stored on the common source or the drains (review of the comparator plan, R18). The thesis's isolation switches P3 and P4 are left out, because with the drains held at vss a PMOS switch between the pair and the latch would have no gate drive at release (the device-flavour note). The pair's drains feed the sources of the latch PMOS directly.
 
-When reset falls, the pair's currents integrate on its drains, about 130 fF each. That capacitance is the pair's own, lv PMOS MOS capacitors of 9/1 um, and the neutralisation devices, lv PMOS of 10/0.13 um from each drain to the opposite input. The latch (lv PMOS 1/0.5 um with their sources on the drains, lv NMOS 1/0.5 um) regenerates once the drains have risen far enough. Each latch node drives an lv inverter (NMOS 1/0.5 um, PMOS 0.15/0.5 um) and then two hv inverters with stacked NMOS. The first inverter's NMOS is sized like the latch NMOS and sees the winning node as soon as the latch does. An hv NMOS footer under it is off in reset and keeps the lv device from leaking while the outputs rest high.
+When reset falls, the pair's currents integrate on its drains, about 130 fF each. That capacitance is the pair's own, lv PMOS MOS capacitors of 9/1 um, and the neutralisation devices, lv PMOS of 10/0.13 um from each drain to the opposite input. The latch (lv PMOS 1/0.5 um with their sources on the drains, lv NMOS 1/0.5 um) regenerates once the drains have risen far enough. Each latch node drives an lv inverter (NMOS 1/0.5 um, PMOS 0.15/0.5 um) and then two plain hv inverters. The thesis stacks the NMOS of its output inverters against leakage; an hv NMOS leaks only picoamps here, and a stack's inner node fell below ground after each decision (the comparator note). The first inverter's NMOS is sized like the latch NMOS and sees the winning node as soon as the latch does. An hv NMOS footer under it is off in reset and keeps the lv device from leaking while the outputs rest high.
 
 The reset switches and the later output inverters are hv, because an lv switch's off current at ff 85 C is about 4 % of the pair's integration current and the outputs rest high for most of the period (the device-flavour note).
 
@@ -37,12 +37,12 @@ The input pair and the tail must stay in saturation from 0.30 to 0.47 V of input
 
 The wells of the input pair stay at vdd. Tying them to the common source gains only 6 to 24 mV at the top of the range and loses about 85 mV at the bottom (R14).
 
-The operating-point bench gave these margins in the comparator benches on the schematic (signoff sim, 2026-12-25).
+The operating-point bench gave these margins in the sign-off run of 2026-12-25 at 10:00 UTC, on the schematic (the comparator note).
 
 | Margin | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
-| Tail drain-source voltage in reset, 0.47 V common mode | 215 mV | 116 mV | 313 mV |
-| Pair source-drain voltage at the latch trip, 0.30 V common mode | 223 mV | 163 mV | 227 mV |
+| Tail drain-source voltage in reset, 0.47 V common mode | 204 mV | 107 mV | 300 mV |
+| Pair source-drain voltage at the latch trip, 0.30 V common mode | 224 mV | 222 mV | 225 mV |
 
 ## Offset against common mode
 
@@ -61,7 +61,7 @@ The table below was printed by `python blocks/comparator/offset_common_mode.py` 
 ## Rules
 
 - For each mismatch sample and corner the linearity bench finds the trip point at 0.31, 0.38 and 0.45 V of common mode. The loop interpolates each decision's offset from these three (`trip_points` in the estimate) and takes the extracted capacitor weights, and the DNL and INL rows must hold with them (second review of the plan, case 2, and review of the comparator plan, R22).
-- Each trip point is found in one transient by the bench's own successive approximation. The comparator decides once per period, and the search sets the input for the next decision from the last, so the setup is paid once per search (review of the changed plan, R16). The offset bench makes 12 decisions from a 32 mV step at 0.45 V, then 8 decisions from a 1 mV step about that trip point at 0.31 V, and prints `offset_mv`, `offset_031_mv` and `difference_mv`. No figure is printed for a search with a decision left open, nor a difference of 1.9 mV or more, which lies at the edge of the second search's reach. The sample then fails.
+- Each trip point is found in one transient by the bench's own successive approximation. The comparator decides once per period, and the search sets the input for the next decision from the last, so the setup is paid once per search (review of the changed plan, R16). The offset bench makes 12 decisions from a 32 mV step at 0.45 V, then 8 decisions from a 1 mV step about that trip point at 0.31 V, and prints `offset_mv`, `offset_031_mv` and `difference_mv`. Its period is 4, 8 and 3 us at tt, ss -40 C and ff 85 C, and a 100 uV ramp over each decision keeps one that starts microvolts from the trip point from hanging. No figure is printed for a search with a decision left open before its last two steps, nor a difference of 1.9 mV or more, which lies at the edge of the second search's reach. The sample then fails.
 - The offset-difference row (`comparator_offset_difference`) is a check of the operating point. It fails on a release dump or a pair in triode. The kit's mismatch model varies only delvto, factuo and dw/dl, none of which depends on the source-well voltage. The comparator note bounds the body-bias term by hand (review of the comparator plan, R21).
 - The operating-point bench prints the tail's drain-source voltage in reset at 0.47 V and the pair's source-drain voltage at the latch trip at 0.30 V, at every corner. Our own rows `comparator_margin_tail` and `comparator_margin_pair` require each margin to exceed 4 kT/q at the corner's temperature, where a device in weak inversion carries 98 % of its saturated current (review of the changed plan, R13 and R14).
 - The gain bench measures the gain at the latch trip and the time from release to trip in the real transient, at 0.31 and 0.45 V and every corner, for the first decision after the tail comes on and for a later one (R18). It also prints the time from release to decision, which counts into the conversion time. Ten bit cycles must take less than 100 us at ss -40 C (R14).
