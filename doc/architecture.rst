@@ -456,12 +456,18 @@ Build order
    * - 6
      - the comparator, with its sizing code, benches, layout and the
        input-device fault
-     - mouldkit:cell:comparator, mouldkit:study:comparator_sizing,
+     - schematic, sizing code and benches built, every row met on the
+       schematic; the layout is open under mouldkit:cell:comparator,
        mouldkit:study:comparator_trnoise,
        mouldkit:fault:comparator_input_w_halved,
-       sar_adc:spec:comparator_offset_sigma*,
-       sar_adc:spec:comparator_offset_bound*,
-       sar_adc:spec:comparator_noise*
+       sar_adc:spec:comparator_offset_sigma,
+       sar_adc:spec:comparator_offset_sigma_corners,
+       sar_adc:spec:comparator_offset_bound,
+       sar_adc:spec:comparator_offset_bound_corners,
+       sar_adc:spec:comparator_noise,
+       sar_adc:spec:comparator_offset_difference,
+       sar_adc:spec:comparator_margin_tail,
+       sar_adc:spec:comparator_margin_pair
    * - 7
      - sampling logic, its delay element and the bootstrapped switch, with
        the tracking bench at ss -40 C

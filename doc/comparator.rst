@@ -145,7 +145,7 @@ The figures below are from the sign-off run of 2026-12-25 at 10:00 UTC and
      - within 15 mV
    * - input-referred noise
      - 0.2 LSB rms
-     - 0.127 LSB (ff 85 C)
+     - 0.167 LSB (ff 85 C)
      - 0.188 LSB (ff 85 C, 0.45 V)
      - 0.3 LSB
    * - offset difference, 0.31 against 0.45 V
@@ -174,16 +174,15 @@ the latch's threshold terms referred through the measured gain at the trip.
 It lies within 18 % of the Monte Carlo sigma at every corner (1.17, 0.99
 and 1.16 times), inside the plan's 25 %.
 
-The noise prediction misses the plan's 25 %: it is 0.62 to 0.68 times the
-bench's figure. It counts the pair's shot noise, 2qI per device over the
-noise bandwidth 1/(2T) of a window T = C V_trip / I, and the reset kT/C. Its
-window is about 30 % longer than the bench's, because the table's latch
-threshold is above the real trip and its capacitance above the extracted
-one. At the bench's own window the shot-noise term is 88 against 124 uV at
-tt and 0.45 V. A breakdown of the .noise run by device, made on an earlier
-netlist with the same pair, gave 98 uV of the pair's channel noise, within
-11 % of the hand term, 28 % of the variance in the model's induced gate
-noise and 7 % in flicker noise, which a shot-noise term cannot hold. The case stays as a listed miss of the README.
+The noise prediction is 0.83 to 0.89 times the bench's figure, inside the
+plan's 25 %. It counts the pair's shot noise, 2qI per device times the
+thermal-noise factor of the kit's lv PMOS card (fnto = 1.85, which .noise
+applies to the channel noise as well), over the noise bandwidth 1/(2T) of a
+window T = C V_trip / I, and adds the reset kT/C. Its window is about 30 %
+longer than the bench's, because the table's latch threshold is above the
+real trip and its capacitance above the bench's; at the bench's own window
+the pair term is within 4 % of the bench's (119 against 124 uV at tt and
+0.45 V).
 
 .. list-table:: Gain bench (``benches/comparator/comparator_gain.sp``)
    :header-rows: 1
@@ -284,6 +283,41 @@ input-referred density with sinc^2(pi f T), whose noise bandwidth is
      - 52
      - 0.188
 
+Two cross-checks run outside CI, in ``make comparator-noise``
+(``benches/comparator/noise_study.py``, about 15 minutes with two jobs),
+which writes ``benches/comparator/tables/noise_crosscheck.csv`` with the
+digest of the netlist it ran on; ``tests/test_comparator_noise.py`` judges
+that table. An input trnoise source sized from the .noise density at 1 MHz
+reproduces its hand rms in a static RC case within 3 %, and an S-curve of the
+comparator with it (four levels of 200 decisions, probit fit) gives the
+.noise figure within 7 %. The second source puts a noise current across
+each pair unit and the tail, sized from its gm and Id at the held operating
+point. With gamma = n / 2 for weak inversion it gives 64 to 69 % of the
+.noise figure, a listed miss; with the kit's noise factor of 1.85 it agrees
+within 8 %. ngspice 45 could not be made to repeat a trnoise sequence, so the
+S-curves use a seeded copy built as trnoise builds its noise, and the
+static check keeps the real source as well. .noise cannot see the latch's
+noise, because the latch nodes float in the held circuit.
+
+.. list-table:: Noise cross-checks (``make comparator-noise`` run started 2026-12-25 10:13 UTC, uV at 0.45 V)
+   :header-rows: 1
+
+   * - Corner
+     - .noise pair
+     - Input trnoise S-curve
+     - Per-device S-curve, gamma = n / 2
+     - Per-device S-curve, kit's factor
+   * - tt
+     - 123.8
+     - 115.4
+     - 79.3
+     - 113.7
+   * - ff 85 C
+     - 176.0
+     - 168.5
+     - 122.0
+     - 171.3
+
 Offset and its common-mode dependence
 -------------------------------------
 
@@ -358,4 +392,6 @@ What is not done
 
 - The layout, its extraction and the kickback onto the top plates are the
   next step; until then every row is held on the schematic.
-- The noise prediction misses its 25 % (above); the case is listed.
+- The per-device S-curve with gamma = n / 2 misses the .noise figure by 28
+  to 36 % and is listed; the latch's own noise is in no figure (Noise,
+  above).

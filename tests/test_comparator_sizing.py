@@ -284,9 +284,6 @@ def test_offset_prediction_within_25_percent_of_monte_carlo(corner):
         assert abs(share - 1) <= 0.25, f"{corner} {tag}: predicted over Monte Carlo {share:.2f}"
 
 
-@pytest.mark.xfail(reason="listed miss: the hand noise is 0.62 to 0.68 times the noise bench's figure; its window "
-                          "is about 30 % long and it holds no induced gate or flicker noise (comparator note)",
-                   strict=True)
 @pytest.mark.parametrize("corner", list(sizing.CORNERS))
 def test_noise_prediction_within_25_percent_of_bench(corner):
     predicted, figures = live_predictions()

@@ -298,6 +298,14 @@ def _card_value(card, name, path):
     return _number(found[0], f"{path} {name}")
 
 
+def card_value(flavour, name, folder=None):
+    """One parameter of the flavour's PSP model card in the kit, given there exactly once."""
+    if flavour not in FLAVOURS:
+        raise StudyError(f"unknown flavour {flavour!r}")
+    path, card = _model_card(flavour, folder or mismatch.models_folder())
+    return _card_value(card, name, path)
+
+
 def model_terms(flavour, folder=None):
     """{"gate_tunnelling": bool, "gidl": bool}: which leakage terms the flavour's model card switches on."""
     if flavour not in FLAVOURS:

@@ -574,13 +574,14 @@ def latch_target(pair_sigma, gains):
     return min(by_sigma, by_difference), by_sigma, by_difference
 
 
-def noise(current, ratio_pair, capacitance, trip, gain, temp):
+def noise(current, ratio_pair, capacitance, trip, gain, temp, factor=1.0):
     """(pair, reset kT/C hand term) input-referred rms in V, and the window C V_trip / I in s.
 
-    Weak-inversion shot noise 2qI per device, two devices, integrated over the window's noise bandwidth 1/(2T)."""
+    Weak-inversion shot noise 2qI per device times the model card's thermal-noise factor, two devices, integrated
+    over the window's noise bandwidth 1/(2T)."""
     window = capacitance * trip / current
     transconductance = ratio_pair * current
-    pair = math.sqrt(2 * 2 * CHARGE * current / (2 * window)) / transconductance
+    pair = math.sqrt(factor * 2 * 2 * CHARGE * current / (2 * window)) / transconductance
     hand = math.sqrt(2 * BOLTZMANN * (temp + 273.15) / (capacitance * gain ** 2))
     return pair, hand, window
 
@@ -595,7 +596,9 @@ def predict(tables, corner, figures):
     density = pair_density(side)
     _, length, _ = per_side("pair")
     trip = latch_trip(tables, corner)
-    found = {"trip_v": trip, "density_na": density, "side_a": side}
+    # The kit's lv PMOS card sets its channel thermal-noise factor fnto to 1.85, which .noise applies as well.
+    found = {"trip_v": trip, "density_na": density, "side_a": side,
+             "noise_factor": flavours.card_value(group("pair").flavour, "fnto")}
 
     # MARGINS
     top, _ = common_source(tables, corner, length, density, TAIL_COMMON_MODE)
@@ -615,7 +618,7 @@ def predict(tables, corner, figures):
         sources[tag] = source
         gain = figures[f"gain_{tag}"]
         threshold, current_factor, latch, latch_input = offset_terms(tables, corner, ratio_pair, gain)
-        pair, hand, window = noise(side, ratio_pair, found["c_x"], trip, gain, temp)
+        pair, hand, window = noise(side, ratio_pair, found["c_x"], trip, gain, temp, found["noise_factor"])
         bench_window = figures[f"window_{tag}_ns"] * 1e-9
         found[f"noise_pair_bench_window_{tag}"] = pair * math.sqrt(window / bench_window)
         found[f"cs_{tag}_v"] = source

@@ -121,9 +121,10 @@ A test case that fails today is kept as a listed miss. It is marked `xfail(stric
 | `tests/test_device_flavours.py::test_gate_leakage_by_transient` | listed miss: the top plate rises 24.6 mV in 1 ms, 24.6 pA, against 27.5 pA in the table, 10.3 % under |
 | `tests/test_pair_wiring.py::test_halves_carry_equal_wiring[pair_id_nmos_lv-d1d2]` | listed miss: d1 carries about 20 % more wiring than d2 in ABBA |
 | `tests/test_rules.py::test_units_facing_one_way_fail` | listed miss: the script does not judge the units' orientation |
-| `tests/test_comparator_sizing.py::test_noise_prediction_within_25_percent_of_bench[tt]` | listed miss: the hand noise is 0.62 to 0.68 times the noise bench's figure; its window is about 30 % long and it holds no induced gate or flicker noise (comparator note) |
-| `tests/test_comparator_sizing.py::test_noise_prediction_within_25_percent_of_bench[ss_cold]` | listed miss: the hand noise is 0.62 to 0.68 times the noise bench's figure; its window is about 30 % long and it holds no induced gate or flicker noise (comparator note) |
-| `tests/test_comparator_sizing.py::test_noise_prediction_within_25_percent_of_bench[ff_hot]` | listed miss: the hand noise is 0.62 to 0.68 times the noise bench's figure; its window is about 30 % long and it holds no induced gate or flicker noise (comparator note) |
+| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[tt-device-pair]` | listed miss: 79.3 uV at tt against 123.8 uV from .noise (-36 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
+| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[tt-device-with_ktc]` | listed miss: 83.7 uV at tt against 126.7 uV from .noise, both with the hand kT/C (-34 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
+| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[ff_hot-device-pair]` | listed miss: 122.0 uV at ff_hot against 176.0 uV from .noise (-31 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
+| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[ff_hot-device-with_ktc]` | listed miss: 132.8 uV at ff_hot against 183.7 uV from .noise, both with the hand kT/C (-28 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
 
 ## Repository
 
