@@ -7,9 +7,9 @@ vss vss 0 0
 vidle idle 0 0
 
 * TIMING
-* One decision per period. Each temperature's period leaves at least 2 us after its nominal decision at 1 mV,
-* for slow mismatch samples and for decisions that start microvolts from the trip point. The control section
-* sets the pulses to the period printed by bperiod.
+* One decision per period. Each temperature's period leaves 0.9 us (ff 85 C) to 3.5 us (ss -40 C) after its
+* nominal decision at 1 mV, for slow mismatch samples and for decisions that start microvolts from the trip point.
+* The control section sets the pulses to the period printed by bperiod.
 bperiod period 0 v = temper < 0 ? 8u : (temper > 50 ? 3u : 4u)
 bresetlength resetlength 0 v = reset_time
 vreset reset 0 pulse({vdd} 0 {reset_time} 5n 5n 3u 4u)
@@ -18,7 +18,7 @@ vreset reset 0 pulse({vdd} 0 {reset_time} 5n 5n 3u 4u)
 vtake take 0 pulse(0 1 3.7u 5n 5n 140n 4u)
 vhand hand 0 pulse(0 1 4.1u 5n 5n 140n 4u)
 * A 100 uV ramp over each decision keeps a decision that starts microvolts from the trip point from hanging; it
-* shifts both trip points alike, by about half its height.
+* shifts both trip points alike, by less than its height.
 vramp ramp 0 pulse(0 100u 1u 2.99u 5n 0 4u)
 
 * SEARCH
@@ -61,9 +61,9 @@ cseen seen 0 1p
 .option reltol=1e-4 method=gear rshunt=1e11 itl4=100
 
 * MEASUREMENT
-* Each decision is read as the new input is taken. A decision still open then leaves the input where it was, so
-* one of the last two, whose steps are 31 uV or less, moves the trip point by no more than its step. A search
-* with any earlier decision open prints no trip point, so its sample fails.
+* Each decision is read as the new input is taken. A decision still open counts as a fall of outp, so one of the
+* last two, whose steps are 31 uV or less, moves the trip point by no more than its step. A search with any
+* earlier decision open prints no trip point, so its sample fails.
 .control
 set num_threads=1
 op

@@ -407,16 +407,7 @@ def fit_levels(corner, runs, decisions):
 
 # TABLE
 def write_table(path, rows, run_name):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as stream:
-        stream.write(f"{GENERATED}, {run_name}; rerun it rather than edit\n")
-        writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for row in rows:
-            if len(row) != len(COLUMNS):
-                raise StudyError(f"a row of {path.name} has {len(row)} fields, not {len(COLUMNS)}")
-            writer.writerow([f"{value:.4g}" if isinstance(value, float) else value for value in row])
+    flavours.write_table(path, COLUMNS, rows, run_name, generated=GENERATED)
 
 
 def read_table(path=TABLE):

@@ -347,12 +347,13 @@ def window(margins):
 
 
 # TABLES
-def write_table(path, columns, rows, run):
-    """Writes one generated CSV table: a first line naming the run, the column names, then the rows."""
+def write_table(path, columns, rows, run, generated=GENERATED):
+    """Writes one generated CSV table: a first line naming its generator and the run, the column names, then the
+    rows."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
-        stream.write(f"{GENERATED}, {run}; rerun it rather than edit\n")
+        stream.write(f"{generated}, {run}; rerun it rather than edit\n")
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(columns)
         for row in rows:
