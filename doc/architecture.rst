@@ -355,14 +355,17 @@ CI must finish within 60 minutes on two cores. The plan's shares add up to
        note, Measured stages)
    * - power, linearity and comparator benches
      - 4, 5 and 3
-     - not built
+     - power and linearity not built; the comparator's benches and its
+       fault took 363 s and make sizing 8 s on two cores, over their
+       3 minutes (the CI time note, Measured stages)
    * - the two simulated faults
      - 10
      - not built
    * - primitives, layout rules and unit tests
      - 4
-     - 219 s in all on two cores, virtual environment included, of which
-       139 s are the unit tests (the CI time note, Measured stages)
+     - 293 s on two cores with the virtual environment, of which 193 s are
+       the unit tests, in a CI run of 664 s in all (the CI time note,
+       Measured stages)
 
 The CI time note projects 145 minutes for the earlier 32-conversion
 record, so the CI time is not met yet. It stays open under the ENOB row.

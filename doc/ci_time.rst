@@ -131,6 +131,22 @@ tests (1365 passed, 8 listed misses), against the 180 s that the unit tests
 may take. ``make mc`` took 196 s on two cores in a clean clone of its own
 branch, before the other parts of that change were merged.
 
+The comparator added its benches to the sar_adc sign-off and ``make
+sizing`` to ``make test``. The same two-core run (``taskset -c 0,1 bash
+.ci/run`` on a clean clone with an empty HOME, 2026-12-25, 10:26 to
+10:37 UTC) took 664 s: 15 s for the virtual environment, 3 s for the
+layouts, 73 s for the primitives sign-off, 363 s for the sar_adc sign-off,
+2 s for the layout rules, 8 s for ``make sizing`` and 193 s for the unit
+tests (1635 passed, 14 listed misses). Of the sar_adc sign-off, 287 s are
+the rows and 76 s the planted fault comparator_input_w_halved. Nearly all of
+it is the offset bench: 90 mismatch runs (30 samples at each of three
+corners), each two searches of 12 and 8 decisions at one decision per 3 to
+8 us, and the fault's 30 runs at tt. The comparator therefore adds about
+6.2 minutes on two cores against the plan's 3, a miss we keep in sight: the
+whole CI run is 11 minutes today, and the plan's 60 minutes still has to
+take the dynamic bench, the power and linearity benches and the other
+fault.
+
 .. list-table:: Stand-in transients (``measure.py transient``)
    :header-rows: 1
 
