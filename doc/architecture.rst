@@ -363,7 +363,7 @@ CI must finish within 60 minutes on two cores. The plan's shares add up to
      - not built
    * - primitives, layout rules and unit tests
      - 4
-     - 293 s on two cores with the virtual environment, of which 193 s are
+     - 286 s on two cores with the virtual environment, of which 193 s are
        the unit tests, in a CI run of 664 s in all (the CI time note,
        Measured stages)
 
