@@ -1,3 +1,4 @@
+import hashlib
 import math
 import re
 import shutil
@@ -381,6 +382,13 @@ def scurve_cases():
                 marks = [pytest.mark.xfail(reason=reason, strict=True)] if reason else []
                 yield pytest.param(corner, variant, hand, marks=marks,
                                    id=f"{corner}-{variant}-{'with_ktc' if hand else 'pair'}")
+
+
+def test_table_was_made_on_the_netlist_as_it_stands():
+    line, _ = noise_study.read_table()
+    netlist = Path(noise_study.ROOT) / "blocks" / "comparator" / "comparator.spice"
+    digest = hashlib.sha256(netlist.read_bytes()).hexdigest()[:12]
+    assert f"comparator.spice {digest} (sha256)" in line, "the table is older than the netlist: make comparator-noise"
 
 
 @pytest.fixture(scope="module")
