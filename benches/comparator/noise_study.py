@@ -1,5 +1,4 @@
 import argparse
-import csv
 import hashlib
 import math
 import re
@@ -255,14 +254,7 @@ STALL = "Timestep too small"
 
 def attempt(name, text, out):
     """(folder, failed, log) of one deck run in its own folder under out."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise StudyError("ngspice is not on PATH")
-    folder = Path(out) / name
-    shutil.rmtree(folder, ignore_errors=True)
-    returncode, log = mismatch.run_deck(program, text, mismatch.models_folder(), folder, TIMEOUT)
-    (folder / "deck.log").write_text(log)
-    return folder, bool(returncode or re.search(r"(?im)^\s*(error|fatal)\b", log)), log
+    return flavours.attempt(name, text, out, TIMEOUT)
 
 
 def run(name, text, out):
@@ -413,39 +405,15 @@ def write_table(path, rows, run_name):
 def read_table(path=TABLE):
     """(run line, {corner: row as {column: value}}) of the generated table; every column but the text ones must be
     a number, and every corner must appear once."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"can't read {path}: {error.strerror}") from None
-    if not lines or not lines[0].startswith(GENERATED):
-        raise StudyError(f"{path} does not start with the line '{GENERATED}'")
-    records = list(csv.reader(lines[1:]))
-    if len(records) < 2:
-        raise StudyError(f"{path} holds no rows")
-    if records[0] != COLUMNS:
-        raise StudyError(f"{path} has the columns {records[0]}, not {COLUMNS}")
+    line, records = flavours.read_table(path, generated=GENERATED, text_columns=TEXT_COLUMNS)
+    if list(records[0]) != COLUMNS:
+        raise StudyError(f"{path} has the columns {list(records[0])}, not {COLUMNS}")
     rows = {}
-    for number, record in enumerate(records[1:], start=3):
-        if len(record) != len(COLUMNS):
-            raise StudyError(f"{path} line {number} has {len(record)} fields, not {len(COLUMNS)}")
-        row = {}
-        for name, field in zip(COLUMNS, record):
-            if name in TEXT_COLUMNS:
-                if not field:
-                    raise StudyError(f"{path} line {number}: {name} is empty")
-                row[name] = field
-            else:
-                try:
-                    row[name] = float(field)
-                except ValueError:
-                    raise StudyError(f"{path} line {number}: {name} {field!r} is not a number") from None
-                if not math.isfinite(row[name]):
-                    raise StudyError(f"{path} line {number}: {name} is {field}")
+    for row in records:
         if row["corner"] in rows:
             raise StudyError(f"{path} gives corner {row['corner']} twice")
         rows[row["corner"]] = row
-    return lines[0], rows
+    return line, rows
 
 
 def verdicts(row):

@@ -1,6 +1,7 @@
 import csv
 import math
 import re
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -112,6 +113,20 @@ def fill(deck, **values):
         return Template(text).substitute(**{name: str(value) for name, value in values.items()})
     except (KeyError, ValueError) as error:
         raise StudyError(f"{path} needs a field that was not given: {error}") from None
+
+
+# RUNNING NGSPICE
+def attempt(name, deck, out, timeout):
+    """(folder, failed, log) of one deck run in its own folder under out; failed when ngspice exits non-zero or
+    prints an error."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise StudyError("ngspice is not on PATH")
+    folder = Path(out) / name
+    shutil.rmtree(folder, ignore_errors=True)
+    returncode, log = mismatch.run_deck(program, deck, mismatch.models_folder(), folder, timeout)
+    (folder / "deck.log").write_text(log)
+    return folder, bool(returncode or re.search(r"(?im)^\s*(error|fatal)\b", log)), log
 
 
 # READING NGSPICE OUTPUT
@@ -366,15 +381,15 @@ TEXT_COLUMNS = ("flavour", "corner", "state", "inside", "family", "key", "tail_c
                 "gidl")
 
 
-def read_table(path):
+def read_table(path, generated=GENERATED, text_columns=TEXT_COLUMNS):
     """(run line, [row as {column: value}]) of a generated table; every column but the text ones must be a number."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise StudyError(f"can't read {path}: {error.strerror}") from None
-    if not lines or not lines[0].startswith(GENERATED):
-        raise StudyError(f"{path} does not start with the line '{GENERATED}'")
+    if not lines or not lines[0].startswith(generated):
+        raise StudyError(f"{path} does not start with the line '{generated}'")
     records = list(csv.reader(lines[1:]))
     if len(records) < 2:
         raise StudyError(f"{path} holds no rows")
@@ -387,7 +402,7 @@ def read_table(path):
             raise StudyError(f"{path} line {number} has {len(record)} fields, not {len(columns)}")
         row = {}
         for name, field in zip(columns, record):
-            if name in TEXT_COLUMNS:
+            if name in text_columns:
                 if not field:
                     raise StudyError(f"{path} line {number}: {name} is empty")
                 row[name] = field

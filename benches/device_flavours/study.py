@@ -181,15 +181,9 @@ def pair_window_deck(corner):
 # RUNS
 def run(name, deck, out):
     """The log of one deck run in its own folder under out."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise StudyError("ngspice is not on PATH")
-    folder = Path(out) / name
-    shutil.rmtree(folder, ignore_errors=True)
-    returncode, log = mismatch.run_deck(program, deck, mismatch.models_folder(), folder, TIMEOUT)
-    (folder / "deck.log").write_text(log)
-    if returncode or re.search(r"(?im)^\s*(error|fatal)\b", log):
-        raise StudyError(f"ngspice failed on {folder / 'deck.sp'} (exit {returncode}): {log.strip()[-600:]}")
+    folder, failed, log = flavours.attempt(name, deck, out, TIMEOUT)
+    if failed:
+        raise StudyError(f"ngspice failed on {folder / 'deck.sp'}: {log.strip()[-600:]}")
     return folder, log
 
 
