@@ -79,7 +79,7 @@ pair-offset-study: build
 
 # DEVICE-FLAVOUR STUDY
 # Not part of make test: rewrites the tables under benches/device_flavours/tables, doc/device_flavours.inc and the
-# plots under doc/device_flavours, about 30 small ngspice runs, JOBS at a time.
+# plots under doc/device_flavours, about 36 small ngspice runs, JOBS at a time.
 $(VENV)/.study: $(VENV)/.installed
 	$(PYTHON) -m pip install --quiet --editable '.[test,study]'
 	touch $@
