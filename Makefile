@@ -12,7 +12,7 @@ timed = @start=$$(date +%s); status=0; $(1) || status=$$?; \
 
 # Every stage judges what the one before it wrote, so stages never run side by side.
 .NOTPARALLEL:
-.PHONY: all test venv build rules signoff-primitives signoff-sar_adc sizing comparator-noise unit mc pair-offset-study device-study ci-time cap-array-adc datasheet doc pictures clean
+.PHONY: all test venv build rules signoff-primitives signoff-sar_adc sizing comparator-noise comparator-crossings unit mc pair-offset-study device-study ci-time cap-array-adc datasheet doc pictures clean
 
 all: build signoff-primitives signoff-sar_adc
 
@@ -29,7 +29,7 @@ venv: $(VENV)/.installed
 
 # LAYOUTS AND NETLISTS
 build: venv
-	$(call timed,$(PYTHON) -m mouldkit.build)
+	$(call timed,$(PYTHON) -m mouldkit.build && $(PYTHON) blocks/comparator/layout.py)
 
 # LAYOUT RULES
 # Judges every layout under build/gds that the build left, so a planted fault's copy is judged as it was built.
@@ -49,17 +49,21 @@ signoff-sar_adc:
 	$(call timed,signoff run signoff/sar_adc.toml)
 
 # COMPARATOR SIZING
-# Holds the sizing code's targets against the last sign-off run of sar_adc, and against the gain bench, which no
-# row runs, so it is simulated here at every corner.
-comma := ,
+# Holds the sizing code's targets against the last sign-off run of sar_adc.
 sizing: venv
-	$(call timed,signoff sim signoff/sar_adc.toml comparator_gain --schematic --corner tt$(comma)ss_cold$(comma)ff_hot && \
-	  $(PYTHON) blocks/comparator/sizing.py)
+	$(call timed,$(PYTHON) blocks/comparator/sizing.py)
 
 # COMPARATOR NOISE CROSS-CHECKS
 # Not part of make test: the trnoise source and the two S-curves against .noise, outside CI.
 comparator-noise: venv
 	$(call timed,$(PYTHON) benches/comparator/noise_study.py --jobs $(or $(JOBS),2))
+
+# COMPARATOR CORNER CROSSINGS
+# Not part of make test: the op and gain benches at 20 crossings of process, temperature and supply, 60 ngspice
+# runs in four signoff sim calls that took 152 s with two jobs. Rewrites benches/comparator/tables/crossings.csv
+# and doc/comparator_crossings.inc.
+comparator-crossings: venv
+	$(call timed,$(PYTHON) benches/comparator/crossings.py --jobs $(or $(JOBS),2))
 
 # UNIT TESTS
 # The Monte Carlo comparisons at ss_cold and ff_hot are marked mc and left to make mc, which keeps CI short.
@@ -95,10 +99,12 @@ ci-time: venv
 	$(call timed,$(PYTHON) benches/standin/measure.py extract)
 	$(call timed,$(PYTHON) benches/standin/measure.py project)
 
-# PRIMITIVES DATASHEET
-# Rewrites doc/primitives_datasheet.inc from the last sign-off run of the primitives.
-datasheet: signoff-primitives
+# DATASHEETS
+# Rewrites doc/primitives_datasheet.inc from a fresh sign-off run of the primitives, and doc/comparator_datasheet.inc
+# from one of sar_adc.
+datasheet: venv signoff-primitives signoff-sar_adc
 	$(call timed,$(PYTHON) benches/primitives_datasheet.py)
+	$(call timed,$(PYTHON) benches/comparator_datasheet.py)
 
 # FULL-SIZE CAPACITOR ARRAY
 # Both sides of the DAC at full size, built for the extraction time of the CI time note only.

@@ -401,8 +401,15 @@ not see.
   (devices and nets, the unit count of each role against the group file,
   sizes, centroid, symmetry, whole dummy rows, closed rings, a bare ring's
   closure around its hole, and for an array its grid, dummy ring and
-  shield). A cell whose group file lists no group fails. In ``make test``
-  on 2026-12-25, after these checks were added, it printed ``rules PASS:
+  shield). A group's devices are the ones inside the innermost closed ring
+  around the unit centres that its group file lists, so a group placed in
+  a larger cell, such as the comparator, is judged as in its own test
+  cell. A device in that ring on a gate that no role names fails, and so
+  does a device between that ring and an outer ring of the group, because
+  every ring the group names must be its own. Nets are named by the labels
+  of the top cell alone, because a placed cell labels its nets in its own
+  terms. A cell whose group file lists no group fails. In ``make test`` on
+  2026-12-25, after these checks were added, it printed ``rules PASS:
   13 cells, 85 checks, 0 failed``.
 - The rule measurements give LU.b and the wide-line spacing rules with
   their margin on every layout of both configurations, and printed

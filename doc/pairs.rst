@@ -24,7 +24,11 @@ Ports
      - drain and gate of half B
    * - s
      - Metal2
-     - common source of both halves
+     - common source of both halves (``sources="common"``, the default)
+   * - s1, s2
+     - Metal2
+     - source of half A and source of half B, in place of s
+       (``sources="split"``)
    * - b
      - Metal1
      - body: the tap rows and the ring around the pair (substrate ring for
@@ -34,8 +38,9 @@ Ports
      - PMOS pairs only: the substrate ring around the well ring
 
 The subcircuit is ``.subckt NAME d1 d2 g1 g2 s b`` (``... s b sub`` for a
-PMOS pair) with one kit instance per unit (``ng=1``) and no ``m=``. Dummies
-have drain, gate and source on b.
+PMOS pair), or ``.subckt NAME d1 d2 g1 g2 s1 s2 b`` for a split pair, with
+one kit instance per unit (``ng=1``) and no ``m=``. Dummies have drain, gate
+and source on b.
 
 Structure
 ---------
@@ -70,6 +75,21 @@ rails.
 
 The router needs L of at least 0.40 um, because three Metal1 verticals pass
 over each unit, and W of at least 0.5 um.
+
+Split sources
+-------------
+
+Some matched pairs have a source net for each half, such as the
+comparator's latch PMOS (xp5, xp6) and its neutralisation MOS capacitors
+(xn3, xn4). Both generators draw these with ``sources="split"``. Half A
+then has its source on s1 and half B on s2, and the matched group names s1
+and s2 as the sources of roles A and B. The bus channel holds
+g1, d1, s1, s2, d2, g2 from the row up, so the halves still have mirrored
+neighbours, and the common-centroid pair has this order in each bus set
+and six Metal3 joins beyond the right rail. The default name gains a
+``_split`` part (pair_id_lv_pmos_w1p25_l0p4_abbaabba_d1_split), so a split
+pair never takes the name of a common one. With the default
+``sources="common"`` every pair is drawn, named and netlisted as before.
 
 Test cells
 ----------

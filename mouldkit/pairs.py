@@ -12,8 +12,14 @@ __all__ = ["interdigitated", "common_centroid", "single", "Pair", "PatternError"
            "check_common_centroid", "interdigitated_pcells", "common_centroid_pcells", "single_pcells"]
 
 PORTS = ("d1", "d2", "g1", "g2", "s", "b")
+SPLIT_PORTS = ("d1", "d2", "g1", "g2", "s1", "s2", "b")
 NETS = {"A": ("d1", "g1"), "B": ("d2", "g2")}
 JOIN_PITCH = 0.60    # Metal3 joins of the common-centroid bus copies
+
+# SOURCE OPTIONS
+# Each option gives the source net of each half and the bus order from the bottom, mirror-symmetric between halves.
+SOURCES = {"common": {"A": "s", "B": "s"}, "split": {"A": "s1", "B": "s2"}}
+BUSES = {"common": ("g1", "d1", "s", "d2", "g2"), "split": ("g1", "d1", "s1", "s2", "d2", "g2")}
 
 
 class PatternError(arguments.ArgumentError):
@@ -94,12 +100,31 @@ def check_common_centroid(rows):
     return rows
 
 
+def check_sources(sources):
+    """The sources option, common (one source s for both halves) or split (s1 for half A, s2 for half B).
+
+    Refuses (ArgumentError) anything else, naming the argument.
+    """
+    return arguments.choice("sources", sources, tuple(SOURCES))
+
+
+def name_parts(sources):
+    """Default name parts of the sources option: none for common, so that the names of common pairs stay."""
+    return ["split"] if sources == "split" else []
+
+
+def ports_of(sources, nets):
+    """The pair's ports: the drains, gates and sources of its halves, b, and each ring net but b."""
+    return (PORTS if sources == "common" else SPLIT_PORTS) + tuple(net for net in nets if net != "b")
+
+
 # GROUPS
-def pair_groups(builder, drawing, units, kinds):
+def pair_groups(builder, drawing, units, kinds, sources="common"):
     """The pair's one matched group, with the gate centre of every unit by role."""
+    source = SOURCES[sources]
     return [MatchedGroup("pair", "differential pair", builder.kind.model,
-                         {"A": {"drain": "d1", "gate": "g1", "source": "s"},
-                          "B": {"drain": "d2", "gate": "g2", "source": "s"},
+                         {"A": {"drain": "d1", "gate": "g1", "source": source["A"]},
+                          "B": {"drain": "d2", "gate": "g2", "source": source["B"]},
                           "dummy": {"drain": "b", "gate": "b", "source": "b"}},
                          tuple(kinds),
                          units={role: tuple(drawing.gate_centre(u) for u in units if u.role == key)
@@ -113,23 +138,27 @@ def made_pair(builder, name, drawing, spice, groups, units, ports, rings, source
 
 
 # INTERDIGITATED PAIR
-def rise(drawing, unit, bus_y, reach):
+def rise(drawing, unit, bus_y, reach, sources="common"):
     """Source, drain and gate verticals of one unit onto its buses; returns their x."""
     drain, gate = NETS[unit.role]
-    return [drawing.vertical(unit, terminal, bus_y[net], reach) for terminal, net in (("s", "s"), ("d", drain), ("g", gate))]
+    source = SOURCES[sources][unit.role]
+    return [drawing.vertical(unit, terminal, bus_y[net], reach)
+            for terminal, net in (("s", source), ("d", drain), ("g", gate))]
 
 
-def interdigitated_pcells(device, width, length, pattern="ABBA", dummies=1):
+def interdigitated_pcells(device, width, length, pattern="ABBA", dummies=1, sources="common"):
     """The PCells that interdigitated() asks for with these arguments, so that one klayout run can make them all.
 
     The arguments and what they refuse are those of interdigitated(). Returns a list of Pcell.
     """
     builder = engine.Builder(device, width, length, cache=False)
     pattern = check_interdigitated(pattern, dummies)
+    check_sources(sources)
     return builder.pcells(len(pattern) + 2 * dummies)
 
 
-def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, cache=None, rings=None):
+def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, cache=None, rings=None,
+                   sources="common"):
     """An interdigitated differential pair in one mirror-symmetric row, dummies at both ends, inside its rings.
 
     device: lv_nmos, lv_pmos, hv_nmos or hv_pmos.
@@ -138,51 +167,60 @@ def interdigitated(device, width, length, pattern="ABBA", dummies=1, name=None, 
     pattern: the row of A and B units, as many of each and mirror-symmetric, default ABBA.
     dummies: dummy units at each end of the row, at least 1, default 1.
     name: the cell and subcircuit name, a SPICE and GDS identifier; by default one that carries the parameters,
-    such as pair_id_lv_nmos_w1_l0p5_abba_d1.
+    such as pair_id_lv_nmos_w1_l0p5_abba_d1, or pair_id_lv_nmos_w1_l0p5_abba_d1_split for split sources.
     cache: the PcellCache that makes the kit's cells, default a new one under build/pcells.
     rings: ring kinds from the inside out, default well and substrate for a PMOS, substrate for an NMOS.
+    sources: common (default), where both halves share the source s, or split, where half A has its source on
+    s1 and half B on s2. The buses run g1 d1 s d2 g2 from the row up, or g1 d1 s1 s2 d2 g2 when split.
 
-    Returns a Pair with ports d1 d2 g1 g2 s b, and sub when the substrate ring is not the body ring. Every
-    argument is checked before anything is drawn or klayout runs. Refuses (ArgumentError, PatternError or
-    RingError, all ValueError) an unknown device, W or L that is not a finite number or is below its limit,
-    a pattern or dummy count that does not make a matched row, a name that is not an identifier, a cache of
-    another type and rings that are not a possible order of known kinds.
+    Returns a Pair with ports d1 d2 g1 g2 s b, or d1 d2 g1 g2 s1 s2 b when split, and sub when the substrate ring
+    is not the body ring. Every argument is checked before anything is drawn or klayout runs. Refuses
+    (ArgumentError, PatternError or RingError, all ValueError) an unknown device, W or L that is not a finite
+    number or is below its limit, a pattern or dummy count that does not make a matched row, a name that is not
+    an identifier, a cache of another type, rings that are not a possible order of known kinds and sources other
+    than common or split.
     """
     if name is not None:
         arguments.cell_name(name)
     builder = engine.Builder(device, width, length, arguments.instance("cache", cache, PcellCache, optional=True))
     pattern = check_interdigitated(pattern, dummies)
     dummies = int(dummies)
+    sources = check_sources(sources)
     kinds, nets = engine.ring_plan(device, rings)
     source = arguments.call("mouldkit.pairs.interdigitated", device=device, width=builder.width,
-                            length=builder.length, pattern=pattern, dummies=dummies, rings=kinds)
-    name = name or engine.default_name("pair_id", builder, [pattern.lower(), f"d{dummies}"], kinds)
+                            length=builder.length, pattern=pattern, dummies=dummies, rings=kinds,
+                            **({"sources": sources} if sources != "common" else {}))
+    name = name or engine.default_name("pair_id", builder, [pattern.lower(), f"d{dummies}", *name_parts(sources)],
+                                       kinds)
     drawing, units = engine.placed_row(builder, name, "D" * dummies + pattern + "D" * dummies)
 
     # BUSES ABOVE THE ROW
     # Every vertical crosses the whole stack and each half's buses have mirrored neighbours, so that both
     # halves carry the same wiring capacitance.
-    engine.row_buses(drawing, units, ("g1", "d1", "s", "d2", "g2"), lambda unit: NETS[unit.role])
+    engine.row_buses(drawing, units, BUSES[sources], lambda unit: NETS[unit.role],
+                     lambda unit: SOURCES[sources][unit.role])
     drawn = engine.row_tap_and_rings(builder, drawing, units, kinds, nets)
 
-    ports = PORTS + tuple(net for net in nets if net != "b")
-    spice = builder.subcircuit(name, units, "mouldkit.pairs.interdigitated", ports, NETS)
-    return made_pair(builder, name, drawing, spice, pair_groups(builder, drawing, units, kinds), units, ports,
-                     drawn, source)
+    ports = ports_of(sources, nets)
+    spice = builder.subcircuit(name, units, "mouldkit.pairs.interdigitated", ports, NETS, SOURCES[sources])
+    return made_pair(builder, name, drawing, spice, pair_groups(builder, drawing, units, kinds, sources), units,
+                     ports, drawn, source)
 
 
 # COMMON-CENTROID PAIR
-def common_centroid_pcells(device, width, length, rows=("ABBA", "BAAB")):
+def common_centroid_pcells(device, width, length, rows=("ABBA", "BAAB"), sources="common"):
     """The PCells that common_centroid() asks for with these arguments.
 
     The arguments and what they refuse are those of common_centroid(). Returns a list of Pcell.
     """
     builder = engine.Builder(device, width, length, cache=False)
     rows = check_common_centroid(rows)
+    check_sources(sources)
     return builder.pcells(len(rows[0]) + 2)
 
 
-def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cache=None, rings=None):
+def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cache=None, rings=None,
+                    sources="common"):
     """A common-centroid differential pair in two rows, between a dummy row below and one above, inside its rings.
 
     device: lv_nmos, lv_pmos, hv_nmos or hv_pmos.
@@ -190,23 +228,29 @@ def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cac
     length: gate length L of one unit in um, at least 0.4, and at least 0.45 for hv_nmos.
     rows: the two rows of A and B units, bottom first, whose A and B centroids meet, default ("ABBA", "BAAB").
     name: the cell and subcircuit name, a SPICE and GDS identifier; by default one that carries the parameters,
-    such as pair_cc_lv_nmos_w1_l0p5_abba_baab.
+    such as pair_cc_lv_nmos_w1_l0p5_abba_baab, or pair_cc_lv_nmos_w1_l0p5_abba_baab_split for split sources.
     cache: the PcellCache that makes the kit's cells, default a new one under build/pcells.
     rings: ring kinds from the inside out, default well and substrate for a PMOS, substrate for an NMOS.
+    sources: common (default), where both halves share the source s, or split, where half A has its source on
+    s1 and half B on s2. Each of the two bus sets holds every net, g1 d1 s d2 g2 or g1 d1 s1 s2 d2 g2 from its
+    row towards the middle of the channel.
 
-    Each row has one dummy at each end. Returns a Pair with ports d1 d2 g1 g2 s b, and sub when the substrate
-    ring is not the body ring. Every argument is checked before anything is drawn or klayout runs. Refuses
-    (ArgumentError, PatternError or RingError, all ValueError) what interdigitated() refuses, with rows that do
-    not make a common-centroid pair in place of the pattern.
+    Each row has one dummy at each end. Returns a Pair with ports d1 d2 g1 g2 s b, or d1 d2 g1 g2 s1 s2 b when
+    split, and sub when the substrate ring is not the body ring. Every argument is checked before anything is
+    drawn or klayout runs. Refuses (ArgumentError, PatternError or RingError, all ValueError) what
+    interdigitated() refuses, with rows that do not make a common-centroid pair in place of the pattern.
     """
     if name is not None:
         arguments.cell_name(name)
     builder = engine.Builder(device, width, length, arguments.instance("cache", cache, PcellCache, optional=True))
     rows = check_common_centroid(rows)
+    sources = check_sources(sources)
     kinds, nets = engine.ring_plan(device, rings)
     source = arguments.call("mouldkit.pairs.common_centroid", device=device, width=builder.width,
-                            length=builder.length, rows=rows, rings=kinds)
-    name = name or engine.default_name("pair_cc", builder, [text.lower() for text in rows], kinds)
+                            length=builder.length, rows=rows, rings=kinds,
+                            **({"sources": sources} if sources != "common" else {}))
+    name = name or engine.default_name("pair_cc", builder, [*(text.lower() for text in rows), *name_parts(sources)],
+                                       kinds)
     columns = len(rows[0]) + 2
     drawing = builder.drawing(name, columns)
     shape = drawing.shape
@@ -221,7 +265,8 @@ def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cac
     tap_height = float(builder.tap_height[:-1])
     dummy_low = 0.0
     active_low = dummy_low + shape.width + facing
-    buses = 10
+    lower = BUSES[sources]
+    buses = 2 * len(lower)
     bus_base = active_low + shape.width + engine.FIRST_BUS
     active_high = bus_base + (buses - 1) * engine.BUS_PITCH + engine.FIRST_BUS
     dummy_high = active_high + shape.width + facing
@@ -235,7 +280,6 @@ def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cac
         drawing.place(unit)
 
     # TWO BUS SETS IN THE MIDDLE CHANNEL
-    lower = ("g1", "d1", "s", "d2", "g2")
     bus_y = [bus_base + k * engine.BUS_PITCH for k in range(buses)]
     sets = ({net: bus_y[k] for k, net in enumerate(lower)},
             {net: bus_y[buses - 1 - k] for k, net in enumerate(lower)})
@@ -244,7 +288,7 @@ def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cac
         if unit.role == "D":
             continue
         targets = sets[0] if unit.row == 1 else sets[1]
-        xs.extend(rise(drawing, unit, targets, targets[lower[-1]]))
+        xs.extend(rise(drawing, unit, targets, targets[lower[-1]], sources))
     bus_left, bus_right = min(xs) - 0.30, max(xs) + 0.30
 
     # Each net's two copies are joined on Metal3 beyond the right rail, clear of the Metal1 ties.
@@ -273,11 +317,10 @@ def common_centroid(device, width, length, rows=("ABBA", "BAAB"), name=None, cac
     drawn = engine.surround(drawing, kinds, nets, [(bottom_low, bottom_high), (top_low, top_high)], row_left,
                             row_right)
 
-
-    ports = PORTS + tuple(net for net in nets if net != "b")
-    spice = builder.subcircuit(name, units, "mouldkit.pairs.common_centroid", ports, NETS)
-    return made_pair(builder, name, drawing, spice, pair_groups(builder, drawing, units, kinds), units, ports,
-                     drawn, source)
+    ports = ports_of(sources, nets)
+    spice = builder.subcircuit(name, units, "mouldkit.pairs.common_centroid", ports, NETS, SOURCES[sources])
+    return made_pair(builder, name, drawing, spice, pair_groups(builder, drawing, units, kinds, sources), units,
+                     ports, drawn, source)
 
 
 # ONE DEVICE IN ITS RINGS

@@ -304,15 +304,17 @@ class Builder:
         model = self.kind.model
         return f"x{unit.name} {' '.join(nets)} {model} w={tech.microns(self.width)} l={tech.microns(self.length)} ng=1"
 
-    def subcircuit(self, name, units, generator, ports, nets):
-        """One kit instance per unit; nets maps each role to its drain and gate, and dummies sit on b."""
+    def subcircuit(self, name, units, generator, ports, nets, sources=None):
+        """One kit instance per unit; nets maps each role to its drain and gate, sources each role to its source
+        (s for every role when None), and dummies sit on b."""
         lines = [f"* {name}: written by {generator} from its parameters", f".subckt {name} {' '.join(ports)}"]
         for unit in units:
             if unit.role == "D":
                 lines.append(self.instance_line(unit, ("b", "b", "b", "b")))
             else:
                 drain, gate = nets[unit.role]
-                lines.append(self.instance_line(unit, (drain, gate, "s", "b")))
+                source = sources[unit.role] if sources else "s"
+                lines.append(self.instance_line(unit, (drain, gate, source, "b")))
         lines.append(".ends")
         return "\n".join(lines) + "\n"
 
@@ -391,15 +393,17 @@ def placed_row(builder, name, roles):
     return drawing, units
 
 
-def row_buses(drawing, units, order, drain_and_gate):
-    """Metal2 buses above the row, bottom to top in order, and every unit's verticals onto its nets."""
+def row_buses(drawing, units, order, drain_and_gate, source=None):
+    """Metal2 buses above the row, bottom to top in order, and every unit's verticals onto its nets; source gives
+    a unit's source net, s for every unit when None."""
     bus_y = {net: drawing.shape.width + FIRST_BUS + k * BUS_PITCH for k, net in enumerate(order)}
     xs = []
     for unit in units:
         if unit.role == "D":
             continue
         drain, gate = drain_and_gate(unit)
-        for terminal, net in (("s", "s"), ("d", drain), ("g", gate)):
+        source_net = source(unit) if source else "s"
+        for terminal, net in (("s", source_net), ("d", drain), ("g", gate)):
             xs.append(drawing.vertical(unit, terminal, bus_y[net], bus_y[order[-1]]))
     bus_left, bus_right = min(xs) - 0.30, max(xs) + 0.30
     for net in order:

@@ -485,13 +485,16 @@ def test_ring_with_a_gap_of_one_grid_step(copy, kind, name, side, gap, passed):
         assert f"not inside a closed {kind} ring" in line.text
 
 
-@pytest.mark.parametrize("name", ["guard_ring_well", "pair_cc_pmos_lv"])
-def test_opened_well_ring_fails(copy, name):
+# The guarded device's well ring is its only ring, so no closed ring holds its unit and its devices fail too.
+@pytest.mark.parametrize("name, held", [("guard_ring_well", False), ("pair_cc_pmos_lv", True)])
+def test_opened_well_ring_fails(copy, name, held):
     cell = copy(name)
     cell.open_ring("well", "right")
     report = cell.judge()
     assert_fails(report, "well ring", "not inside a closed well ring")
-    assert len(report.failed()) == 1
+    assert report.only("devices").passed is held
+    assert ("no closed ring holds the 1 unit centre the group file lists" in report.only("devices").text) is not held
+    assert len(report.failed()) == 2 - held
 
 
 @pytest.mark.parametrize("name", ["guard_ring_well", "pair_id_pmos_lv"])
@@ -543,6 +546,21 @@ def test_group_without_rings_fails(copy, name):
 
 
 # GUARDED DEVICE
+# The listed centres only find the ring, so a centre anywhere in its hole will do, and one a grid step beyond
+# its inner edge finds no ring.
+@pytest.mark.parametrize("side, step, held", [(0, 0.005, True), (0, -0.005, False), (2, -0.005, True),
+                                              (2, 0.005, False)])
+def test_listed_centre_one_grid_step_from_the_ring(copy, side, step, held):
+    cell = copy("guard_ring_substrate")
+    x = round(cell.ring("substrate").hole[side] + step, 6)
+    cell.group["units"]["M"] = [[x, cell.group["units"]["M"][0][1]]]
+    report = cell.judge()
+    line = report.only("devices")
+    assert line.passed is held, line
+    if not held:
+        assert f"no closed ring holds the 1 unit centre the group file lists, at ({x:.4f}, " in line.text
+
+
 def test_guarded_device_without_its_gate_net_fails(copy):
     cell = copy("guard_ring_substrate")
     cell.top.remove(cell.label("g"))
@@ -988,7 +1006,9 @@ def test_top_plate_outside_the_shield_fails(copy):
 def test_opened_substrate_ring_around_an_array_fails(copy):
     cell = copy("cap_array_7bit")
     cell.open_ring("substrate", "left")
-    assert_fails(cell.judge(), "substrate ring", "its MIM spans")
+    report = cell.judge()
+    assert_fails(report, "substrate ring", "its MIM spans")
+    assert_fails(report, "units", "no closed ring holds the ")
 
 
 @pytest.mark.parametrize("change, check, words", [

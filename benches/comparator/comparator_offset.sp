@@ -7,10 +7,10 @@ vss vss 0 0
 vidle idle 0 0
 
 * TIMING
-* One decision per period. Each temperature's period leaves 0.9 us (ff 85 C) to 3.5 us (ss -40 C) after its
-* nominal decision at 1 mV, for slow mismatch samples and for decisions that start microvolts from the trip point.
-* The control section sets the pulses to the period printed by bperiod.
-bperiod period 0 v = temper < 0 ? 8u : (temper > 50 ? 3u : 4u)
+* One decision per period. On the extracted comparator each temperature's period leaves 0.7 us (ff 85 C) to 3.0 us
+* (ss -40 C) after its nominal decision at 1 mV, for slow mismatch samples and for decisions that start microvolts
+* from the trip point. The control section sets the pulses to the period printed by bperiod.
+bperiod period 0 v = temper < 0 ? 8u : (temper > 50 ? 3u : 4.5u)
 bresetlength resetlength 0 v = reset_time
 vreset reset 0 pulse({vdd} 0 {reset_time} 5n 5n 3u 4u)
 * Just before reset rises, m takes the next input. Early in the next reset, diff takes m over, so the input never

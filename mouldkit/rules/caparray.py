@@ -3,6 +3,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
+from .members import around, inside
 from .pair import TOLERANCE, net_faults, point, rings_around, um
 from .result import Result
 
@@ -68,10 +69,21 @@ def role_problem(group):
 
 # UNITS
 def units(drawing, group, nets):
-    """Capacitors whose top plate is on the array's top plate or the shield, and whether the groups hold their counts."""
+    """Capacitors whose top plate is on the array's top plate or the shield, and whether the groups hold their counts.
+
+    They are taken inside the innermost closed ring around every MIM on the top plate, which is the array's own, so
+    a shield net that other arrays of a larger cell share brings in only the array's own dummies.
+    """
     top, shield_net, sizes = nets["top"], nets["shield"], nets["groups"]
     members = [c for c in drawing.capacitors if c.top in (top, shield_net)]
     faults = []
+    plates = [c for c in members if c.top == top]
+    hole = around(drawing, plates) if plates else None
+    if hole is not None:
+        members = [c for c in members if inside(c, hole)]
+    elif plates:
+        faults.append(f"no closed ring holds the {len(plates)} MIM{'s' * (len(plates) > 1)} on {top}, so every "
+                      f"MIM on its nets is judged")
     for capacitor in members:
         if capacitor.bottom not in sizes and capacitor.bottom != shield_net:
             faults.append(f"unit at {capacitor.where()} has its bottom plate on "

@@ -1,3 +1,4 @@
+from .members import enclosed
 from .pair import drawn_counts, listed_faults, rings
 from .result import Result
 
@@ -10,9 +11,10 @@ def check(drawing, group):
         return [Result("devices", False, f"a guarded device has exactly one role {ROLE} with the nets "
                                          f"{', '.join(TERMINALS)}")]
     nets = group.roles[ROLE]
-    members = [t for t in drawing.transistors if t.gate == nets["gate"]]
+    members, faults = enclosed(drawing, group, {nets["gate"]})
     if not members:
-        return [Result("devices", False, f"no device found (no gate on net {nets['gate']})")] + [
+        missing = "; ".join([f"no device found (no gate on net {nets['gate']})"] + faults)
+        return [Result("devices", False, missing)] + [
             Result(f"{kind} ring", False, "not judged, because there is no device to judge")
             for kind in group.rings or ("rings",)]
 
@@ -22,7 +24,9 @@ def check(drawing, group):
              for t in members if t.diffusions != wanted]
     count = f"{len(members)} {'/'.join(sorted({t.polarity for t in members}))} device{'s' * (len(members) > 1)}"
     if wrong:
-        result = Result("devices", False, f"{count}: {'; '.join(wrong)}, not {', '.join(sorted(wanted))}")
+        faults.append(f"{'; '.join(wrong)}, not {', '.join(sorted(wanted))}")
+    if faults:
+        result = Result("devices", False, f"{count}: {'; '.join(faults)}")
     else:
         result = Result("devices", True, f"{count} on {', '.join(sorted(wanted))} with gate {nets['gate']}")
     return [result, units(members, group)] + rings(drawing, group, members, "a guarded device")

@@ -57,8 +57,24 @@ class Drawing:
 
 def read(path, cell_name):
     layout, top = top_cell(path, cell_name)
+    drop_placed_labels(layout, top)
     top.flatten(-1, True)
     return extract(layout, top)
+
+
+def drop_placed_labels(layout, top):
+    """Removes the pin labels of every cell that the top cell places, so that only the top cell's labels name nets.
+
+    A placed library cell labels its nets in its own terms (g1, d1, b), and a net with two names is read as one
+    joined name (g1,o2), so the role nets of a larger cell's group file would not be found.
+    """
+    layers = [index(layout, (metal[0], tech.TEXT)) for metal in tech.METAL_STACK]
+    for number in top.called_cells():
+        cell = layout.cell(number)
+        for layer in layers:
+            shapes = cell.shapes(layer)
+            for text in list(shapes.each(db.Shapes.STexts)):
+                shapes.erase(text)
 
 
 def top_cell(path, cell_name):

@@ -1,5 +1,6 @@
 from fractions import Fraction
 
+from .members import enclosed
 from .pair import TOLERANCE, drawn_counts, ends, listed_faults, mean, net_faults, point, rings, sizes, um
 from .result import Result
 
@@ -53,22 +54,21 @@ def role_problem(group):
 
 # DEVICES
 def devices(drawing, group):
-    """Devices of the group by gate and drain net: the dummies by their gate, the others by their drain."""
+    """Devices of the group inside its ring (members.enclosed) by gate and drain net: the dummies by their gate,
+    the others by their drain."""
     roles = [role for role in group.roles if role != DUMMY]
     by_diffusions = {frozenset((group.roles[role]["drain"], group.roles[role]["source"])): role for role in roles}
     gate = group.roles[REFERENCE]["gate"]
     dummy_gate = group.roles[DUMMY]["gate"]
     members = {role: [] for role in group.roles}
-    faults = []
-    for transistor in drawing.transistors:
+    candidates, faults = enclosed(drawing, group, {gate, dummy_gate})
+    for transistor in candidates:
         if transistor.gate == dummy_gate:
             members[DUMMY].append(transistor)
             wanted = {group.roles[DUMMY]["drain"], group.roles[DUMMY]["source"]}
             if transistor.diffusions != wanted:
                 faults.append(f"dummy at {transistor.where()} has source and drain on "
                               f"{', '.join(sorted(n or 'an unlabelled net' for n in transistor.diffusions))}")
-            continue
-        if transistor.gate != gate:
             continue
         role = by_diffusions.get(transistor.diffusions)
         if role is None:

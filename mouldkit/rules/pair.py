@@ -4,6 +4,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from .. import tech
+from .members import enclosed, listing, strays
 from .result import Result
 
 TOLERANCE = Fraction(str(tech.GRID))
@@ -53,14 +54,16 @@ def role_problem(group):
 
 # DEVICES
 def devices(drawing, group):
-    """Devices of the group by gate net, and whether their source and drain are on their role's nets."""
+    """Devices of the group by gate net, and whether their source and drain are on their role's nets.
+
+    The devices are those inside the group's ring (members.enclosed), so a gate net that other groups or devices
+    of a larger cell share brings in only the group's own.
+    """
     by_gate = {group.roles[role]["gate"]: role for role in ROLES}
     members = {role: [] for role in ROLES}
-    faults = []
-    for transistor in drawing.transistors:
-        role = by_gate.get(transistor.gate)
-        if role is None:
-            continue
+    candidates, faults = enclosed(drawing, group, set(by_gate))
+    for transistor in candidates:
+        role = by_gate[transistor.gate]
         members[role].append(transistor)
         nets = group.roles[role]
         wanted = {nets["drain"], nets["source"]}
@@ -85,13 +88,23 @@ def devices(drawing, group):
 
 
 def net_faults(drawing, nets, what):
-    """Faults of the nets that the layout lacks or draws in separate pieces."""
+    """Faults of the nets that the layout lacks, draws in separate pieces or joins to another label.
+
+    The nets are those of the whole cell, so a net that other groups and devices outside every ring share is
+    judged in one piece as long as it is drawn in one.
+    """
     nets = sorted(nets)
     faults = []
     split = [f"{net} ({drawing.pieces[net]} pieces)" for net in nets if drawing.pieces[net] > 1]
     if split:
         faults.append(f"{what} drawn in separate pieces: {', '.join(split)}")
-    missing = [net for net in nets if drawing.pieces[net] == 0]
+
+    # A net that carries two different labels is named by both, joined with a comma.
+    joined = sorted({name for name in drawing.pieces if "," in name and set(name.split(",")) & set(nets)})
+    if joined:
+        faults.append(f"{what} labelled together with another net: {', '.join(joined)}")
+    missing = [net for net in nets if drawing.pieces[net] == 0
+               and not any(net in name.split(",") for name in joined)]
     if missing:
         faults.append(f"{what} not in the layout: {', '.join(missing)}")
     return faults
@@ -319,22 +332,28 @@ def ends(members):
 
 # RINGS
 def rings(drawing, group, transistors, what):
-    """One result for each ring kind the group names, innermost first; each ring must also hold the ones inside it."""
+    """One result for each ring kind the group names, innermost first; each ring must also hold the ones inside it.
+
+    Each ring must be the group's own, so the smallest closed ring of a kind that holds the group must hold no
+    device outside the group's innermost ring (members.strays), as an outer ring of a larger cell would.
+    """
     gates = db.Region()
     for transistor in transistors:
         gates.insert(transistor.box)
-    return rings_around(drawing, group, drawing.activ.interacting(gates), what, "Activ")
+    return rings_around(drawing, group, drawing.activ.interacting(gates), what, "Activ",
+                        strays(drawing, group, transistors))
 
 
-def rings_around(drawing, group, activ, what, layer):
-    """The ring results for a group whose shapes on one layer (its devices' Activ, its MIM plates) are `activ`."""
+def rings_around(drawing, group, activ, what, layer, others=()):
+    """The ring results for a group whose shapes on one layer (its devices' Activ, its MIM plates) are `activ`,
+    where no ring may hold a transistor of `others`."""
     if not group.rings:
         return [Result("rings", False, f"the group names no ring, and {what} needs at least one")]
     results = []
     inner = db.Region()
     inner_names = []
     for kind in group.rings:
-        result, polygon = ring(drawing, group, kind, activ, inner, inner_names, layer)
+        result, polygon = ring(drawing, group, kind, activ, inner, inner_names, layer, others)
         results.append(result)
         if polygon is not None:
             inner.insert(polygon)
@@ -342,7 +361,7 @@ def rings_around(drawing, group, activ, what, layer):
     return results
 
 
-def ring(drawing, group, kind, activ, inner, inner_names, layer="Activ"):
+def ring(drawing, group, kind, activ, inner, inner_names, layer="Activ", others=()):
     taps = drawing.substrate_tap if kind == "substrate" else drawing.well_tap
     fault = f"group {group.name} is not inside a closed {kind} ring"
     box = activ.bbox()
@@ -375,8 +394,16 @@ def ring(drawing, group, kind, activ, inner, inner_names, layer="Activ"):
                                                  f"the group's {layer}, {extent}"), None
         enclosing = covered
 
-    polygon = enclosing[0][0]
+    polygon, hole = min(enclosing, key=lambda entry: entry[1].area())
     outline = polygon.bbox()
+    held = [t for t in others if (db.Region(t.box) - hole).is_empty()]
+    if held:
+        return Result(f"{kind} ring", False, f"group {group.name} is not inside a closed {kind} ring of its own: "
+                                             f"the {TAPS[kind]} ring from "
+                                             f"{point((drawing.um(outline.left), drawing.um(outline.bottom)))} to "
+                                             f"{point((drawing.um(outline.right), drawing.um(outline.top)))} um "
+                                             f"also holds {len(held)} device{'s' * (len(held) > 1)} outside the "
+                                             f"group's innermost ring: {listing(held)}"), None
     text = f"inside a hole of the {TAPS[kind]} ring from {point((drawing.um(outline.left), drawing.um(outline.bottom)))}" \
            f" to {point((drawing.um(outline.right), drawing.um(outline.top)))} um"
     if kind == "well":

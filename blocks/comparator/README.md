@@ -1,6 +1,6 @@
 # comparator
 
-The comparator is a dynamic latched comparator with an lv PMOS input pair, neutralisation capacitors, a biased tail and buffered outputs, after the thesis (figure 4.9). It compares the two top plates of the DAC once per bit cycle. The schematic is comparator.spice. The layout is not drawn yet, and the comparator's rows are held on the schematic until it is.
+The comparator is a dynamic latched comparator with an lv PMOS input pair, neutralisation capacitors, a biased tail and buffered outputs, after the thesis (figure 4.9). It compares the two top plates of the DAC once per bit cycle. The schematic is comparator.spice. The layout is drawn from the library's primitives by layout.py (`make build`), and the comparator's rows are held on its extracted netlist.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -12,13 +12,17 @@ The comparator is a dynamic latched comparator with an lv PMOS input pair, neutr
 
 ## Design
 
-The input pair has 4 units per side of lv PMOS w=5u l=0.5u ng=4 (W = 20 um per side), with the wells at vdd. The reference current, about 0.9 nA at tt, is set by one hv PMOS of 0.15/300 um with its gate at vss and flows into an hv NMOS diode of 4/4 um. An hv NMOS mirror of 6/4 um copies it 1.5 times into the tail's diode, an lv PMOS of 2/4 um, and the tail is 36 units of that diode (w=72u l=4u ng=36). The bias branch is always on. An lv PMOS switch between the tail and the common source turns the tail off while idle is high.
+The input pair has 4 units per side of lv PMOS w=5u l=0.5u ng=4 (W = 20 um per side), with the wells at vdd. The reference current, about 0.9 nA at tt, is set by one hv PMOS of 0.15/300 um with its gate at vss and flows into an hv NMOS diode of 4/4 um. An hv NMOS mirror of 16/4 um copies it four times into the tail's diode, an lv PMOS of 2/4 um, and the tail is 28 units of that diode (w=56u l=4u ng=28). The bias branch is always on. An lv PMOS switch between the tail and the common source turns the tail off while idle is high.
 
 In reset, hv NMOS switches hold the pair's drains and the latch nodes at vss, and the tail current flows through the pair into them. Every integration therefore starts from the tail's steady state, with no charge stored on the common source or the drains (review of the comparator plan, R18). The thesis's isolation switches P3 and P4 are left out, because with the drains held at vss a PMOS switch between the pair and the latch would have no gate drive at release (the device-flavour note). The pair's drains feed the sources of the latch PMOS directly.
 
-When reset falls, the pair's currents integrate on its drains, about 130 fF each. That capacitance is the pair's own, lv PMOS MOS capacitors of 9/1 um, and the neutralisation devices, lv PMOS of 10/0.13 um from each drain to the opposite input. The latch (lv PMOS 1/0.5 um with their sources on the drains, lv NMOS 1/0.5 um) regenerates once the drains have risen far enough. Each latch node drives an lv inverter (NMOS 1/0.5 um, PMOS 0.15/0.5 um) and then two plain hv inverters. The thesis stacks the NMOS of its output inverters against leakage; an hv NMOS leaks only picoamps here, and a stack's inner node fell below ground after each decision (the comparator note). The first inverter's NMOS is sized like the latch NMOS and sees the winning node as soon as the latch does. An hv NMOS footer under it is off in reset and keeps the lv device from leaking while the outputs rest high.
+When reset falls, the pair's currents integrate on its drains, about 130 fF each on the schematic and about twice that on the extracted netlist. That capacitance is the pair's own, lv PMOS MOS capacitors of 9/1 um, the neutralisation devices, lv PMOS of 10/0.4 um from each drain to the opposite input, and the wiring. The latch (lv PMOS 1/0.5 um with their sources on the drains, lv NMOS 1/0.5 um) regenerates once the drains have risen far enough. Each latch node drives an lv inverter (NMOS 1/0.5 um, PMOS 0.15/0.5 um) and then two plain hv inverters. The thesis stacks the NMOS of its output inverters against leakage; an hv NMOS leaks only picoamps here, and a stack's inner node fell below ground after each decision (the comparator note). The first inverter's NMOS is sized like the latch NMOS and sees the winning node as soon as the latch does. An hv NMOS footer under it is off in reset and keeps the lv device from leaking while the outputs rest high, and an hv PMOS of 0.3/0.4 um holds the node between them at vdd in reset, so that it keeps nothing of the last decision.
 
 The reset switches and the later output inverters are hv, because an lv switch's off current at ff 85 C is about 4 % of the pair's integration current and the outputs rest high for most of the period (the device-flavour note).
+
+## Layout
+
+layout.py stacks the blocks about one vertical axis: the input pair (common-centroid, 16 units of 1.25/0.5 um per side), the neutralisation devices (interdigitated with a source per half), the integration capacitors, the latch PMOS (a source per half) and the latch NMOS, a row each of our own NMOS and PMOS switches and inverters, the idle switch, the tail mirror (1 : 28), the hv NMOS bias mirror (1 : 4) and the 300 um reference at the bottom. Each block sits in its own guard rings. Nets that join blocks run on vertical Metal3 spines, mirrored nets at mirrored positions, and the top cell labels every spine. The group file lists the seven matched groups for the layout-rule script, and the bench comparator_balance prints the extracted wiring capacitance of o1 and o2, which must agree within 2 %.
 
 ## Targets
 
