@@ -20,8 +20,9 @@ test: all rules sizing unit
 
 # VIRTUAL ENVIRONMENT
 # The checkout is installed editable with its test extra, so the pins come from pyproject.toml.
-# The venv is cleared first, because a pin that was dropped would otherwise leave its package behind.
-$(VENV)/.installed: Makefile pyproject.toml
+# The venv is cleared first, because a pin that was dropped would otherwise leave its package behind. It is
+# remade only when the pins change: an edit of this file used to clear it under every process that was using it.
+$(VENV)/.installed: pyproject.toml
 	$(call timed,$(BASE_PYTHON) -m venv --clear $(VENV) && $(PYTHON) -m pip install --quiet --editable '.[test]')
 	touch $@
 
@@ -63,7 +64,7 @@ comparator-noise: venv
 # runs in four signoff sim calls that took 152 s with two jobs. Rewrites benches/comparator/tables/crossings.csv
 # and doc/comparator_crossings.inc.
 comparator-crossings: venv
-	$(call timed,$(PYTHON) benches/comparator/crossings.py --jobs $(or $(JOBS),2))
+	$(call timed,$(PYTHON) benches/comparator/crossings.py --extracted --jobs $(or $(JOBS),2))
 
 # UNIT TESTS
 # The Monte Carlo comparisons at ss_cold and ff_hot are marked mc and left to make mc, which keeps CI short.

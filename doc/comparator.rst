@@ -11,7 +11,9 @@ pulls the other side's node to vss, and the winning node follows its drain
 up. Each latch node drives an lv inverter and two hv inverters; inp above
 inn makes outn fall. The schematic is ``blocks/comparator/comparator.spice``
 and its block description is ``blocks/comparator/README.md``. The layout is
-not drawn yet, so every row below is held on the schematic.
+drawn from the library's primitives by ``blocks/comparator/layout.py``
+(``make build``), and every row of the comparator is held on its extracted
+netlist.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -42,28 +44,30 @@ not drawn yet, so every row below is held on the schematic.
      - Device, W / L in um
      - Why
    * - input pair
-     - lv PMOS, 4 units of 5 / 0.5 (ng 4) per side, wells at vdd
+     - lv PMOS, 4 units of 5 / 0.5 (ng 4) per side, wells at vdd; drawn as
+       16 units of 1.25 / 0.5 per side
      - 20 um per side at about 16 nA per side sits inside the pair window
        of the device-flavour note at every corner; the threshold term of the
        offset is 0.99 mV
    * - tail and its diode
-     - lv PMOS 72 / 4 (36 units of the 2 / 4 diode)
+     - lv PMOS 56 / 4 (28 units of the 2 / 4 diode)
      - long, so its current hardly moves with the common source
    * - bias reference
      - hv PMOS 0.15 / 300 with its gate at vss, hv NMOS diode 4 / 4 and
-       mirror 6 / 4
+       mirror 16 / 4
      - a few nA with no resistor; the current rises from ss to ff, which is
        the sense both margins want
    * - idle switch
-     - lv PMOS 1 / 0.13
+     - lv PMOS 1 / 0.4
      - in series with the tail; at 16 nA per side it drops millivolts
    * - integration capacitors
      - lv PMOS 9 / 1 (ng 2), gate on the drain, source, drain and well at
        vdd
      - sized for the noise at ff 85 C
    * - neutralisation devices
-     - lv PMOS 10 / 0.13 (ng 8) from each drain to the other input
-     - the thesis's N3 and N4, of the input device's oxide
+     - lv PMOS 10 / 0.4 (ng 8) from each drain to the other input
+     - the thesis's N3 and N4, of the input device's oxide; their overlap
+       capacitance, which cancels the pair's, depends on W only
    * - latch
      - lv PMOS 1 / 0.5 (sources on the drains), lv NMOS 1 / 0.5
      - the thesis's P5, P6, N1 and N2
@@ -72,12 +76,122 @@ not drawn yet, so every row below is held on the schematic.
      - leak picoamps at ff 85 C, where an lv switch would leak 4 % of the
        integration current
    * - first inverter
-     - lv NMOS 1 / 0.5 with an hv NMOS footer 1 / 0.45, lv PMOS 0.15 / 0.5
+     - lv NMOS 1 / 0.5 with an hv NMOS footer 1 / 0.45, lv PMOS 0.15 / 0.5,
+       hv PMOS precharge 0.3 / 0.4
      - its NMOS matches the latch NMOS, so it sees the winning node as soon
-       as the latch does; the footer, off in reset, stops its leakage
+       as the latch does; the footer, off in reset, stops its leakage, and
+       the precharge holds the node between them at vdd in reset
    * - output inverters
      - hv PMOS 1 / 0.4, hv NMOS 0.6 / 0.45, two per side
      - the thesis's buffers, plain
+
+Datasheet
+---------
+
+The table below is written by ``make datasheet`` from the last sign-off run
+of sar_adc, with each figure at the three corners of the specification on
+the extracted netlist. Decision time and energy are given for the worse of
+the two common modes. The energy is the supply charge of one cycle from
+release to the end of the next reset, less the bias branch and the tail's
+settled current in reset, times the supply; with the gain bench's timing
+the comparator sits decided for about 5 us of that cycle.
+
+.. include:: comparator_datasheet.inc
+
+Layout
+------
+
+The layout is a stack of blocks about one vertical axis, the input pair at
+the top and the bias reference at the bottom. Each block sits in its own
+guard rings, well and substrate rings around PMOS and a substrate ring
+around NMOS. The matched parts are cells of the library:
+
+.. list-table:: Blocks, top to bottom
+   :header-rows: 1
+
+   * - Block
+     - Drawn as
+   * - input pair
+     - common-centroid pair, lv PMOS 1.25 / 0.5, rows ABBAABBAABBAABBA and
+       BAABBAABBAABBAAB (16 units per side)
+   * - neutralisation devices
+     - interdigitated pair with a source per half, lv PMOS 1.25 / 0.4,
+       8 units per side, each half's source and drain on its own drain node
+   * - integration capacitors
+     - interdigitated pair, lv PMOS 4.5 / 1, 2 units per side, drains and
+       source at vdd
+   * - latch PMOS
+     - interdigitated pair with a source per half, lv PMOS 0.5 / 0.5, 2 units
+       per side, gates cross-coupled
+   * - latch NMOS
+     - interdigitated pair, lv NMOS 0.5 / 0.5, 2 units per side, gates
+       cross-coupled
+   * - switches and inverters
+     - two rows of our own, NMOS and PMOS, each mirror-symmetric about the
+       axis with the outp path on the left
+   * - idle switch
+     - our own, one device
+   * - tail and its diode
+     - current mirror, lv PMOS 2 / 4, ratio 1 : 28
+   * - bias mirror
+     - current mirror, hv NMOS 2 / 4, 2 reference units, ratio 1 : 4
+   * - reference
+     - our own, hv PMOS 0.15 / 300, which sets the width of 305 um
+
+Each net that joins blocks runs on a vertical Metal3 spine, with a Via2 onto
+every Metal2 bus or track of that net that it crosses. Mirrored nets (x1 and
+x2, o1 and o2, inp and inn and the output paths) run on spines at mirrored
+positions, so both halves see the same neighbours. vss runs on the axis and
+vdd on two spines beside it, and both tie every ring they cross through a
+via stack. The top cell labels every spine with its net, so ``signoff`` and
+the layout-rule script read the same names as the schematic.
+
+``make build`` writes the comparator's GDS and its group file, which lists
+the seven matched groups with their nets renamed to the comparator's. The
+layout-rule script (``make rules``) judges each group on the devices inside
+its own ring, as it judges the test cells.
+
+The library's units have one finger each, so every unit carries its own
+source and drain, and every vertical of a pair crosses the whole bus stack.
+On the first extraction each drain carried about 85 fF of wiring, about
+53 fF of it to the inputs and the common source, and the decision took 3.5
+to 3.7 us at tt against 1.7 to 1.8 us on the schematic. The bias mirror was
+raised from 1 : 1.5 to 1 : 4, which doubles the tail current and brings the
+decision back to about 1.9 us at tt, at the cost of the tail margin at
+ss -40 C (design review, R23).
+
+The library takes only whole unit counts and a gate of at least 0.4 um, so
+the schematic was changed to suit: the tail is 28 units of its diode and
+the bias mirror's ratio a whole number, and the neutralisation devices and
+the idle switch are 0.4 um long. The neutralisation devices cancel the
+pair's gate-drain overlap with their own, which depends on W only.
+
+The latch NMOS takes its halves the other way round from the latch PMOS.
+The library puts the second gate bus on top of the stack, next to the ring,
+so with both latch pairs drawn alike o1 carried 5.0 % more wiring
+capacitance than o2. Swapped, each latch node has one outer bus (design
+review, R25).
+
+``benches/comparator/balance.py`` (the bench comparator_balance) reads the
+wiring capacitors of the extracted netlist and prints each latch node's,
+drain's and first inverter output's total. The row
+``comparator_latch_balance`` holds o1 and o2 within 2 %.
+
+.. list-table:: Wiring capacitance on the extracted netlist (sign-off run started 11:56 UTC)
+   :header-rows: 1
+
+   * - Nodes
+     - fF
+     - Apart
+   * - latch nodes o1 / o2
+     - 34.5 / 34.3
+     - 0.66 %
+   * - drains x1 / x2
+     - 84.9 / 86.3
+     - 1.64 %
+   * - first inverter outputs ap / an
+     - 11.6 / 11.8
+     - 2.24 %
 
 Changes against the thesis
 --------------------------
@@ -106,6 +220,11 @@ vdd. We changed the following, each for the reason given.
   (appendix B.5). Our hv NMOS leaks picoamps, and in a stack its inner node
   fell to -0.29 V after each decision, where ngspice's time step collapsed
   in a few mismatch samples, so the inverters are plain.
+- The node between the first inverter's NMOS and its footer is held at
+  vdd in reset by an hv PMOS. With both of them off it floated and kept the
+  last decision, and on the extracted netlist each decision then leaned
+  against the one before: the search at 0.31 V alternated at every step and
+  every sample printed a difference of 0.67 mV (design review, R24).
 - The first inverter is lv, with an NMOS matched to the latch NMOS. The
   winning node rises only as fast as the pair charges its drain, and with an
   hv first inverter, whose threshold is above 0.6 V at ss -40 C, it had to
@@ -117,13 +236,15 @@ Sizing against the benches
 
 ``blocks/comparator/sizing.py`` (``make sizing``, part of ``make test``)
 reads the device-flavour tables, the kit's mismatch coefficients and the
-figures of the last ``signoff run signoff/sar_adc.toml``, simulates the gain
-bench at the three corners with ``signoff sim``, and prints its predictions
-beside the measured figures. It exits non-zero when a target is missed and
-names it. The sizes are held in its ``DESIGN`` table and checked against the
-netlist by ``tests/test_comparator_sizing.py``; nothing writes the netlist.
-The figures below are from the sign-off run of 2026-12-25 at 10:00 UTC and
-``make sizing`` at 09:49 UTC, both on the schematic with ngspice 45.
+figures of the last ``signoff run signoff/sar_adc.toml``, and prints its
+predictions beside the measured figures. It exits non-zero when a target is
+missed and names it. The sizes are held in its ``DESIGN`` table and checked
+against the schematic by ``tests/test_comparator_sizing.py``; nothing writes
+the netlist. A run simulated on the extracted netlist is accepted when its
+summed W per model and length, dummies left out, agrees with ``DESIGN``, so
+a stale run is refused. The figures below are from the sign-off run started
+on 2026-12-25 at 11:56 UTC and ``make sizing`` on that run, both on the
+extracted netlist with ngspice 45.
 
 .. list-table:: Targets, at the worst corner and common mode
    :header-rows: 1
@@ -135,56 +256,61 @@ The figures below are from the sign-off run of 2026-12-25 at 10:00 UTC and
      - Specification
    * - offset sigma
      - 2.5 mV
-     - 1.95 mV (ff 85 C)
-     - 1.67 mV (ff 85 C, 30 samples)
+     - 2.19 mV (ff 85 C)
+     - 1.62 mV (ff 85 C, 30 samples)
      - 5 mV
    * - offset mean plus and minus three sigma
      -
      -
-     - -4.76 to 5.24 mV (ff 85 C)
+     - -4.08 to 5.63 mV (ff 85 C)
      - within 15 mV
    * - input-referred noise
      - 0.2 LSB rms
-     - 0.167 LSB (ff 85 C)
-     - 0.188 LSB (ff 85 C, 0.45 V)
+     - 0.166 LSB (ff 85 C)
+     - 0.142 LSB (ff 85 C, 0.45 V)
      - 0.3 LSB
    * - offset difference, 0.31 against 0.45 V
      - 0.1 mV sigma
-     - 0.029 mV (ff 85 C)
-     - 0.022 mV (ff 85 C, 30 samples)
+     - 0.026 mV (ff 85 C)
+     - 0.024 mV (ff 85 C, 30 samples)
      -
    * - tail margin at 0.47 V beyond 4 kT/q
      - 0
-     - 27.1 mV (ss -40 C)
-     - 26.8 mV (ss -40 C)
+     - 12.6 mV (ss -40 C)
+     - 11.9 mV (ss -40 C)
      -
    * - pair margin at the trip at 0.30 V beyond 4 kT/q
      - 0
-     - 77.9 mV (tt)
-     - 101.9 mV (ff 85 C)
+     - 97.1 mV (tt)
+     - 95.5 mV (ff 85 C)
      -
    * - ten decisions at ss -40 C
      - under 100 us
-     - 57.8 us
+     - 59.8 us
      -
      -
 
 The offset prediction is the pair's threshold and current-factor terms and
 the latch's threshold terms referred through the measured gain at the trip.
-It lies within 18 % of the Monte Carlo sigma at every corner (1.17, 0.99
-and 1.16 times), inside the plan's 25 %.
+On the schematic it lay within 18 % of the Monte Carlo sigma. On the
+extracted netlist the gain at the trip is 14 to 31 % lower, so the latch
+term, which counts the latch NMOS threshold one for one at the drains,
+weighs more, and the prediction is 1.31 to 1.35 times the Monte Carlo at tt
+and ff 85 C and 1.05 times at ss -40 C. Worked back from the Monte Carlo,
+the latch acts like 5 to 7 mV at the drains, not the 8.96 mV the sizing
+code takes. The two misses of the plan's 25 % stay as listed misses in
+``tests/test_comparator_sizing.py``; the prediction errs on the safe side.
 
-The noise prediction is 0.83 to 0.89 times the bench's figure, inside the
+The noise prediction is 1.03 to 1.17 times the bench's figure, inside the
 plan's 25 %. It counts the pair's shot noise, 2qI per device times the
 thermal-noise factor of the kit's lv PMOS card (fnto = 1.85, which .noise
 applies to the channel noise as well), over the noise bandwidth 1/(2T) of a
-window T = C V_trip / I, and adds the reset kT/C. Its window is about 30 %
-longer than the bench's, because the table's latch threshold is above the
-real trip and its capacitance above the bench's; at the bench's own window
-the pair term is within 4 % of the bench's (119 against 124 uV at tt and
-0.45 V).
+window T = C V_trip / I, and adds the reset kT/C. It takes the drains'
+capacitance from the device tables alone, about 155 fF against the bench's
+220 fF on the extracted netlist, so its window is about 20 % short and
+its agreement partly a cancellation.
 
-.. list-table:: Gain bench (``benches/comparator/comparator_gain.sp``)
+.. list-table:: Gain bench (``benches/comparator/comparator_gain.sp``), extracted netlist
    :header-rows: 1
 
    * - Corner
@@ -193,33 +319,34 @@ the pair term is within 4 % of the bench's (119 against 124 uV at tt and
      - Release to trip (ns)
      - Release to output (ns)
    * - tt
-     - 9.77 / 9.63
-     - 9.61 / 9.46
-     - 1385 / 1499
-     - 1678 / 1815
+     - 7.38 / 7.29
+     - 7.47 / 7.36
+     - 1276 / 1335
+     - 1850 / 1931
    * - ss -40 C
-     - 20.3 / 19.9
-     - 17.9 / 17.5
-     - 2834 / 3170
-     - 3126 / 3503
+     - 14.1 / 13.9
+     - 14.3 / 14.1
+     - 2655 / 2813
+     - 3511 / 3713
    * - ff 85 C
-     - 5.44 / 5.34
-     - 5.53 / 5.41
-     - 714 / 757
-     - 1000 / 1066
+     - 4.64 / 4.58
+     - 4.73 / 4.65
+     - 730 / 756
+     - 1086 / 1125
 
 The gain at the trip is the first maximum of (x2 - x1) / dv after release
-with dv = 1 mV, where the latch starts to load the winning drain. The noise
-bench measures its own window in a copy that starts from the tail's steady
-state (1778 ns at tt), while the gain bench's second decision follows a
-decision 10 us earlier (1499 ns at tt). The tail's gate node carries about
-2 pF at under a nanoampere, so it recovers from the kick of a decision over
-tens of microseconds and the tail current depends on the decisions before.
-In weak inversion the gain at the trip is gm/Id times the swing and does
-not depend on the current, which the two benches confirm (9.6 and 9.2 at
-tt).
+with dv = 1 mV, where the latch starts to load the winning drain. On the
+schematic it was 9.77, 20.3 and 5.44 at 0.31 V. The precharge of R24 lowers
+it, because the node it releases pulls both latch nodes down a little at
+release and the latch PMOS then turn on at a lower drain voltage. The first
+decision after the tail comes on now has the same gain as the later ones
+within 2 % at every corner. The tail's gate node carries about 2 pF at a
+few nanoamperes, so it recovers from the kick of a decision over tens of
+microseconds and the tail current depends on the decisions before; in weak
+inversion the gain at the trip is gm/Id times the swing and does not depend
+on the current.
 
-.. list-table:: Margins and bias, operating-point bench (``benches/comparator/comparator_op.sp``)
+.. list-table:: Margins and bias, operating-point bench (``benches/comparator/comparator_op.sp``), extracted netlist
    :header-rows: 1
 
    * - Corner
@@ -229,23 +356,23 @@ tt).
      - Bias branch (nA)
      - Tail in reset (nA)
    * - tt
-     - 204
-     - 224
+     - 184
+     - 239
      - 103.5
-     - 2.68
-     - 47.3
+     - 4.78
+     - 96.1
    * - ss -40 C
-     - 107
-     - 222
+     - 92
+     - 223
      - 80.4
-     - 1.54
-     - 30.9
+     - 2.90
+     - 61.7
    * - ff 85 C
-     - 300
-     - 225
+     - 276
+     - 219
      - 123.5
-     - 7.50
-     - 63.6
+     - 8.64
+     - 131.1
 
 The bias branch current is the whole supply current of a copy that idles
 in reset, so it includes the comparator's leakage.
@@ -263,7 +390,7 @@ input-referred density with sinc^2(pi f T), whose noise bandwidth is
 1/(2T), and adds the reset switches' kT/C as the hand term 2kT/(C G^2)
 (design review, R20). The bench prints both parts.
 
-.. list-table:: Noise (sign-off run, 10:00 UTC)
+.. list-table:: Noise (sign-off run started 11:56 UTC, extracted netlist)
    :header-rows: 1
 
    * - Corner
@@ -271,35 +398,41 @@ input-referred density with sinc^2(pi f T), whose noise bandwidth is
      - Hand kT/C (uV)
      - Total (LSB rms)
    * - tt
-     - 123 / 124
+     - 97 / 97
      - 27
-     - 0.130
+     - 0.104
    * - ss -40 C
-     - 85 / 86
+     - 68 / 68
      - 12
-     - 0.089
+     - 0.071
    * - ff 85 C
-     - 174 / 176
-     - 52
-     - 0.188
+     - 129 / 130
+     - 47
+     - 0.142
+
+The extracted drains carry about 220 fF, against 130 fF on the schematic,
+so both parts are lower than on the schematic (0.130, 0.089 and 0.188 LSB
+in the sign-off run of 10:00 UTC).
 
 Two cross-checks run outside CI, in ``make comparator-noise``
-(``benches/comparator/noise_study.py``, about 15 minutes with two jobs),
+(``benches/comparator/noise_study.py``, about 15 minutes with three jobs),
 which writes ``benches/comparator/tables/noise_crosscheck.csv`` with the
 digest of the netlist it ran on; ``tests/test_comparator_noise.py`` judges
-that table. An input trnoise source sized from the .noise density at 1 MHz
-reproduces its hand rms in a static RC case within 3 %, and an S-curve of the
-comparator with it (four levels of 200 decisions, probit fit) gives the
-.noise figure within 7 %. The second source puts a noise current across
-each pair unit and the tail, sized from its gm and Id at the held operating
-point. With gamma = n / 2 for weak inversion it gives 64 to 69 % of the
-.noise figure, a listed miss; with the kit's noise factor of 1.85 it agrees
-within 8 %. ngspice 45 could not be made to repeat a trnoise sequence, so the
-S-curves use a seeded copy built as trnoise builds its noise, and the
-static check keeps the real source as well. .noise cannot see the latch's
-noise, because the latch nodes float in the held circuit.
+that table. They run on the schematic, because they check the .noise method
+rather than the layout. An input trnoise source sized from the .noise
+density at 1 MHz reproduces its hand rms in a static RC case within 5 %,
+and an S-curve of the comparator with it (four levels of 200 decisions,
+probit fit) gives the .noise figure within 9 %. The second source puts a
+noise current across each pair unit and the tail, sized from its gm and Id
+at the held operating point. With gamma = n / 2 for weak inversion it
+gives 71 to 74 % of the .noise figure, a listed miss; with the kit's noise
+factor of 1.85 it agrees within 5 %. ngspice 45 could not be made to repeat
+a trnoise sequence, so the S-curves use a seeded copy built as trnoise
+builds its noise, and the static check keeps the real source as well.
+.noise cannot see the latch's noise, because the latch nodes float in the
+held circuit.
 
-.. list-table:: Noise cross-checks (``make comparator-noise`` run started 2026-12-25 10:13 UTC, uV at 0.45 V)
+.. list-table:: Noise cross-checks on the schematic (``make comparator-noise`` run started 2026-12-25 12:08 UTC, uV at 0.45 V)
    :header-rows: 1
 
    * - Corner
@@ -308,29 +441,31 @@ noise, because the latch nodes float in the held circuit.
      - Per-device S-curve, gamma = n / 2
      - Per-device S-curve, kit's factor
    * - tt
-     - 123.8
-     - 115.4
-     - 79.3
-     - 113.7
+     - 127.8
+     - 116.7
+     - 91.0
+     - 126.5
    * - ff 85 C
-     - 176.0
-     - 168.5
-     - 122.0
-     - 171.3
+     - 169.4
+     - 160.9
+     - 124.9
+     - 162.3
 
 Offset and its common-mode dependence
 -------------------------------------
 
 ``benches/comparator/comparator_offset.sp`` finds each trip point in one
-transient. The comparator decides once per period (4, 8 and 3 us at tt,
+transient. The comparator decides once per period (4.5, 8 and 3 us at tt,
 ss -40 C and ff 85 C), and behavioural holds set the input for the next
 decision: twelve decisions from 32 mV at 0.45 V, then eight from 1 mV about
 that point at 0.31 V. A 100 uV ramp over each decision keeps a decision
 that starts microvolts from the trip point from hanging. The bench prints
 offset_mv, offset_031_mv and difference_mv; a search with a decision still
 open before its last two steps prints none of them, and its sample fails.
+The second search resolves 16 uV, so the difference's sigma below is at the
+bench's resolution.
 
-.. list-table:: Offset over 30 mismatch samples (sign-off run, 10:00 UTC)
+.. list-table:: Offset over 30 mismatch samples (sign-off run started 11:56 UTC, extracted netlist)
    :header-rows: 1
 
    * - Corner
@@ -338,17 +473,17 @@ open before its last two steps prints none of them, and its sample fails.
      - Mean plus and minus three sigma (mV)
      - Difference 0.31 against 0.45 V, sigma (mV)
    * - tt
-     - 1.16
-     - -3.32 to 3.65
-     - 0.019
+     - 1.20
+     - -3.39 to 3.80
+     - 0.017
    * - ss -40 C
-     - 1.09
-     - -3.18 to 3.37
-     - 0.015
+     - 1.12
+     - -3.06 to 3.65
+     - 0.016
    * - ff 85 C
-     - 1.67
-     - -4.76 to 5.24
-     - 0.022
+     - 1.62
+     - -4.08 to 5.63
+     - 0.024
 
 The kit's mismatch model varies delvto, factuo and the absolute dw and dl,
 none of which depends on the source-well voltage, so the difference row
@@ -369,29 +504,258 @@ The offset bench gives -18.3 mV on the nominal schematic (17 % under, inside
 the plan's 30 %, ``tests/test_comparator_fault.py``), and ``signoff run``
 fails the offset bound row with the fault planted.
 
+Kickback
+--------
+
+Each input of the comparator is a DAC top plate of 5.8 pF that floats
+through the conversion. The pair's drains are held at vss in reset and rise
+to about 0.40 V by the decision. In the converter the clock feedback control
+puts the comparator back in reset soon after the decision, and clock_gen must
+do so within 0.3 us (its block description, Rules). The drains then return to
+vss and stay there while the DAC settles and the release delay runs. Each
+drain reaches its own side's input through the pair's gate-drain overlap and
+the other side's input through a neutralisation device, whose source and
+drain both sit on that drain.
+
+``benches/comparator/comparator_kickback.sp`` holds four copies of the
+comparator, each between two 5.8 pF plates that are charged in reset and
+then float. The copies decide 1 mV either way at 0.31 and 0.45 V of common
+mode, so that each side wins once and loses once. Each copy has its own
+reset, raised 0.3 us after its own decision by a behavioural timer that
+starts when either output falls through half the supply, and lowered at the
+next release, every 10 us. The bench reads decision 2 from just before its
+release to just before the next release. It prints for each plate the net
+charge left on it over that cycle (``kick_fc_*``), the resulting step
+(``step_lsb_*``, 1 LSB being 5.66 fC on 5.8 pF) and the largest excursion
+during the cycle (``excursion_lsb_*``). For each decision it prints the
+differential and common-mode steps, the differential charge at the moment
+the output crosses half the supply (``decision_dm_lsb_*``) and the delay
+from the decision to the reset (``reset_delay_us_*``, 0.300 us at every
+corner). A copy that does not decide, or is not back in reset before the
+cycle ends, is not measured, so its run prints no figure and fails.
+
+.. list-table:: Kickback bench (``signoff sim`` on the extracted netlist, started 2026-12-25 12:19 UTC), LSB
+   :header-rows: 1
+
+   * - Corner
+     - Step on a plate, 0.31 / 0.45 V
+     - Largest step difference between the plates
+     - Step difference between the common modes
+     - Differential kick at the decision, inp above / below inn
+     - Largest excursion of a plate, 0.31 / 0.45 V
+   * - tt
+     - -0.0058 / -0.0071
+     - 0.00016
+     - 0.0014
+     - -0.020 / -0.121
+     - 4.65 / 4.61
+   * - ss -40 C
+     - -0.0040 / -0.0028
+     - 0.00012
+     - 0.0013
+     - -0.0012 / -0.174
+     - 5.54 / 5.50
+   * - ff 85 C
+     - -0.019 / -0.033
+     - 0.00029
+     - 0.013
+     - -0.006 / -0.103
+     - 3.85 / 3.82
+
+Two rows of our own hold the step differences at every corner on the
+extracted netlist, ``comparator_kickback_sides`` and
+``comparator_kickback_common_modes``, each at 0.05 LSB. The step difference
+between the plates of one decision is a differential error that stays on the
+array for the rest of the conversion. The step difference between the common
+modes is common to both plates in this bench, but it stands for a
+differential step in the first decisions of a conversion, where the two
+plates are far apart. Both rows rest on the 0.3 us rule of clock_gen.
+
+The capacitive kick leaves no net charge. Every node of the comparator is
+back at its reset voltage at the end of the cycle, so the charge that the
+drains pushed onto a plate has been drawn back. The net step comes from
+leakage over the cycle, which is now mostly reset with the drains at vss. A
+copy of the kit's lv model cards with the gate current switched off
+(swigate = 0) gives steps of -0.0022 and -0.0017 LSB at 0.31 and 0.45 V at
+tt on the schematic, against -0.0042 and -0.0077 LSB with it (runs of the
+same bench outside signoff, 2026-12-25 12:16 and 12:24 UTC). The gate
+current of the thin oxide is therefore about half of the step at 0.31 V and
+three quarters at 0.45 V.
+
+With the gain bench's timing the comparator sat decided for about 6 us, with
+its drains at vdd for about 5.2 us of it, and the gate current of the pair
+and the neutralisation devices then set the steps. The step difference
+between the common modes was 0.043, 0.0086 and 0.18 LSB at tt, ss -40 C and
+ff 85 C on the schematic (``signoff sim`` on the schematic, 2026-12-25
+12:08 UTC), over 0.05 LSB at ff 85 C. This is why clock_gen carries the
+0.3 us rule.
+
+The extracted wiring adds a differential kick at the decision that the
+schematic does not have. On the schematic it is 0.0004 LSB and changes sign
+with the decision. On the extracted netlist it has a part of about -0.07 LSB
+at tt that keeps its sign, which the extracted capacitances explain. The
+extraction couples the inn net 37.5 fF to the two drains together and the
+inp net 36.6 fF, and 0.94 fF times the drains' rise of about 0.40 V by the
+decision is -0.066 LSB. The part that follows the decision is 0.050, 0.086
+and 0.049 LSB at tt, ss -40 C and ff 85 C. The extraction also couples each
+input 6.1 and 6.9 fF more to its own side's drain than to the other's, and
+the neutralisation devices do not cancel that. This kick has gone by the end
+of the cycle and enters no row. Whether part of that coupling repeats the
+overlap that the device model already holds is not settled.
+
+Estimate by hand
+~~~~~~~~~~~~~~~~
+
+The hand estimate was made once, at tt, against the schematic run with the
+gain bench's timing (``signoff sim`` on the schematic, 2026-12-25 12:08 UTC),
+where the drains reach vdd and the gate current has time to act. The lv PMOS
+card gives an overlap capacitance of 0.44 fF per um of gate edge (oxide
+1.97 nm, overlap length 25 nm). Each input sees 20 um of the pair's drain
+edge and 2 x 10 um of the neutralisation device's source and drain edges,
+8.9 fF to each drain. The drain voltages below are those of the bench at the
+decision. The channel term counts the inversion charge of the pair and the
+neutralisation device (14 um2 per input) once their channels reach vdd, at
+11.4 fF per um2 (the device-flavour note's on-state gate capacitance at
+L = 1 um, less the two overlaps) and a threshold of 0.38 V (the
+device-flavour study's threshold table at L = 0.5 um). The gate current is
+that of the device-flavour note's gate-leakage table in the thesis's reset
+state, 4.85 and 13.7 pA for a 5 / 0.5 um device at 0.45 and 0.31 V, or 1.94
+and 5.46 pA per um2, for about 5.2 us with the drains at vdd.
+
+.. list-table:: Charge into one plate at tt, 0.45 V (0.31 V in brackets), fC
+   :header-rows: 1
+
+   * - Phase
+     - Hand
+     - Bench
+   * - release to the decision, drains from vss to 0.41 and 0.40 V
+     - 7.2 (7.2)
+     - 6.1 (6.3)
+   * - decision to vdd, drain and source overlaps and the channels
+     - 21.7 (45.0)
+     - 18.7 (34.0)
+   * - largest excursion
+     - 28.8 (52.2)
+     - 24.7 (40.3)
+   * - differential at the decision, without neutralisation devices
+     - 0.13
+     - 0.14
+   * - differential at the decision, with them
+     - 0
+     - 0.0022
+   * - net over the cycle, gate current
+     - 0.14 (0.40)
+     - 0.12 (0.36)
+
+Every figure has the bench's sign, and apart from the cancelled term the
+hand figures are 0.93 to 1.32 times the bench's. The hand overlap is the
+card's full value, which the model lowers where the drain is below the
+gate, so the first phase comes out high. The channel term uses the
+strong-inversion charge only 70 mV above the threshold at 0.45 V, and the
+bench's figure at 0.31 V is 24 % under the hand one. The differential
+figure without neutralisation devices is 8.9 fF times the 15 mV between the
+drains at the decision, against a copy of the schematic with xn3 and xn4
+removed.
+
+Neutralisation size
+~~~~~~~~~~~~~~~~~~~
+
+The pair's drain edge and the neutralisation device's two edges are both
+20 um long, so the overlaps cancel, and the neutralisation device's channel
+stays off until its drain passes the input by a threshold, which is after
+the decision. A sweep of xn3 and xn4 in steps of 1.25 um puts the
+cancellation at about 10.2 um, and the 10 um devices leave 0.0004 to
+0.0007 LSB at the decision, against 0.025 to 0.050 LSB without them. No
+size mended the long wait of the gain bench's timing. The neutralisation
+devices leak as the pair does, so the step difference between the common
+modes at ff 85 C rose from 0.13 LSB without them to 0.18 LSB at 10 um and
+0.22 LSB at 20 um. It was the time spent decided that leaked, and the 0.3 us
+reset brings the figure to 0.013 LSB at ff 85 C on the extracted netlist.
+The sweep, the copies of the cards without gate current and the schematic
+runs above are runs of the same bench outside signoff on the schematic,
+2026-12-25 11:54 to 12:24 UTC.
+
+Against the thesis
+~~~~~~~~~~~~~~~~~~
+
+The thesis Ultra-Low Power SAR-ADC in 28nm CMOS Technology (section 4.8,
+Comparator) takes this topology from its reference [39], which claims a
+kickback 23 times lower than that of the conventional dynamic comparator,
+because the regenerative nodes swing only between VDD/2 and VDD rather than
+from rail to rail. It says that the neutralisation devices N3 and N4 have a
+moderate effect. Our reset holds the pair's drains at vss (design review,
+R18), so they swing from vss, and the largest excursion of a plate during a
+cycle is 3.8 to 5.5 LSB on the extracted netlist. The reduced swing is therefore not ours.
+On the schematic the neutralisation devices do the work instead, and they
+cut the kick at the decision about 65 times at tt. Until the decision the
+pair is saturated and the neutralisation device's channel is off, so the
+input sees overlaps alone from both. On the extracted netlist the part of
+the kick at the decision that follows the decision, 0.049 to 0.086 LSB, is
+as large as the schematic's kick without neutralisation devices.
+
 Timing and power
 ----------------
 
-Ten decisions take 57.8 us at ss -40 C by the sizing code's count: each
-decision (3.5 us), its reset (0.5 us), the common-source slewing (0.6 us)
-and a release delay of 1.7 us for the DAC's 256-unit step to settle to
-0.25 LSB through a 1 um hv driver. The plan's budget is 100 us.
+Ten decisions take 59.8 us at ss -40 C by the sizing code's count on the
+extracted netlist: each decision (3.7 us), its reset (0.5 us), the
+common-source slewing (0.3 us) and a release delay of 1.7 us for the DAC's
+256-unit step to settle to 0.25 LSB through a 1 um hv driver. The plan's
+budget is 100 us.
 
-The tail runs at 31 to 64 nA and the bias branch at 1.5 to 7.5 nA over the
-corners, a spread of 2.1 and 4.9 times. Each decision draws 77 to 137 fJ
-from vdd, mostly to charge the drains and to feed the tail during the
-decision. Both are over the plan's budget lines (about 50 fJ per decision,
-and 2 nW at tt and 5 nW at ff 85 C for the bias), because the drains are
-loaded for the noise at ff 85 C and the tail is larger than the plan's 10
-to 20 nA to keep a decision at ss -40 C under 4 us. By the sizing code's
-lines the comparator still takes about 5 nW at tt and 10 nW at ff 85 C of
-the 100 nW limit.
+The tail runs at 62 to 131 nA and the bias branch at 2.9 to 8.6 nA over the
+corners, twice the schematic's tail before extraction (R23). The energy
+per decision measured by the gain bench is 436 to 1353 fJ (datasheet),
+against 145 to 217 fJ by the sizing code's count of the drains, the tail
+during the decision and the outputs. The gap has two parts. In the gain
+bench the comparator waits decided for about 5 us, and the tail charges
+both drains, the common source and the winning latch node to vdd (about
+264 fC at tt). The output chain draws crowbar current while the latch node
+rises at the tail's slow rate (87 fC at tt, 513 fC at ff 85 C). In the
+converter the comparator goes back to reset soon after its decision (the
+kickback rows assume 0.3 us), which removes most of the first part. At
+1 kS/s the bench's figures give 6.1 nW at tt and 13.5 nW at ff 85 C for
+the decisions and 4.3 and 7.8 nW for the bias, over the plan's budget lines
+of 0.5 nW and 2 to 5 nW but about a fifth of the 100 nW limit at ff 85 C.
+
+The extracted netlist gives one neutralisation unit on each drain a source
+of 26.5 um2 and 340 um, more than the whole drain node's drawn diffusion
+(about 14 um2). We judge the rows on signoff's netlist as it stands; with
+that source set to one unit's 0.425 um2 the decision at tt is 12 % faster
+(1.63 against 1.85 us) and the energy 10 % lower.
+
+Corner crossings
+----------------
+
+The specification's corners are tt 27 C, ss -40 C with the passives at
+wcs and ff 85 C with the passives at bcs, all at 0.9 V. ``make
+comparator-crossings`` (``benches/comparator/crossings.py``, outside CI)
+runs the operating-point and gain benches on the extracted netlist at 20
+crossings of process, temperature, passives and supply. The passives do
+not move the comparator, which holds only MOS devices. Every crossing at
+0.9 and 0.99 V passes. At 0.6 V, the specification's stretch supply, and
+at 0.81 V and ss -40 C the comparator fails, and no size mends it (design
+review, R27): the reference is an hv PMOS with its gate at vss, so the
+bias falls about 16 times from 0.9 to 0.6 V at tt, and at ss -40 C the hv
+reset switches can't turn on at 0.6 V. These cases are listed, and the row
+``mouldkit:study:crossings`` stays pending.
+
+.. include:: comparator_crossings.inc
 
 What is not done
 ----------------
 
-- The layout, its extraction and the kickback onto the top plates are the
-  next step; until then every row is held on the schematic.
-- The per-device S-curve with gamma = n / 2 misses the .noise figure by 28
-  to 36 % and is listed; the latch's own noise is in no figure (Noise,
+- The per-device S-curve with gamma = n / 2 misses the .noise figure by 26
+  to 29 % and is listed; the latch's own noise is in no figure (Noise,
   above).
+- The sizing code's offset prediction is 1.31 to 1.35 times the Monte
+  Carlo at tt and ff 85 C on the extracted netlist, outside the plan's
+  25 %, and its noise count takes the drains' capacitance from the device
+  tables without the wiring. Both are listed misses.
+- The comparator fails at 0.6 V and at 0.81 V and ss -40 C (Corner
+  crossings).
+- The energy per decision and the bias are over the plan's budget lines
+  (Timing and power).
+- The layout-rule script judges only the library's matched groups, so the
+  comparator's own rows of switches and inverters are not held to
+  symmetry by it; a reset switch drawn twice as wide as its mirror passes
+  (a listed miss).

@@ -391,8 +391,8 @@ integrating node, the latch modelled as a trip voltage). No whole comparator
 was simulated. We have since built the comparator's schematic and its
 benches, and the figures below the table come from the sign-off run of
 2026-12-25 at 10:00 UTC and ``make sizing`` at 09:49 UTC, both on the
-schematic (the comparator note). The layout is not drawn, so the
-comparator's rows stay listed in ``signoff/pending`` until it is.
+schematic (the comparator note). The layout has since been drawn, and the
+findings of that step follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -510,3 +510,108 @@ decision common modes at 1.00 to 1.10 Vpp and interpolates decision 2 at
 1.10 Vpp (0.3125 V) between the trip points at 0.31 and 0.38 V. Its tests
 pass 1.12 Vpp, where decision 2 sits exactly at 0.31 V, and refuse
 1.121 Vpp.
+
+Layout and extraction of the comparator
+---------------------------------------
+
+These findings came up while the comparator's layout was drawn from the
+library's primitives and its rows were moved onto the extracted netlist.
+The figures are from ``signoff run signoff/sar_adc.toml`` started on
+2026-12-25 at 11:56 UTC, on the extracted netlist, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 33 8 33 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The library's units have one finger each and every vertical crosses
+       the whole bus stack. On the first extraction each drain carried about
+       85 fF of wiring, and with its own source and drain per unit the
+       drains' load was about twice the schematic's. The decision took 3.5
+       to 3.7 us at tt against 1.7 to 1.8 us on the schematic, and no
+       decision came within the gain bench's window at ss -40 C.
+     - high
+     - The bias mirror copies the reference four times instead of 1.5
+       times, which doubles the tail current. The decision now takes 1.85
+       to 1.93 us at tt and 3.5 to 3.7 us at ss -40 C. The tail margin at
+       ss -40 C falls to 11.9 mV beyond 4 kT/q.
+     - ``comparator_margin_tail``, the decision-time rows of the datasheet
+   * - R24
+     - The node between the first inverter's NMOS and its footer floats in
+       reset and keeps the last decision. On the extracted netlist, where
+       the wiring couples it to the latch node, each decision leaned
+       against the one before: the search at 0.31 V alternated at every
+       step, every sample printed a difference of plus or minus 0.67 mV,
+       and the offsets at 0.45 V took a handful of values.
+     - high
+     - An hv PMOS of 0.3 / 0.4 um, on in reset, holds the node at vdd. The
+       lv NMOS then has no voltage across it in reset, so it leaks no more
+       than before. The nominal offset on the extracted netlist is -0.21,
+       -0.02 and 0.22 mV at tt, ss -40 C and ff 85 C.
+     - ``comparator_offset_difference``
+   * - R25
+     - The library's interdigitated pair puts g1 at the bottom of its bus
+       stack and g2 at the top, beside the ring. With both latch pairs drawn
+       alike, o1 carried 34.1 fF of wiring and o2 32.4 fF, 4.96 % apart
+       (``signoff extract`` of that layout, read by the balance bench).
+     - medium
+     - The latch NMOS takes its halves the other way round from the latch
+       PMOS, so each latch node has one outer bus; 0.66 % apart.
+     - ``comparator_latch_balance``
+   * - R26
+     - The offset bench's decisions on the extracted netlist take 1.85 to
+       1.93 us at tt, and a decision microvolts from the trip takes up to
+       2.8 us, which the 4 us period left no room for: one tt sample of the
+       schematic run with the smaller tail had a decision still open at
+       decision 8.
+     - medium
+     - The period at tt is 4.5 us.
+     - ``comparator_offset_sigma`` and the rows on the same bench
+   * - R27
+     - At the corner crossings on the extracted netlist the comparator makes
+       no decision within the gain bench's 6.96 us at 0.6 V at every
+       process corner, decides in the wrong sense at 0.6 V and ss -40 C,
+       where the hv reset switches can't turn on, and at 0.81 V and
+       ss -40 C has a tail margin 41.9 mV short of 4 kT/q and no decision
+       within the window. The reference's current follows the supply (an
+       hv PMOS with its gate at vss), so the bias falls about 16 times
+       from 0.9 to 0.6 V at tt.
+     - medium
+     - None by sizes: it needs lv reset switches or a reference that does
+       not follow the supply. The specification's corners are all at
+       0.9 V, and its 0.6 V row is a stretch row. The cases are listed in
+       the comparator note, and ``mouldkit:study:crossings`` stays pending.
+     - ``make comparator-crossings``
+   * - R28
+     - With the gain bench's timing the comparator sits decided for about
+       5 us with its drains at vdd, and the gate current of the pair and the
+       neutralisation devices moves the top plates: the step difference
+       between the two common modes was 0.18 LSB at ff 85 C on the
+       schematic, over 0.05 LSB, and no neutralisation size mended it.
+     - medium
+     - clock_gen must put the comparator back in reset within 0.3 us of its
+       decision (its block description), and the kickback bench resets each
+       copy so. On the extracted netlist the step differences are at most
+       0.00029 LSB between the plates and 0.013 LSB between the common
+       modes (``signoff sim``, 12:19 UTC).
+     - ``comparator_kickback_sides``, ``comparator_kickback_common_modes``
+   * - R29
+     - The library's pairs run each unit's gate and drain verticals side by
+       side across the bus stack, so the extracted wiring couples each
+       input 6.1 and 6.9 fF more to its own side's drain than to the
+       other's, which the neutralisation devices do not cancel. The kick
+       into the plates at the moment of decision is 0.049 to 0.086 LSB on
+       the extracted netlist against 0.0004 LSB on the schematic.
+     - low
+     - None needed for the rows: the kick comes after the latch has
+       tripped and is drawn back by the end of the cycle. A pair whose gate
+       and drain verticals do not face each other would need a new bus
+       order in the library.
+     - the kickback bench's ``decision_dm_lsb_*`` figures
+

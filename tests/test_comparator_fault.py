@@ -2,9 +2,13 @@ import math
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from mouldkit.pcells import Pcell, PcellCache
+from mouldkit.rules.layout import read as read_drawing
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "comparator"))
@@ -17,15 +21,23 @@ PATCH = ROOT / "tests" / "faults" / "comparator_input_w_halved.patch"
 OFFSET_BENCH = ROOT / "benches" / "comparator" / "comparator_offset.sp"
 PAIR_LENGTH = 0.5          # um
 PAIR_SOURCE = 0.65         # V, the common source at 0.45 V of common mode and tt
+PCELLS = ROOT / "build" / "pcells"
+NARROW_UNIT = Pcell.of("pmos", w="0.625u", l="0.5u", ng="1")
+CACHES = shutil.ignore_patterns("__pycache__")
+
+
+def patched_copy(folder):
+    """The comparator's folder, schematic and layout script, copied and patched."""
+    copy = folder / "copy"
+    shutil.copytree(ROOT / "blocks" / "comparator", copy / "blocks" / "comparator", ignore=CACHES)
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(PATCH)], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy
 
 
 def patched_netlist(folder):
-    copy = folder / "copy"
-    (copy / "blocks" / "comparator").mkdir(parents=True)
-    shutil.copy(standalone.NETLIST, copy / "blocks" / "comparator" / "comparator.spice")
-    done = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return copy / "blocks" / "comparator" / "comparator.spice"
+    return patched_copy(folder) / "blocks" / "comparator" / "comparator.spice"
 
 
 def hand_offset(corner):
@@ -46,6 +58,27 @@ def test_patch_halves_every_inp_unit_and_nothing_else(tmp_path):
     for old, new in changed:
         assert old.startswith("xp1_") and " x1 inp cs vdd " in old
         assert "w=5u" in old and new == old.replace("w=5u", "w=2.5u")
+
+
+def test_patch_draws_every_inp_unit_of_the_pair_at_half_width(tmp_path):
+    assert PCELLS.is_dir(), f"no {PCELLS}; make build first"
+    copy = patched_copy(tmp_path)
+    shutil.copytree(ROOT / "mouldkit", copy / "mouldkit", ignore=CACHES)
+    shutil.copytree(PCELLS, copy / "build" / "pcells")
+    kept = {path.name for path in (copy / "build" / "pcells").iterdir()}
+
+    # The script puts its own checkout first on sys.path, so it builds with the copy's library.
+    done = subprocess.run([sys.executable, "blocks/comparator/layout.py"], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    # only the narrow unit made
+    made = {path.name for path in (copy / "build" / "pcells").iterdir()} - kept
+    assert made <= {PcellCache(folder=copy / "build" / "pcells").path(NARROW_UNIT).name}, sorted(made)
+
+    drawing = read_drawing(copy / "build" / "gds" / "comparator.gds", "comparator")
+    pair = Counter((device.gate, device.size[0]) for device in drawing.transistors
+                   if device.gate in ("inp", "inn") and "cs" in device.diffusions)
+    assert pair == {("inp", 0.625): 16, ("inn", 1.25): 16}
 
 
 def test_fault_offset_is_n_ut_ln2(tmp_path):

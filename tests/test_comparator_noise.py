@@ -365,12 +365,12 @@ TABLE_CORNERS = ("tt", "ff_hot")
 FNT = ("the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 "
        "leaves out")
 MISSES = {
-    ("tt", "device", False): f"listed miss: 79.3 uV at tt against 123.8 uV from .noise (-36 %); {FNT}",
-    ("tt", "device", True): f"listed miss: 83.7 uV at tt against 126.7 uV from .noise, both with the hand kT/C "
-                            f"(-34 %); {FNT}",
-    ("ff_hot", "device", False): f"listed miss: 122.0 uV at ff_hot against 176.0 uV from .noise (-31 %); {FNT}",
-    ("ff_hot", "device", True): f"listed miss: 132.8 uV at ff_hot against 183.7 uV from .noise, both with the hand "
-                                f"kT/C (-28 %); {FNT}",
+    ("tt", "device", False): f"listed miss: 91.0 uV at tt against 127.8 uV from .noise (-29 %); {FNT}",
+    ("tt", "device", True): f"listed miss: 95.6 uV at tt against 131.1 uV from .noise, both with the hand kT/C "
+                            f"(-27 %); {FNT}",
+    ("ff_hot", "device", False): f"listed miss: 124.9 uV at ff_hot against 169.4 uV from .noise (-26 %); {FNT}",
+    ("ff_hot", "device", True): f"listed miss: 133.5 uV at ff_hot against 175.8 uV from .noise, both with the hand "
+                                f"kT/C (-24 %); {FNT}",
 }
 
 

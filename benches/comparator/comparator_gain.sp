@@ -26,6 +26,9 @@ bdrain drain 0 v = max(v(xdut.x1), v(xdut.x2))
 * MEASUREMENT
 * The gain at the trip is the first maximum of the drains' differential gain, where the latch starts to load the
 * winning drain.
+* The energy of a decision is the supply charge of the whole cycle from release to the end of the next reset, times
+* vdd. The bias branch's current, read while the tail idles, is taken off over the cycle, and the tail's settled
+* current in reset over the 3.02 us that the reset holds, because both flow whatever the comparator decides.
 .control
 set num_threads=1
 alter vcm dc = 0.31
@@ -42,6 +45,11 @@ let trip_time_031_ns = (trip_031 - 13.02u) * 1e9
 let decision_time_031_ns = (decided_031 - 13.02u) * 1e9
 let pair_margin_031_mv = (cs_031 - drain_031) * 1000
 print gain_first_031 gain_031 trip_time_031_ns decision_time_031_ns pair_margin_031_mv
+meas tran idle_031 avg i(vdd) from=1u to=1.98u
+meas tran settled_031 avg i(vdd) from=22u to=22.98u
+meas tran cycle_031 integ i(vdd) from=13u to=23u
+let energy_031_fj = (idle_031 * 10u + (settled_031 - idle_031) * 3.02u - cycle_031) * v(vdd)[0] * 1e15
+print energy_031_fj
 alter vcm dc = 0.45
 tran 10n 24u
 let slope = deriv(v(gain))
@@ -56,4 +64,9 @@ meas tran cs_045 find v(xdut.cs) at=trip_045
 meas tran drain_045 find v(drain) at=trip_045
 let pair_margin_045_mv = (cs_045 - drain_045) * 1000
 print gain_first_045 gain_045 trip_time_045_ns decision_time_045_ns pair_margin_045_mv
+meas tran idle_045 avg i(vdd) from=1u to=1.98u
+meas tran settled_045 avg i(vdd) from=22u to=22.98u
+meas tran cycle_045 integ i(vdd) from=13u to=23u
+let energy_045_fj = (idle_045 * 10u + (settled_045 - idle_045) * 3.02u - cycle_045) * v(vdd)[0] * 1e15
+print energy_045_fj
 .endc

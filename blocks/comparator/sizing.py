@@ -64,13 +64,13 @@ class Group:
 DESIGN = (
     Group("reference", "sg13_hv_pmos", 0.15, 300, 1, 1, ("xr",)),
     Group("reference_diode", "sg13_hv_nmos", 4, 4, 1, 1, ("xnd",)),
-    Group("reference_mirror", "sg13_hv_nmos", 6, 4, 1, 1, ("xnm",)),
+    Group("reference_mirror", "sg13_hv_nmos", 16, 4, 1, 1, ("xnm",)),
     Group("bias_diode", "sg13_lv_pmos", 2, 4, 1, 1, ("xpd",)),
-    Group("tail", "sg13_lv_pmos", 72, 4, 36, 1, ("xpt",)),
-    Group("idle_switch", "sg13_lv_pmos", 1, 0.13, 1, 1, ("xpi",)),
+    Group("tail", "sg13_lv_pmos", 56, 4, 28, 1, ("xpt",)),
+    Group("idle_switch", "sg13_lv_pmos", 1, 0.4, 1, 1, ("xpi",)),
     Group("pair", "sg13_lv_pmos", 5, 0.5, 4, 8,
           ("xp1_1", "xp1_2", "xp1_3", "xp1_4", "xp2_1", "xp2_2", "xp2_3", "xp2_4")),
-    Group("neutralisation", "sg13_lv_pmos", 10, 0.13, 8, 2, ("xn3", "xn4")),
+    Group("neutralisation", "sg13_lv_pmos", 10, 0.4, 8, 2, ("xn3", "xn4")),
     Group("integration_capacitor", "sg13_lv_pmos", 9, 1, 2, 2, ("xc1", "xc2")),
     Group("latch_pmos", "sg13_lv_pmos", 1, 0.5, 1, 2, ("xp5", "xp6")),
     Group("latch_nmos", "sg13_lv_nmos", 1, 0.5, 1, 2, ("xn1", "xn2")),
@@ -81,6 +81,7 @@ DESIGN = (
     Group("inverter_pmos", "sg13_lv_pmos", 0.15, 0.5, 1, 2, ("xpap", "xpan")),
     Group("inverter_nmos", "sg13_lv_nmos", 1, 0.5, 1, 2, ("xnap", "xnan")),
     Group("footer", "sg13_hv_nmos", 1, 0.45, 1, 2, ("xnfp", "xnfn")),
+    Group("precharge", "sg13_hv_pmos", 0.3, 0.4, 1, 2, ("xpsp", "xpsn")),
     Group("buffer_pmos", "sg13_hv_pmos", 1, 0.4, 1, 4, ("xpb1p", "xpb2p", "xpb1n", "xpb2n")),
     Group("buffer_nmos", "sg13_hv_nmos", 0.6, 0.45, 1, 4, ("xnb1p", "xnb2p", "xnb1n", "xnb2n")),
 )
@@ -88,7 +89,8 @@ DESIGN = (
 
 # Paths from vdd to vss that are off while the comparator rests in reset with its tail idle, each a stack of
 # groups in series; the stack leaks what its tightest device lets through, once per instance of its first group.
-OFF_PATHS = (("idle_switch",), ("inverter_nmos", "footer"))
+# The precharge holds the first inverter's NMOS at no voltage in reset, so its footer alone stands off the supply.
+OFF_PATHS = (("idle_switch",), ("footer",))
 
 
 def group(role):
@@ -107,23 +109,28 @@ def per_side(role):
 
 
 # NETLIST
+EXTRACTED = "extracted by Magic"  # Magic's title line, "* comparator, extracted by Magic"
+EXTRACTED_PARAMETERS = {"ad", "as", "pd", "ps", "pre_layout"}
+WIDTH_TOLERANCE = 0.01            # summed W of a class, extracted against DESIGN
+
+
 def _micron(text, where):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(u|n)?", text.lower())
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(m|u|n)?", text.lower())
     if not found:
         raise SizingError(f"{where}: {text!r} is not a size")
     value = float(found[1])
-    return {"u": value, "n": value * 1e-3, None: value * 1e6}[found[2]]
+    return {"m": value * 1e3, "u": value, "n": value * 1e-3, None: value * 1e6}[found[2]]
 
 
-def read_instances(text, subcircuit="comparator"):
-    """{name: (model, w um, l um, ng, {other parameters})} of the x lines inside one subcircuit."""
+def _subcircuit_lines(text, subcircuit):
+    """The lines inside one subcircuit, continuations joined, each split into words."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    inside, found, closed = False, {}, False
+    inside, found, closed = False, [], False
     for line in lines:
         words = line.split()
         if not words:
@@ -133,31 +140,93 @@ def read_instances(text, subcircuit="comparator"):
             inside = True
         elif head == ".ends" and inside:
             inside, closed = False, True
-        elif inside and head.startswith("x"):
-            parameters = {}
-            for word in words[1:]:
-                if "=" in word:
-                    key, _, value = word.partition("=")
-                    parameters[key.lower()] = value
-            positional = [word for word in words[1:] if "=" not in word]
-            if not positional:
-                raise SizingError(f"instance {head} names no model")
-            model = positional[-1].lower()
-            missing = [key for key in ("w", "l", "ng") if key not in parameters]
-            if missing:
-                raise SizingError(f"instance {head} gives no {', '.join(missing)}")
-            if head in found:
-                raise SizingError(f"instance {head} appears twice")
-            try:
-                fingers = int(parameters.pop("ng"))
-            except ValueError:
-                raise SizingError(f"instance {head}: ng is not a whole number") from None
-            found[head] = (model, _micron(parameters.pop("w"), head), _micron(parameters.pop("l"), head), fingers,
-                           parameters)
+        elif inside:
+            found.append(words)
     if not closed:
         raise SizingError(f"the netlist holds no complete subcircuit {subcircuit}")
+    return found
+
+
+def _split(words):
+    """(positional words, {parameter: value}) of an instance line after its name."""
+    parameters = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = value
+    return [word for word in words[1:] if "=" not in word], parameters
+
+
+def read_instances(text, subcircuit="comparator"):
+    """{name: (model, w um, l um, ng, {other parameters})} of the x lines inside one subcircuit."""
+    found = {}
+    for words in _subcircuit_lines(text, subcircuit):
+        head = words[0].lower()
+        if not head.startswith("x"):
+            continue
+        positional, parameters = _split(words)
+        if not positional:
+            raise SizingError(f"instance {head} names no model")
+        model = positional[-1].lower()
+        missing = [key for key in ("w", "l", "ng") if key not in parameters]
+        if missing:
+            raise SizingError(f"instance {head} gives no {', '.join(missing)}")
+        if head in found:
+            raise SizingError(f"instance {head} appears twice")
+        try:
+            fingers = int(parameters.pop("ng"))
+        except ValueError:
+            raise SizingError(f"instance {head}: ng is not a whole number") from None
+        found[head] = (model, _micron(parameters.pop("w"), head), _micron(parameters.pop("l"), head), fingers,
+                       parameters)
     if not found:
         raise SizingError(f"subcircuit {subcircuit} holds no instance")
+    return found
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nets: tuple     # drain, gate, source, bulk
+    model: str
+    w: float        # um
+    l: float        # um
+
+    @property
+    def dummy(self):
+        return self.nets[0] == self.nets[1] == self.nets[2]
+
+
+def is_extracted(text, subcircuit="comparator"):
+    title = f"* {subcircuit}, {EXTRACTED}".lower()
+    return any(line.strip().lower() == title for line in text.splitlines())
+
+
+def read_devices(text, subcircuit="comparator"):
+    """Devices of Magic's flat extraction of one subcircuit; its wiring capacitors are passed over."""
+    found, names = [], set()
+    for words in _subcircuit_lines(text, subcircuit):
+        head = words[0].lower()
+        if head.startswith("c"):
+            continue
+        if not head.startswith("x"):
+            raise SizingError(f"the extracted {subcircuit} holds {words[0]}, neither a device nor a capacitor")
+        positional, parameters = _split(words)
+        if len(positional) != 5:
+            raise SizingError(f"device {head} gives {len(positional) - 1} nets before its model, not four")
+        missing = [key for key in ("w", "l") if key not in parameters]
+        if missing:
+            raise SizingError(f"device {head} gives no {', '.join(missing)}")
+        others = sorted(set(parameters) - EXTRACTED_PARAMETERS - {"w", "l"})
+        if others:
+            raise SizingError(f"device {head} carries {', '.join(others)}, which the extraction does not write")
+        if head in names:
+            raise SizingError(f"device {head} appears twice")
+        names.add(head)
+        found.append(Device(head, tuple(net.lower() for net in positional[:4]), positional[4].lower(),
+                            _micron(parameters["w"], head), _micron(parameters["l"], head)))
+    if not found:
+        raise SizingError(f"the extracted {subcircuit} holds no device")
     return found
 
 
@@ -186,6 +255,37 @@ def design_mismatches(instances):
         if name not in held:
             problems.append(f"{name} is in the netlist but not in DESIGN")
     return problems
+
+
+def _widths(devices):
+    """{(model, L rounded): summed W} of (model, L, W) triples."""
+    totals = {}
+    for model, length, width in devices:
+        key = (model, round(length, 4))
+        totals[key] = totals.get(key, 0.0) + width
+    return totals
+
+
+# This only tells a run on the current comparator from a stale one. Holding the extraction against the schematic
+# device by device is left to signoff's lvs.
+def extracted_mismatches(devices):
+    """Classes of (model, L) whose summed W, dummies left out, differs from DESIGN, as sentences."""
+    found = _widths((device.model, device.l, device.w) for device in devices if not device.dummy)
+    wanted = _widths((entry.model, entry.l, entry.w * entry.count) for entry in DESIGN)
+    problems = []
+    for key in sorted(set(found) | set(wanted)):
+        model, length = key
+        width, design = found.get(key, 0.0), wanted.get(key, 0.0)
+        if abs(width - design) > WIDTH_TOLERANCE * design:
+            problems.append(f"{model} of L {length:g} um sums W {width:g} um in the netlist, {design:g} um in DESIGN")
+    return problems
+
+
+def netlist_mismatches(text):
+    """Differences of a netlist from DESIGN: the schematic by instance names, Magic's extraction by class totals."""
+    if is_extracted(text):
+        return extracted_mismatches(read_devices(text))
+    return design_mismatches(read_instances(text))
 
 
 # DEVICE TABLES
@@ -287,8 +387,17 @@ def on_current(tables, flavour, corner, length):
 
 
 def off_current(tables, flavour, corner, length):
-    """Off current in A per um of width at vdd across drain and source."""
-    return tables.lookup("off_current", flavour=flavour, corner=corner, l_um=length)["drain_na_per_um"] * 1e-9
+    """Off current in A per um of width at vdd across drain and source, interpolated geometrically between the
+    table's lengths and refused beyond them."""
+    where = f"off_current.csv {flavour} {corner}"
+    points = sorted((row["l_um"], row["drain_na_per_um"]) for row in tables("off_current")
+                    if row["flavour"] == flavour and row["corner"] == corner)
+    lengths = [point[0] for point in points]
+    if len(set(lengths)) != len(lengths):
+        raise SizingError(f"{where}: a length appears twice")
+    if any(current <= 0 for _, current in points):
+        raise SizingError(f"{where}: an off current is not positive")
+    return math.exp(_between([(l, math.log(current)) for l, current in points], where, length)) * 1e-9
 
 
 # NODE CAPACITANCE
@@ -412,23 +521,14 @@ class Run:
         self.checked = set()
 
     def bench_folder(self, bench, where):
-        places = [self.folder / "spec" / bench / where,
-                  self.folder.parent / f"{self.folder.name}.sim.{bench}" / "spec" / bench / where]
-        stale = []
-        for place in places:
-            if not (place / "run.log").exists():
-                continue
-            problem = self.netlist_problem(place)
-            if not problem:
-                return place
-            stale.append(f"{place} was simulated on another comparator ({problem})")
-        # signoff sim empties its folder first, so it must be given every corner at once.
+        place = self.folder / "spec" / bench / where
         rerun = "run `signoff run signoff/sar_adc.toml`"
-        if "_sample_" not in where:
-            rerun += f" or `signoff sim signoff/sar_adc.toml {bench} --schematic --corner {','.join(CORNERS)}`"
-        if stale:
-            raise SizingError(f"{stale[0]}; {rerun}")
-        raise SizingError(f"no run of bench {bench} at {where} under {self.folder}; {rerun}")
+        if not (place / "run.log").exists():
+            raise SizingError(f"no run of bench {bench} at {where} under {self.folder}; {rerun}")
+        problem = self.netlist_problem(place)
+        if problem:
+            raise SizingError(f"{place} was simulated on another comparator ({problem}); {rerun}")
+        return place
 
     def netlist_problem(self, place):
         if place in self.checked:
@@ -438,7 +538,7 @@ class Run:
             text = path.read_text()
         except OSError as error:
             raise SizingError(f"can't read {path}: {error.strerror}") from None
-        problems = design_mismatches(read_instances(text))
+        problems = netlist_mismatches(text)
         if problems:
             return problems[0]
         self.checked.add(place)

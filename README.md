@@ -64,20 +64,21 @@ PDK_ROOT must hold ihp-sg13g2 (default /opt/pdk). The Makefile sets KLAYOUT_PATH
 
 ## Building and testing
 
-    make        # build every layout and netlist, then signoff run on both configurations
+    make        # build every layout and netlist (the comparator's included), then signoff run on both configurations
     make rules  # the layout-rule script and the rule measurements on every built layout
     make test   # make, then make rules, make sizing and the unit tests
-    make sizing  # the comparator's sizing code against the last sign-off run and the gain bench at three corners
+    make sizing  # the comparator's sizing code against the last sign-off run of sar_adc
     make comparator-noise  # the comparator's trnoise source and two S-curves against its .noise figure, outside CI
+    make comparator-crossings  # the comparator's op and gain benches at 20 crossings of process, temperature and supply, outside CI
     make pair-offset-study JOBS=4  # pair offsets over 300 sign-off samples and 2000 own draws a corner
     make device-study  # the device-flavour tables, the note's include and its plots, from about 36 ngspice runs
     make cap-array-adc  # both sides of the DAC's capacitor array at full size, and the time of their extraction
-    make datasheet  # the primitives datasheet from a fresh sign-off run of the primitives
+    make datasheet  # the primitives and comparator datasheets from fresh sign-off runs
     make mc         # the Monte Carlo comparisons with the hand sigmas at ss_cold and ff_hot
     make doc        # doc/api.rst from the docstrings of the public functions
     make pictures   # a picture of every test cell under doc/pictures, from a fresh build
 
-The first run creates the virtual environment build/venv and installs the checkout into it in editable mode, with the versions that pyproject.toml pins. It is made again whenever the Makefile or pyproject.toml changes. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss, as doc/rings.rst describes: for the pairs the unit count of each role (the halves equal, and as the group file gives), unit sizes, centroid, symmetry, whole dummy rows with a dummy beside every unit at a row's end, and closed guard rings; the same for the current mirrors, with each output's count in its ratio and its centroid on the reference's; closure of a bare guard ring around its hole; and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as doc/caps.rst describes. A cell whose group file lists no matched group fails. It then measures the wide-line spacing rules and LU.b on every layout that the two sign-off configurations list, and prints N/A for a configuration or cell that has no layout yet. `make sizing` runs the comparator's gain bench with `signoff sim` at the three corners, then blocks/comparator/sizing.py, which fails when a design target of the comparator is missed (doc/comparator.rst). The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of doc/ci_time.rst (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of doc/pair_offset.rst (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of doc/ci_time.rst under build/cap_array_adc/ and times its extraction, nor `make device-study`, which rewrites the tables under benches/device_flavours/tables, doc/device_flavours.inc and the plots under doc/device_flavours/ (5 s with two jobs; it installs matplotlib, the study extra of pyproject.toml, into build/venv for the plots). The unit tests check that doc/device_flavours.inc is what the committed tables give and compare each kind of table with a second source.
+The first run creates the virtual environment build/venv and installs the checkout into it in editable mode, with the versions that pyproject.toml pins. It is made again whenever pyproject.toml changes. `make` writes build/gds/*.gds, build/spice/*.spice and the matched groups build/groups/*.json, the comparator's from blocks/comparator/layout.py, then runs `signoff run signoff/primitives.toml` and `signoff run signoff/sar_adc.toml`. `make rules` judges every matched group from the drawn geometry and fails on any miss, as doc/rings.rst describes: for the pairs the unit count of each role (the halves equal, and as the group file gives), unit sizes, centroid, symmetry, whole dummy rows with a dummy beside every unit at a row's end, and closed guard rings; the same for the current mirrors, with each output's count in its ratio and its centroid on the reference's; closure of a bare guard ring around its hole; and unit counts, grid, centroid, dummy ring and shield for the capacitor arrays, as doc/caps.rst describes. A cell whose group file lists no matched group fails. In a cell that holds several groups, such as the comparator, each group is judged on the devices inside the innermost ring around its listed units. It then measures the wide-line spacing rules and LU.b on every layout that the two sign-off configurations list, and prints N/A for a configuration or cell that has no layout yet. `make sizing` runs blocks/comparator/sizing.py on the last sign-off run of sar_adc, which fails when a design target of the comparator is missed (doc/comparator.rst). The unit tests run last because some of them read the sign-off's figures. `make clean` removes build/, including the virtual environment. `make ci-time` measures the stand-in of doc/ci_time.rst (about 25 minutes, two ngspice runs at a time) and fails while the projected CI time is over 60 minutes; it is not part of `make test`. Nor is `make pair-offset-study`, which writes the generated table of doc/pair_offset.rst (about 6 minutes with JOBS=6 on eight cores), nor `make cap-array-adc`, which builds the 2,106-unit array of doc/ci_time.rst under build/cap_array_adc/ and times its extraction, nor `make device-study`, which rewrites the tables under benches/device_flavours/tables, doc/device_flavours.inc and the plots under doc/device_flavours/ (5 s with two jobs; it installs matplotlib, the study extra of pyproject.toml, into build/venv for the plots). The unit tests check that doc/device_flavours.inc is what the committed tables give and compare each kind of table with a second source.
 
 `make doc` and `make pictures` rewrite committed files, and neither is part of `make test`. The unit tests check that doc/api.rst is what `make doc` writes now and that every test cell has its picture, under 100 kB. `make pictures` runs klayout in batch mode with the kit's layer properties.
 
@@ -96,7 +97,7 @@ The test command is `make test`. CI (.ci/run) installs missing tools, checks the
 | doc/device_flavours.rst | the device-flavour study: the four MOS flavours at three corners, the thesis's device choices made again for SG13G2, and the input pair's window (with device_flavours.inc and the plots under doc/device_flavours/, generated by `make device-study`) |
 | doc/pair_offset.rst | the offset rows of the pairs, their hand calculation and the many-sample study (with pair_offset_study.inc, generated by `make pair-offset-study`) |
 | doc/primitives_datasheet.rst | every row and test cell of the primitives' sign-off (with primitives_datasheet.inc, generated by `make datasheet`) |
-| doc/comparator.rst | the comparator: its design and devices, what changed against the thesis, the sizing code against the benches, margins, noise, offset against common mode and the planted fault |
+| doc/comparator.rst | the comparator: its design and devices, its datasheet (comparator_datasheet.inc, generated by `make datasheet`), its layout, what changed against the thesis, the sizing code against the benches, margins, noise, offset against common mode, kickback, timing and power, the planted fault and the corner crossings (comparator_crossings.inc, generated by `make comparator-crossings`) |
 | doc/design_review.rst | the reviews of the converter's plan, each finding with its fix and the check that covers it |
 | doc/ci_time.rst | the CI time table, measured on a stand-in of the ADC's size, and its projection |
 | doc/pictures/ | a PNG of every test cell and of a bare ring, generated by `make pictures` |
