@@ -7,8 +7,10 @@ written with gdstk. Its proving block is a fully differential 10-bit,
 circuits that we draw ourselves. The primitives are built and signed off.
 The converter has a plan, the findings of the design review note, a
 block description for four of its blocks and the device-flavour study of
-the kit's MOS devices. The comparator is simulated on its schematic at
-three corners (the comparator note); none of the blocks is drawn yet.
+the kit's MOS devices. The comparator is drawn from the library's
+primitives and every one of its rows is met on its extracted netlist at
+three corners (the comparator note); none of the other blocks is drawn
+yet.
 
 Where a figure below was not measured in this repository, it says so. The
 figures of the converter's plan come from its own device probe (ngspice 45
@@ -466,18 +468,9 @@ Build order
    * - 6
      - the comparator, with its sizing code, benches, layout and the
        input-device fault
-     - schematic, sizing code and benches built, every row met on the
-       schematic; the layout is open under mouldkit:cell:comparator,
-       mouldkit:study:comparator_trnoise,
-       mouldkit:fault:comparator_input_w_halved,
-       sar_adc:spec:comparator_offset_sigma,
-       sar_adc:spec:comparator_offset_sigma_corners,
-       sar_adc:spec:comparator_offset_bound,
-       sar_adc:spec:comparator_offset_bound_corners,
-       sar_adc:spec:comparator_noise,
-       sar_adc:spec:comparator_offset_difference,
-       sar_adc:spec:comparator_margin_tail,
-       sar_adc:spec:comparator_margin_pair
+     - built, every row met on the extracted netlist; open under
+       mouldkit:study:comparator_trnoise (the latch's noise in no figure)
+       and, with the other blocks, mouldkit:study:crossings
    * - 7
      - sampling logic, its delay element and the bootstrapped switch, with
        the tracking bench at ss -40 C

@@ -5,7 +5,7 @@ The comparator is a dynamic latched comparator with an lv PMOS input pair
 fed by a biased tail. In reset the tail current flows through the pair into
 hv NMOS switches that hold the pair's drains at vss, and the latch nodes are
 held at vss as well, so both outputs are high. When reset falls, the pair's
-currents charge its two drains, each loaded by about 130 fF, until the
+currents charge its two drains, each loaded by about 220 fF on the extracted netlist (130 fF on the schematic), until the
 higher drain turns on the latch PMOS whose source it is. The latch then
 pulls the other side's node to vss, and the winning node follows its drain
 up. Each latch node drives an lv inverter and two hv inverters; inp above

@@ -79,8 +79,7 @@ COLUMNS = ["corner", "vdd_v", "process", "temp_c", "res", "cap", "hbt", "four_kt
 NONE = "none"
 
 
-class StudyError(RuntimeError):
-    pass
+StudyError = flavours.StudyError
 
 
 @dataclass(frozen=True)
@@ -337,17 +336,6 @@ def simulate(out, vdd, names, jobs, schematic):
     return output
 
 
-def ngspice_version():
-    program = shutil.which("ngspice")
-    if program is None:
-        raise StudyError("ngspice is not on PATH")
-    done = subprocess.run([program, "-v"], capture_output=True, text=True)
-    found = re.search(r"ngspice-(\d+)", done.stdout + done.stderr)
-    if not found:
-        raise StudyError(f"ngspice -v gives no version: {(done.stdout + done.stderr).strip()[:200]}")
-    return f"ngspice-{found[1]}"
-
-
 # TABLE AND DOCUMENT
 def row(crossing, figures):
     corner = crossing.corner
@@ -507,7 +495,7 @@ def main():
             netlist = f"extracted netlist {simulated} (sha256) of the schematic {schematic}"
         else:
             netlist = f"schematic {schematic} (sha256)"
-        run_name = f"{ngspice_version()} on the comparator's {netlist}"
+        run_name = f"{flavours.ngspice_version()} on the comparator's {netlist}"
         write_table(arguments.table, rows, run_name)
         run_name, records = read_table(arguments.table)
         arguments.include.write_text(include_text(records, f"``{COMMAND}``, {run_name}"))

@@ -1,10 +1,8 @@
 import argparse
 import hashlib
 import math
-import re
 import resource
 import shutil
-import subprocess
 import sys
 import zlib
 from concurrent.futures import ThreadPoolExecutor
@@ -426,17 +424,6 @@ def verdicts(row):
     return found
 
 
-def ngspice_version():
-    program = shutil.which("ngspice")
-    if program is None:
-        raise StudyError("ngspice is not on PATH")
-    done = subprocess.run([program, "-v"], capture_output=True, text=True)
-    found = re.search(r"ngspice-(\d+)", done.stdout + done.stderr)
-    if not found:
-        raise StudyError(f"ngspice -v gives no version: {(done.stdout + done.stderr).strip()[:200]}")
-    return f"ngspice-{found[1]}"
-
-
 def main():
     parser = argparse.ArgumentParser(description="Cross-checks of the comparator's .noise figure by transient noise")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side, one thread each")
@@ -457,7 +444,7 @@ def main():
             raise StudyError(f"no corner {', '.join(unknown)} in signoff/sar_adc.limits.toml")
         corners = [known[name] for name in arguments.corners]
         rows, devices, digest, tightened = study(corners, arguments.out, arguments.jobs, arguments.decisions)
-        run_name = (f"{ngspice_version()} on blocks/comparator/comparator.spice {digest} (sha256), "
+        run_name = (f"{flavours.ngspice_version()} on blocks/comparator/comparator.spice {digest} (sha256), "
                     f"{arguments.decisions} decisions per level")
         write_table(arguments.table, rows, run_name)
         _, table = read_table(arguments.table)

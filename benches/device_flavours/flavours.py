@@ -2,6 +2,7 @@ import csv
 import math
 import re
 import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -127,6 +128,18 @@ def attempt(name, deck, out, timeout):
     returncode, log = mismatch.run_deck(program, deck, mismatch.models_folder(), folder, timeout)
     (folder / "deck.log").write_text(log)
     return folder, bool(returncode or re.search(r"(?im)^\s*(error|fatal)\b", log)), log
+
+
+def ngspice_version():
+    """The ngspice release on PATH, such as ngspice-45, which the studies' tables name."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise StudyError("ngspice is not on PATH")
+    done = subprocess.run([program, "-v"], capture_output=True, text=True)
+    found = re.search(r"ngspice-(\d+)", done.stdout + done.stderr)
+    if not found:
+        raise StudyError(f"ngspice -v gives no version: {(done.stdout + done.stderr).strip()[:200]}")
+    return f"ngspice-{found[1]}"
 
 
 # READING NGSPICE OUTPUT

@@ -1,8 +1,5 @@
 import argparse
 import math
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,17 +13,6 @@ OUT = flavours.ROOT / "build/device_study"
 PLOTS = flavours.ROOT / "doc/device_flavours"
 NOTE = flavours.ROOT / "doc/device_flavours.inc"
 TIMEOUT = 900   # s, a guard against a hung run; each run takes well under a minute
-
-
-def ngspice_version():
-    program = shutil.which("ngspice")
-    if program is None:
-        raise StudyError("ngspice is not on PATH")
-    done = subprocess.run([program, "-v"], capture_output=True, text=True)
-    found = re.search(r"ngspice-(\d+)", done.stdout + done.stderr)
-    if not found:
-        raise StudyError(f"ngspice -v gives no version: {(done.stdout + done.stderr).strip()[:200]}")
-    return f"ngspice-{found[1]}"
 
 
 def corner_fields(corner):
@@ -423,7 +409,7 @@ def main():
         parser.error("--jobs must be 1 or more")
     try:
         corners = mismatch.corners(flavours.ROOT / "signoff/sar_adc.limits.toml")
-        run_name = f"{ngspice_version()} with the kit's corner libraries cornerMOSlv and cornerMOShv"
+        run_name = f"{flavours.ngspice_version()} with the kit's corner libraries cornerMOSlv and cornerMOShv"
         tables, missing = study(arguments.out, arguments.jobs, corners)
         for name, columns in COLUMNS.items():
             flavours.write_table(arguments.tables / f"{name}.csv", columns, tables[name], run_name)

@@ -122,10 +122,16 @@ A test case that fails today is kept as a listed miss. It is marked `xfail(stric
 | `tests/test_device_flavours.py::test_gate_leakage_by_transient` | listed miss: the top plate rises 24.6 mV in 1 ms, 24.6 pA, against 27.5 pA in the table, 10.3 % under |
 | `tests/test_pair_wiring.py::test_halves_carry_equal_wiring[pair_id_nmos_lv-d1d2]` | listed miss: d1 carries about 20 % more wiring than d2 in ABBA |
 | `tests/test_rules.py::test_units_facing_one_way_fail` | listed miss: the script does not judge the units' orientation |
-| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[tt-device-pair]` | listed miss: 79.3 uV at tt against 123.8 uV from .noise (-36 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
-| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[tt-device-with_ktc]` | listed miss: 83.7 uV at tt against 126.7 uV from .noise, both with the hand kT/C (-34 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
-| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[ff_hot-device-pair]` | listed miss: 122.0 uV at ff_hot against 176.0 uV from .noise (-31 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
-| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[ff_hot-device-with_ktc]` | listed miss: 132.8 uV at ff_hot against 183.7 uV from .noise, both with the hand kT/C (-28 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
+| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[tt-device-pair]` | listed miss: 91.0 uV at tt against 127.8 uV from .noise (-29 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
+| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[tt-device-with_ktc]` | listed miss: 95.6 uV at tt against 131.1 uV from .noise, both with the hand kT/C (-27 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
+| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[ff_hot-device-pair]` | listed miss: 124.9 uV at ff_hot against 169.4 uV from .noise (-26 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
+| `tests/test_comparator_noise.py::test_scurve_within_fifteen_percent_of_noise[ff_hot-device-with_ktc]` | listed miss: 133.5 uV at ff_hot against 175.8 uV from .noise, both with the hand kT/C (-24 %); the kit's lv PMOS card sets fnt = 1.85, which .noise applies to the channel noise and gamma = n / 2 leaves out |
+| `tests/test_comparator_datasheet.py::test_energy_per_decision_agrees_with_the_hand_estimate[tt]` | listed miss: the bench gives 341 and 303 fJ at 0.31 and 0.45 V, the hand estimate 132 fJ; after the decision the tail charges both drains on to vdd, and the output chain conducts while the latch node rises at the tail's rate |
+| `tests/test_comparator_datasheet.py::test_energy_per_decision_agrees_with_the_hand_estimate[ff_hot]` | listed miss: the bench gives 822 and 790 fJ at 0.31 and 0.45 V, the hand estimate 98 fJ; about half of it is the output chain conducting while the latch node rises at the tail's rate |
+| `tests/test_comparator_layout.py::test_rule_script_fails_unequal_reset_switches` | listed miss: the layout-rule script judges only the library's matched groups, so a drain reset switch (xn7) drawn at twice the width of its mirror (xn8) in the comparator's own NMOS row passes |
+| `tests/test_comparator_sizing.py::test_the_smallest_unit_less_is_refused` | listed miss: an output inverter's 0.15 um PMOS removed leaves sg13_lv_pmos of L 0.5 um at 42.15 against 42.3 um, 0.35 %, inside the 1 % tolerance |
+| `tests/test_comparator_sizing.py::test_offset_prediction_within_25_percent_of_monte_carlo[tt]` | listed miss: offset predicted 1.566 / 1.578 mV against Monte Carlo 1.193 / 1.197 mV at tt, 0.31 / 0.45 V (1.31 and 1.32 times), sign-off run of 2026-12-25 11:56 UTC on the extracted netlist |
+| `tests/test_comparator_sizing.py::test_offset_prediction_within_25_percent_of_monte_carlo[ff_hot]` | listed miss: offset predicted 2.170 / 2.193 mV against Monte Carlo 1.608 / 1.619 mV at ff_hot, 0.31 / 0.45 V (1.35 times both), sign-off run of 2026-12-25 11:56 UTC on the extracted netlist |
 
 ## Repository
 

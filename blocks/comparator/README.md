@@ -16,7 +16,7 @@ The input pair has 4 units per side of lv PMOS w=5u l=0.5u ng=4 (W = 20 um per s
 
 In reset, hv NMOS switches hold the pair's drains and the latch nodes at vss, and the tail current flows through the pair into them. Every integration therefore starts from the tail's steady state, with no charge stored on the common source or the drains (review of the comparator plan, R18). The thesis's isolation switches P3 and P4 are left out, because with the drains held at vss a PMOS switch between the pair and the latch would have no gate drive at release (the device-flavour note). The pair's drains feed the sources of the latch PMOS directly.
 
-When reset falls, the pair's currents integrate on its drains, about 130 fF each on the schematic and about twice that on the extracted netlist. That capacitance is the pair's own, lv PMOS MOS capacitors of 9/1 um, the neutralisation devices, lv PMOS of 10/0.4 um from each drain to the opposite input, and the wiring. The latch (lv PMOS 1/0.5 um with their sources on the drains, lv NMOS 1/0.5 um) regenerates once the drains have risen far enough. Each latch node drives an lv inverter (NMOS 1/0.5 um, PMOS 0.15/0.5 um) and then two plain hv inverters. The thesis stacks the NMOS of its output inverters against leakage; an hv NMOS leaks only picoamps here, and a stack's inner node fell below ground after each decision (the comparator note). The first inverter's NMOS is sized like the latch NMOS and sees the winning node as soon as the latch does. An hv NMOS footer under it is off in reset and keeps the lv device from leaking while the outputs rest high, and an hv PMOS of 0.3/0.4 um holds the node between them at vdd in reset, so that it keeps nothing of the last decision.
+When reset falls, the pair's currents integrate on its drains, about 130 fF each on the schematic and 220 fF on the extracted netlist. That capacitance is the pair's own, lv PMOS MOS capacitors of 9/1 um, the neutralisation devices, lv PMOS of 10/0.4 um from each drain to the opposite input, and the wiring. The latch (lv PMOS 1/0.5 um with their sources on the drains, lv NMOS 1/0.5 um) regenerates once the drains have risen far enough. Each latch node drives an lv inverter (NMOS 1/0.5 um, PMOS 0.15/0.5 um) and then two plain hv inverters. The thesis stacks the NMOS of its output inverters against leakage; an hv NMOS leaks only picoamps here, and a stack's inner node fell below ground after each decision (the comparator note). The first inverter's NMOS is sized like the latch NMOS and sees the winning node as soon as the latch does. An hv NMOS footer under it is off in reset and keeps the lv device from leaking while the outputs rest high, and an hv PMOS of 0.3/0.4 um holds the node between them at vdd in reset, so that it keeps nothing of the last decision.
 
 The reset switches and the later output inverters are hv, because an lv switch's off current at ff 85 C is about 4 % of the pair's integration current and the outputs rest high for most of the period (the device-flavour note).
 
