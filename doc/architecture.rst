@@ -357,16 +357,17 @@ CI must finish within 60 minutes on two cores. The plan's shares add up to
        note, Measured stages)
    * - power, linearity and comparator benches
      - 4, 5 and 3
-     - power and linearity not built; the comparator's benches and its
-       fault took 363 s and make sizing 8 s on two cores, over their
-       3 minutes (the CI time note, Measured stages)
+     - power and linearity not built; on the extracted netlist the
+       comparator's benches, layout checks and fault took 1630 s on two
+       cores, about 27 minutes against their 3 and the fault's share (the
+       CI time note, Measured stages)
    * - the two simulated faults
      - 10
      - not built
    * - primitives, layout rules and unit tests
      - 4
-     - 286 s on two cores with the virtual environment, of which 193 s are
-       the unit tests, in a CI run of 664 s in all (the CI time note,
+     - 232 s on two cores with the virtual environment, of which 163 s are
+       the unit tests, in a CI run of 1867 s in all (the CI time note,
        Measured stages)
 
 The CI time note projects 145 minutes for the earlier 32-conversion
@@ -469,8 +470,9 @@ Build order
      - the comparator, with its sizing code, benches, layout and the
        input-device fault
      - built, every row met on the extracted netlist; open under
-       mouldkit:study:comparator_trnoise (the latch's noise in no figure)
-       and, with the other blocks, mouldkit:study:crossings
+       mouldkit:study:comparator_trnoise (the latch's noise in no figure),
+       the tool row mouldkit:check:pex_shared_diffusion and, with the
+       other blocks, mouldkit:study:crossings
    * - 7
      - sampling logic, its delay element and the bootstrapped switch, with
        the tracking bench at ss -40 C

@@ -147,6 +147,68 @@ whole CI run is 11 minutes today, and the plan's 60 minutes still has to
 take the dynamic bench, the power and linearity benches and the other
 fault.
 
+The comparator's layout moved its rows onto the extracted netlist, and the
+sign-off gained the gain bench (for the datasheet's stretch rows), the
+balance and kickback benches and the fault's rebuild of the layout. The
+same two-core run (``taskset -c 0,1 bash .ci/run`` on a clean clone of
+commit 980d85a with an empty HOME, 2026-12-25, 12:31 to 13:03 UTC) took
+1867 s: 10 s for the virtual environment, 5 s for the layouts, 52 s for the
+primitives sign-off, 1630 s for the sar_adc sign-off, 2 s for the layout
+rules, under 1 s for ``make sizing`` and 163 s for the unit tests. That
+run's unit stage failed on the README's table of listed misses, which the
+commit had left out; the commit after it holds the table, and its clean
+run is the closing one of the comparator's layout issue.
+
+.. list-table:: The comparator's stages in that run (two cores)
+   :header-rows: 1
+
+   * - Stage
+     - Runs
+     - ngspice time summed over the runs (s)
+     - Wall time (s)
+   * - offset bench, 30 samples at each of three corners
+     - 90
+     - 2039
+     - 1038
+   * - kickback bench, four copies a corner
+     - 3
+     - 481
+     - 290
+   * - gain bench
+     - 3
+     - 44
+     - 44
+   * - noise bench
+     - 3
+     - 31
+     - 20
+   * - operating-point bench
+     - 3
+     - 28
+     - 19
+   * - balance bench (no corner)
+     - 3
+     - 1
+     - 1
+   * - drc, lvs and pex of the comparator
+     -
+     -
+     - 10
+   * - the planted fault, rebuilt and 30 samples at tt
+     - 30
+     -
+     - 289
+
+The comparator therefore takes about 27 minutes of the two-core run,
+against the plan's 3 minutes for its benches and its share of the 10
+minutes for the two simulated faults. The whole CI run is 31 minutes and
+within the 60-minute limit today, but the dynamic bench's 26 minutes no
+longer fit beside it. The offset bench's 90 runs on the extracted netlist
+take three quarters of the comparator's time, the slow corner's longer
+period and tighter tolerance the most, and the kickback bench's four
+24 us transients a corner come next. Both are the places to cut before the
+dynamic bench is added; no count of samples or corners may be cut.
+
 .. list-table:: Stand-in transients (``measure.py transient``)
    :header-rows: 1
 

@@ -718,10 +718,17 @@ the decisions and 4.3 and 7.8 nW for the bias, over the plan's budget lines
 of 0.5 nW and 2 to 5 nW but about a fifth of the 100 nW limit at ff 85 C.
 
 The extracted netlist gives one neutralisation unit on each drain a source
-of 26.5 um2 and 340 um, more than the whole drain node's drawn diffusion
-(about 14 um2). We judge the rows on signoff's netlist as it stands; with
-that source set to one unit's 0.425 um2 the decision at tt is 12 % faster
-(1.63 against 1.85 us) and the energy 10 % lower.
+of 26.5 um2 and 340 um. ``benches/comparator/diffusion.py`` measures the
+diffusion that the layout joins to each net with the klayout module: x1 and
+x2 carry 14.0 um2 and 106 um as drawn, against 37.1 um2 and 421 um in the
+netlist, while cs, where no device has its source and drain on the same
+net, comes out as drawn. The extra junction makes the extracted comparator
+slower and quieter than the drawn one: with the drains as drawn the
+decision at tt is 12 % faster (1.63 against 1.85 us), the energy 10 %
+lower and the noise at ff 85 C 0.150 against 0.142 LSB. The rows are judged
+on signoff's netlist as it stands; the overcount is the pending tool row
+``mouldkit:check:pex_shared_diffusion``, and a unit test holds the noise row
+on a copy with the drains as drawn in its place.
 
 Corner crossings
 ----------------
@@ -759,3 +766,5 @@ What is not done
   comparator's own rows of switches and inverters are not held to
   symmetry by it; a reset switch drawn twice as wide as its mirror passes
   (a listed miss).
+- signoff's extraction overcounts the drains' diffusion (Timing and
+  power), a pending tool row.

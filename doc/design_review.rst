@@ -614,4 +614,15 @@ otherwise.
        and drain verticals do not face each other would need a new bus
        order in the library.
      - the kickback bench's ``decision_dm_lsb_*`` figures
+   * - R30
+     - signoff's extraction gives one neutralisation unit on each drain a
+       source of 26.5 um2 and 340 um, where source and drain share the net,
+       so each drain carries 2.64 times its drawn diffusion area and 3.95
+       times its perimeter (``benches/comparator/diffusion.py``). The
+       extracted comparator is slower and quieter than the drawn one.
+     - medium
+     - The rows stay on signoff's netlist; the overcount is the tool row
+       ``mouldkit:check:pex_shared_diffusion``, and a unit test holds the
+       noise row at ff 85 C on a copy with the drains as drawn (0.150 LSB).
+     - ``tests/test_comparator_diffusion.py``
 

@@ -132,6 +132,8 @@ A test case that fails today is kept as a listed miss. It is marked `xfail(stric
 | `tests/test_comparator_sizing.py::test_the_smallest_unit_less_is_refused` | listed miss: an output inverter's 0.15 um PMOS removed leaves sg13_lv_pmos of L 0.5 um at 42.15 against 42.3 um, 0.35 %, inside the 1 % tolerance |
 | `tests/test_comparator_sizing.py::test_offset_prediction_within_25_percent_of_monte_carlo[tt]` | listed miss: offset predicted 1.566 / 1.578 mV against Monte Carlo 1.193 / 1.197 mV at tt, 0.31 / 0.45 V (1.31 and 1.32 times), sign-off run of 2026-12-25 11:56 UTC on the extracted netlist |
 | `tests/test_comparator_sizing.py::test_offset_prediction_within_25_percent_of_monte_carlo[ff_hot]` | listed miss: offset predicted 2.170 / 2.193 mV against Monte Carlo 1.608 / 1.619 mV at ff_hot, 0.31 / 0.45 V (1.35 times both), sign-off run of 2026-12-25 11:56 UTC on the extracted netlist |
+| `tests/test_comparator_diffusion.py::test_drains_are_extracted_as_drawn[x1]` | listed miss: tool: signoff's pex gives one neutralisation unit on each drain a source of 26.5 um2 and 340 um, so x1 and x2 carry 2.64 times the drawn diffusion area and 3.95 times its perimeter (37.1 against 14.0 um2) |
+| `tests/test_comparator_diffusion.py::test_drains_are_extracted_as_drawn[x2]` | listed miss: tool: signoff's pex gives one neutralisation unit on each drain a source of 26.5 um2 and 340 um, so x1 and x2 carry 2.64 times the drawn diffusion area and 3.95 times its perimeter (37.1 against 14.0 um2) |
 
 ## Repository
 
