@@ -60,9 +60,9 @@ comparator-noise: venv
 	$(call timed,$(PYTHON) benches/comparator/noise_study.py --jobs $(or $(JOBS),2))
 
 # COMPARATOR CORNER CROSSINGS
-# Not part of make test: the op and gain benches at 20 crossings of process, temperature and supply, 60 ngspice
-# runs in four signoff sim calls that took 152 s with two jobs. Rewrites benches/comparator/tables/crossings.csv
-# and doc/comparator_crossings.inc.
+# Not part of make test: the op and gain benches on the extracted netlist at 20 crossings of process, temperature
+# and supply, 60 ngspice runs in four signoff sim calls that took 214 s with four jobs. Rewrites
+# benches/comparator/tables/crossings.csv and doc/comparator_crossings.inc.
 comparator-crossings: venv
 	$(call timed,$(PYTHON) benches/comparator/crossings.py --extracted --jobs $(or $(JOBS),2))
 

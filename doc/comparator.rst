@@ -149,7 +149,11 @@ the layout-rule script read the same names as the schematic.
 ``make build`` writes the comparator's GDS and its group file, which lists
 the seven matched groups with their nets renamed to the comparator's. The
 layout-rule script (``make rules``) judges each group on the devices inside
-its own ring, as it judges the test cells.
+its own ring, as it judges the test cells, and all 52 of its checks on the
+comparator pass. The rule measurements pass as well: the smallest Metal1
+space beside a wide line is 0.44 um against the 0.22 um of M1.e, and no N+
+Activ lies further than 2.67 um from a tie, against the 20 um of LU.b (CI
+run of commit 980d85a, 12:31 UTC).
 
 The library's units have one finger each, so every unit carries its own
 source and drain, and every vertical of a pair crosses the whole bus stack.
@@ -498,11 +502,15 @@ dopant-driven, the difference would move by 0.028 mV sigma. That is under a
 third of the 0.1 mV target.
 
 The planted fault comparator_input_w_halved (``tests/faults/``) draws every
-input unit on the inp side at half width. In weak inversion it shifts the
-trip point by ln 2 / (gm/Id), 22.1 mV from the device-flavour table at tt.
-The offset bench gives -18.3 mV on the nominal schematic (17 % under, inside
-the plan's 30 %, ``tests/test_comparator_fault.py``), and ``signoff run``
-fails the offset bound row with the fault planted.
+input unit on the inp side at half width, in the schematic and in the
+layout, where all 16 A units of the input pair take the 0.625 um PCell. In
+weak inversion it shifts the trip point by ln 2 / (gm/Id), 22.1 mV from the
+device-flavour table at tt. The offset bench gives -18.3 mV on the nominal
+patched schematic (17 % under, inside the plan's 30 %,
+``tests/test_comparator_fault.py``, which also checks the patched layout's
+unit widths). ``signoff run`` rebuilds the patched layout and fails the
+offset bound row on its extracted netlist: -23.3 to -13.8 mV at tt over 30
+samples (sign-off run started 11:56 UTC).
 
 Kickback
 --------
