@@ -1,6 +1,6 @@
-.. Written by benches/comparator_datasheet.py from the sign-off run of sar_adc whose report was written at 2026-12-25 12:07 UTC; do not edit.
+.. Written by benches/comparator_datasheet.py from the sign-off run of sar_adc whose report was written at 2026-12-25 13:17 UTC; do not edit.
 
-.. list-table:: Comparator figures from the sign-off run of 2026-12-25 12:07 UTC
+.. list-table:: Comparator figures from the sign-off run of 2026-12-25 13:17 UTC
    :header-rows: 1
 
    * - Figure
@@ -92,7 +92,7 @@
      - 61.72
      - 131.1
 
-.. list-table:: Comparator layout from the sign-off run of 2026-12-25 12:07 UTC
+.. list-table:: Comparator layout from the sign-off run of 2026-12-25 13:17 UTC
    :header-rows: 1
 
    * - Figure
