@@ -157,7 +157,8 @@ run of commit 980d85a, 12:31 UTC).
 
 The library's units have one finger each, so every unit carries its own
 source and drain, and every vertical of a pair crosses the whole bus stack.
-On the first extraction each drain carried about 85 fF of wiring, about
+On the first extraction (``signoff extract`` and ``signoff sim`` of the gain
+bench, 2026-12-25 11:38 UTC) each drain carried about 85 fF of wiring, about
 53 fF of it to the inputs and the common source, and the decision took 3.5
 to 3.7 us at tt against 1.7 to 1.8 us on the schematic. The bias mirror was
 raised from 1 : 1.5 to 1 : 4, which doubles the tail current and brings the
@@ -733,7 +734,9 @@ netlist, while cs, where no device has its source and drain on the same
 net, comes out as drawn. The extra junction makes the extracted comparator
 slower and quieter than the drawn one: with the drains as drawn the
 decision at tt is 12 % faster (1.63 against 1.85 us), the energy 10 %
-lower and the noise at ff 85 C 0.150 against 0.142 LSB. The rows are judged
+lower and the noise at ff 85 C 0.150 against 0.142 LSB (the gain and noise
+benches run outside signoff on a copy of the 11:56 run's netlist,
+2026-12-25 12:12 and 12:41 UTC). The rows are judged
 on signoff's netlist as it stands; the overcount is the pending tool row
 ``mouldkit:check:pex_shared_diffusion``, and a unit test holds the noise row
 on a copy with the drains as drawn in its place.

@@ -531,7 +531,8 @@ otherwise.
      - Covered by
    * - R23
      - The library's units have one finger each and every vertical crosses
-       the whole bus stack. On the first extraction each drain carried about
+       the whole bus stack. On the first extraction (``signoff extract`` and
+       ``signoff sim`` of the gain bench, 11:38 UTC) each drain carried about
        85 fF of wiring, and with its own source and drain per unit the
        drains' load was about twice the schematic's. The decision took 3.5
        to 3.7 us at tt against 1.7 to 1.8 us on the schematic, and no
@@ -568,8 +569,8 @@ otherwise.
      - The offset bench's decisions on the extracted netlist take 1.85 to
        1.93 us at tt, and a decision microvolts from the trip takes up to
        2.8 us, which the 4 us period left no room for: one tt sample of the
-       schematic run with the smaller tail had a decision still open at
-       decision 8.
+       schematic sign-off run of 11:30 UTC, with a tail 4 % smaller, had a
+       decision still open at decision 8.
      - medium
      - The period at tt is 4.5 us.
      - ``comparator_offset_sigma`` and the rows on the same bench

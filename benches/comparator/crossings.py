@@ -499,7 +499,7 @@ def main():
         write_table(arguments.table, rows, run_name)
         run_name, records = read_table(arguments.table)
         arguments.include.write_text(include_text(records, f"``{COMMAND}``, {run_name}"))
-    except (StudyError, flavours.StudyError) as error:
+    except StudyError as error:
         print(f"comparator crossings FAIL: {error}", file=sys.stderr)
         return 1
 

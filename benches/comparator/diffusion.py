@@ -3,11 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from mouldkit import tech  # noqa: E402
 from mouldkit.rules import layout as rules_layout  # noqa: E402
 
 GDS = ROOT / "build/gds/comparator.gds"
@@ -23,47 +20,18 @@ class DiffusionError(RuntimeError):
 
 # DRAWN
 def drawn(gds, nets):
-    """{net: (area um2, perimeter um)} of the P+ and N+ diffusion that the layout joins to each net."""
+    """{net: (area um2, perimeter um)} of the diffusion that the layout-rule script's extraction joins to each
+    net."""
     try:
-        layout, top = rules_layout.top_cell(gds, "comparator")
+        drawing = rules_layout.read(gds, "comparator")
     except rules_layout.LayoutError as error:
         raise DiffusionError(str(error)) from None
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def layer(name, pair):
-        return l2n.make_polygon_layer(rules_layout.index(layout, pair), name)
-
-    activ, poly, cont = layer("activ", tech.ACTIV), layer("poly", tech.GATPOLY), layer("cont", tech.CONT)
-    nwell = layer("nwell", tech.NWELL)
-    metals = [layer(f"metal{k}", metal) for k, metal in enumerate(tech.METAL_STACK, 1)]
-    vias = [layer(f"via{k}", via) for k, via in enumerate(tech.VIA_STACK, 1)]
-    labels = [l2n.make_text_layer(rules_layout.index(layout, (metal[0], tech.TEXT)), f"label{k}")
-              for k, metal in enumerate(tech.METAL_STACK, 1)]
-    psd = layer("psd", tech.PSD)
-    diffusion = activ - poly
-    pdiff, ndiff = diffusion & psd, diffusion - psd
-    l2n.register(pdiff, "pdiff")
-    l2n.register(ndiff, "ndiff")
-    for conductor in [poly, pdiff, ndiff, nwell, cont] + metals + vias:
-        l2n.connect(conductor)
-    for conductor in (poly, pdiff, ndiff):
-        l2n.connect(conductor, cont)
-    l2n.connect(nwell, ndiff)
-    l2n.connect(cont, metals[0])
-    for lower, via, upper in zip(metals, vias, metals[1:]):
-        l2n.connect(lower, via)
-        l2n.connect(via, upper)
-    for metal, label in zip(metals, labels):
-        l2n.connect(metal, label)
-    l2n.extract_netlist()
-    circuit = l2n.netlist().circuit_by_name("comparator")
     found = {}
     for name in nets:
-        net = circuit.net_by_name(name) if circuit else None
-        if net is None:
+        if name not in drawing.net_diffusion:
             raise DiffusionError(f"{gds} labels no net {name}")
-        region = (l2n.shapes_of_net(net, pdiff, True) + l2n.shapes_of_net(net, ndiff, True)).merged()
-        found[name] = (region.area() * layout.dbu ** 2, region.perimeter() * layout.dbu)
+        region = drawing.net_diffusion[name].merged()
+        found[name] = (region.area() * float(drawing.dbu) ** 2, region.perimeter() * float(drawing.dbu))
     return found
 
 

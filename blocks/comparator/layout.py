@@ -232,14 +232,12 @@ class Shape:
 class Row:
     """Own devices side by side in one row, gates up, their terminals on Metal2 tracks above them."""
 
-    def __init__(self, name, devices, cache, spines, head_x=None):
+    def __init__(self, name, devices, cache, centre, head_x=None):
         self.cell = gdstk.Cell(name)
-        self.devices = devices
         self.verticals = []         # (net, x, y0)
         self.gates = {}
         self.outlines = []
         self.thick = []
-        self.wells = []
         shapes = [Shape.of(cache.cell(device.pcell_of())) for device in devices]
 
         # PLACE
@@ -256,7 +254,10 @@ class Row:
         self.top = max(shape.activ[3] for shape in shapes)
 
         # TRACKS
-        nets = sorted({net for net, _, _ in self.verticals}, key=lambda net: (order(net), net))
+        # The row's axis is the gate of its centre device, and each spine crosses it at its own x from there.
+        self.axis = self.gates[centre]
+        spines = {net: [x + self.axis for x in spine_xs(net)] for net in SPINES}
+        nets = {net for net, _, _ in self.verticals}
         spans = {}
         for net in nets:
             xs = [x for name, x, _ in self.verticals if name == net] + list(spines.get(net, ()))
@@ -351,12 +352,9 @@ def via2(cell, x, y):
 
 def own_block(name, devices, cache, centre, head_x=None):
     """A Block of own devices in one row, the gate of the device named centre on the axis."""
-    probe = Row(name, devices, cache, {}, head_x)
-    shift = probe.gates[centre]
-    spines = {net: [x + shift for x in spine_xs(net)] for net in SPINES}
-    row = Row(name, devices, cache, spines, head_x)
+    row = Row(name, devices, cache, centre, head_x)
     buses = {net: [y] for net, y in row.tracks.items()}
-    return Block(name, row.cell, {}, shift, buses, [(ring.net, ring) for ring in row.rings])
+    return Block(name, row.cell, {}, row.axis, buses, [(ring.net, ring) for ring in row.rings])
 
 
 # ASSEMBLY
