@@ -20,7 +20,7 @@ OUT = ROOT / "doc/comparator_datasheet.inc"
 FIGURES = (
     ("Offset sigma", ("comparator_offset_sigma_corners",), "single"),
     ("Offset, mean plus and minus three sigma", ("comparator_offset_bound_corners",), "bounds"),
-    ("Noise, input-referred", ("comparator_noise",), "single"),
+    ("Noise, input-referred (pair and reset kT/C, latch not included)", ("comparator_noise",), "single"),
     ("Offset difference sigma, 0.31 against 0.45 V of common mode", ("comparator_offset_difference",), "single"),
     ("Tail margin beyond 4 kT/q", ("comparator_margin_tail",), "single"),
     ("Pair margin beyond 4 kT/q", ("comparator_margin_pair",), "single"),

@@ -138,7 +138,9 @@ have none yet, so their rules stand in the reasons of their pending rows.
      - cap_dac
      - on each side a binary array of 256, 128 ... 1 units and a fixed
        unit, and an attenuation capacitor Ca built from units
-     - the array primitive only
+     - the array primitive only. The full-size test cell cap_array_adc
+       carries an untrimmed Ca of 400 units, and its full scale is below
+       the specification's 1.0 Vpp
    * - Comparator
      - comparator
      - dynamic latch with a low-kickback lv PMOS input pair, a biased tail
@@ -164,11 +166,11 @@ Decisions that shape the blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The supply is the reference, so a plain array would give 1.8 Vpp. Ca
-  brings the full scale down, and it is trimmed on the extracted layout
-  to at least 1.03 Vpp at the smallest corner (ff 85 C with cap bcs),
-  because the comparator offset and the capacitor corner must fit inside
-  it (the design review note, R5).
-- Ca is trimmed on each side, and the two sides' top-plate totals are
+  brings the full scale down, and it will be trimmed on the extracted
+  layout to at least 1.03 Vpp at the smallest corner (ff 85 C with cap
+  bcs), because the comparator offset and the capacitor corner must fit
+  inside it (the design review note, R5).
+- Ca will be trimmed on each side, and the two sides' top-plate totals
   balanced within 0.05 %. In switchback the DNL at the major transitions
   is about 128 LSB times their relative imbalance (the design review
   note, R9).
@@ -305,8 +307,9 @@ and HBT at wcs, and ff at 85 C at bcs, all at 0.9 V. Rows with samples use
 
 The wiring limit of 0.05 of a unit is a row of the primitives, met by the
 7-bit array at 0.0216 at worst (the primitives datasheet). The DAC at full
-size, both sides with Ca, measures 339.7 x 109.7 um (0.037 mm2) after
-``make cap-array-adc`` (the unit-capacitor array note, Test cells).
+size, both sides with an untrimmed Ca, measures 339.7 x 109.7 um
+(0.037 mm2) after ``make cap-array-adc`` (the unit-capacitor array note,
+Test cells).
 
 Timing
 ~~~~~~

@@ -169,7 +169,8 @@ Test cells
      - 187
      - 75.5 x 45.7 um
    * - cap_array_adc (built by ``make cap-array-adc``, outside CI)
-     - 1, 1, 2 ... 256 and 400 a side, two sides
+     - 1, 1, 2 ... 256 and an untrimmed Ca of 400 a side, two sides, so
+       its full scale is below the specification's 1.0 Vpp
      - 25 x 37 a side, 13 spares
      - 2,106
      - 339.7 x 109.7 um (0.037 mm2)

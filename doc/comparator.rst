@@ -269,7 +269,7 @@ extracted netlist with ngspice 45.
      -
      - -4.08 to 5.63 mV (ff 85 C)
      - within 15 mV
-   * - input-referred noise
+   * - input-referred noise (pair and reset kT/C, latch not included)
      - 0.2 LSB rms
      - 0.166 LSB (ff 85 C)
      - 0.142 LSB (ff 85 C, 0.45 V)

@@ -27,7 +27,7 @@
      - -3.385 to 3.796
      - -3.058 to 3.652
      - -4.08 to 5.632
-   * - Noise, input-referred
+   * - Noise, input-referred (pair and reset kT/C, latch not included)
      - comparator_noise
      - LSB rms
      - at most 0.3

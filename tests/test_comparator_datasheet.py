@@ -63,7 +63,7 @@ def test_every_figure_is_written_at_every_corner(tmp_path):
         "comparator_offset_sigma_corners", "mV", "at most 5", "schematic", "1.163", "1.091", "1.667"]
     assert cells(text, "Offset, mean plus and minus three sigma, 30 samples")[3:] == [
         "schematic", "-3.325 to 3.653", "-3.176 to 3.371", "-4.761 to 5.244"]
-    assert cells(text, "Noise, input-referred") == [
+    assert cells(text, "Noise, input-referred (pair and reset kT/C, latch not included)") == [
         "comparator_noise", "LSB rms", "at most 0.3", "schematic", "0.1302", "0.08912", "0.1892"]
     assert cells(text, "Offset difference sigma")[4:] == ["0.01948", "0.01483", "0.02217"]
     assert cells(text, "Tail margin beyond 4 kT/q")[2:] == ["at least 0", "schematic", "101.1", "27.21", "178.2"]
