@@ -307,9 +307,8 @@ and HBT at wcs, and ff at 85 C at bcs, all at 0.9 V. Rows with samples use
 
 The wiring limit of 0.05 of a unit is a row of the primitives, met by the
 7-bit array at 0.0216 at worst (the primitives datasheet). The DAC at full
-size, both sides with an untrimmed Ca, measures 339.7 x 109.7 um
-(0.037 mm2) after ``make cap-array-adc`` (the unit-capacitor array note,
-Test cells).
+size, both sides with Ca, measures 339.7 x 109.7 um (0.037 mm2) after
+``make cap-array-adc`` (the unit-capacitor array note, Test cells).
 
 Timing
 ~~~~~~
